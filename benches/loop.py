@@ -1,0 +1,160 @@
+"""Whole loop on transistors: band search, then lock from 0.5 V at ratio 40.3 in the wide setting."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
+
+import band as band_search  # noqa: E402
+import measure  # noqa: E402
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+REFERENCE = 10e6
+TARGET = 403e6
+NINT = 40
+FRAC = 314573
+FIRST_EDGE = 50e-9
+STOP = 7.6e-6
+SETTLED = 4e-6
+MEAN_CYCLES = 32
+SLIDING_CYCLES = 16
+LOCK_BAND = 0.002
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|could not find|unknown subckt", re.I | re.M)
+PROBES = ["out", "fdiv", "ref", "p4", "p3", "p2", "p1", "p0", "xdut.vctrl", "xdut.vreg"]
+
+
+def deck(header, netlist, band, data):
+    band1, band0 = (band >> 1) & 1, band & 1
+    saves = " ".join(f"v({name})" for name in PROBES) + " i(vdd)"
+    return f"""* curlo loop, wide, ratio 40.3
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/div.sp
+.include {ROOT}/cells/curlo.sp
+.include {ROOT}/benches/bias.inc
+.include {ROOT}/benches/mash_cosim.inc
+.include {KIT_CELLS}
+
+vdd vdd 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+xbias ibias_reg ibias_cp vdd bench_bias
+
+* reference through 50 ohm, first edge 50 ns after rst falls
+vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE} 100p 100p {0.5 / REFERENCE - 100e-12} {1 / REFERENCE})
+rref ref_source ref 50
+vrst rst_source 0 pwl(0 {{vdd}} 100p 0)
+rrst rst_source rst 50
+vnarrow narrow 0 0
+vband1 band1 0 {band1 * 1.2}
+vband0 band0 0 {band0 * 1.2}
+
+xdut ref rst narrow band1 band0 p4 p3 p2 p1 p0 ibias_reg ibias_cp fdiv out vdd 0 curlo
+xmash fdiv rst p4 p3 p2 p1 p0 vddd 0 mash_cosim
+.model mash d_cosim simulation="{ROOT}/build/mash/mash111_cosim.so" delay=10p
+* output load: the next stage's input and its wire
+cout out 0 20f
+
+* the loop itself holds the mean frequency and the divide check catches any
+* logic slip, so the looser tolerance costs no accuracy in what is measured
+.option reltol=2e-3
+
+.control
+save {saves}
+tran 250p {STOP}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {saves}
+.endc
+.end
+"""
+
+
+def run(path, log):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = Path(log).read_text(errors="replace")
+    if done.returncode or ERRORS.search(text):
+        sys.exit(f"ngspice failed on {path.name}, see {log}: " + "; ".join(ERRORS.findall(text)[:3]))
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def read(data):
+    with open(data) as stream:
+        names = stream.readline().split()
+    values = np.loadtxt(data, skiprows=1)
+    if values.ndim != 2 or values.shape[1] != len(names):
+        sys.exit(f"{data} does not hold the saved vectors")
+    return {name: values[:, k] for k, name in enumerate(names)}
+
+
+def figures(waves, vdd, vddd):
+    t = waves["time"]
+    out = measure.crossings(t, waves["v(out)"], vdd / 2, "rise")
+    fdiv = measure.crossings(t, waves["v(fdiv)"], vdd / 2, "rise")
+    reference = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
+
+    # mean over 32 reference cycles from 4 us on
+    start = reference[np.searchsorted(reference, SETTLED)]
+    mean = measure.mean_frequency(out, start, start + MEAN_CYCLES / REFERENCE)
+    error = abs(mean / TARGET - 1) * 100
+
+    # lock time: last exit of the 16-cycle sliding mean from +-0.2 %
+    marks = reference[reference < out[-1]]
+    times, sliding = measure.sliding_frequency(out, marks, SLIDING_CYCLES)
+    lock = measure.lock_time(times, sliding, TARGET, LOCK_BAND)
+
+    # every divider period against the ratio on the p pins at its start; the
+    # first period starts at the reset release and is left out
+    whole = fdiv[(fdiv > out[0]) & (fdiv < out[-1])][1:]
+    counts = measure.edge_counts(out, whole)
+    p = [waves[f"v(p{k})"] for k in (4, 3, 2, 1, 0)]
+    ratios = 32 + measure.bits(t, p, whole[:-1], vddd / 2)
+    wrong = measure.divide_errors(counts, ratios)
+
+    power = measure.mean_power(t, -waves["i(vdd)"], vdd, start, start + MEAN_CYCLES / REFERENCE)
+    return {
+        "freq_error_pct": error,
+        "mean_freq_mhz": mean / 1e6,
+        "lock_time_us": lock * 1e6,
+        "analog_power_mw": power * 1e3,
+        "divide_errors": len(wrong),
+        "divide_periods": len(counts),
+        "mean_ratio": np.mean(counts[whole[:-1] > SETTLED]),
+    }, wrong
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    band, found = band_search.search(header.read_text(), netlist.read_text(), folder / "band")
+    for code, frequency in sorted(found.items()):
+        print(f"f_band{code}_mhz = {frequency / 1e6:.3f}")
+    print(f"band = {band}")
+
+    data = folder / "loop.data"
+    path = folder / "loop.sp"
+    path.write_text(deck(header, netlist, band, data))
+    cpu = run(path, folder / "loop.log")
+    print(f"cpu_s = {cpu:.0f}")
+
+    values, wrong = figures(read(data), vdd, float(os.environ["SIGNOFF_VDDD"]))
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    if len(wrong):
+        sys.exit(f"{len(wrong)} divider periods held other than 32 + P VCO edges, the first at period {wrong[0]}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,192 @@
+"""Regulator loop gain by Tian's probe with the VCO (and its lvlup) as the load, in every band (schematic).
+
+The ring at its DC point (all three stages at mid-rail) draws about three times its running current, which
+would put the pass device's pole too high (DR-10). So for each band:
+- a transient at vctrl = 0.5 V gives the running average current into the VCO's vreg pin;
+- the AC deck clamps the ring node out_p to vss through 100 ohm: one stage then sources its starving
+  current into the clamp and the others are static, close to the running condition's one edge at a time
+  (about 10 % below it, the crowbar and lvlup currents being absent). The clamp's voltage is then raised by a
+  DC sweep until the next stage starts to conduct and the DC current equals the running one; vctrl stays at
+  0.5 V. The match is checked to be within 10 % and printed.
+Tian's probe sits between the pass device's drain (the instance xmp in reg) and vreg, which breaks both
+the divider path and the Miller path through the cascode. The bench adds a port to a copy of the reg
+subcircuit for it; the cell itself is unchanged.
+
+Prints per band phase_margin_deg (judged, each line), ugf_mhz_bandN and dc_match_pct_bandN, and
+i_run_ua_bandN, i_dc_ua_bandN.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path[:0] = [str(Path(__file__).resolve().parent)]
+
+import band as common  # noqa: E402
+import measure  # noqa: E402
+
+MATCH = 0.10
+R_CLAMP = 100.0
+
+
+class LoopError(ValueError):
+    pass
+
+
+def probe_netlist(netlist):
+    """Copy of the netlist whose reg has a port vpass at its pass device's drain."""
+    head = re.compile(r"^(\.subckt\s+reg\s+ibias_reg\s+vreg\s+vdd\s+vss)\s*$", re.I | re.M)
+    if len(head.findall(netlist)) != 1:
+        raise LoopError("the netlist has no single '.subckt reg ibias_reg vreg vdd vss'")
+    start = head.search(netlist).start()
+    end = netlist.lower().index(".ends", start)
+    block = netlist[start:end]
+    pass_line = re.compile(r"^(xmp\s+)vreg(\s)", re.I | re.M)
+    if len(pass_line.findall(block)) != 1:
+        raise LoopError("reg has no single pass device 'xmp vreg ...'")
+    block = head.sub(r"\1 vpass", block, count=1)
+    block = pass_line.sub(r"\1vpass\2", block, count=1)
+    return netlist[:start] + block + netlist[end:]
+
+
+
+
+
+
+def harness(band, clamp):
+    text = common.harness(band)
+    text = text.replace("xreg ibias_reg vreg vdd 0 reg", "xreg ibias_reg vreg vdd 0 vpass reg\nvam vreg vregv 0"
+                        if clamp else "xreg ibias_reg vreg vdd 0 reg\nvam vreg vregv 0")
+    text = text.replace("xvco vctrl band1 band0 vreg ring 0 vco", "xvco vctrl band1 band0 vregv ring 0 vco")
+    text = text.replace("xlvl ring vreg out vdd 0 lvlup", "xlvl ring vregv out vdd 0 lvlup")
+    if clamp:
+        text = text.replace(".ic v(ring)=0", f"rclamp ring nclamp {R_CLAMP}\nvclamp nclamp 0 0\n"
+                            "vz vpass vreg dc 0 ac 0\niz 0 vreg dc 0 ac 0")
+    if "vam vreg vregv" not in text or "vregv ring" not in text:
+        raise LoopError("the bench harness changed: cannot place the ammeter")
+    return text
+
+
+def running_deck(header, netlist, band, data):
+    return f"""* reg_loop: running current, band {band}
+{header}
+{common.bench_source(netlist)}
+{harness(band, False)}
+.control
+save v(ring) v(vreg) i(vam)
+tran 5p {common.STOP} 0 40p
+wrdata {data} v(ring) v(vreg) i(vam)
+.endc
+.end
+"""
+
+
+def ac_deck(header, netlist, band, data, target):
+    """Ring node held by the clamp source, whose voltage is swept up from 0 until the DC current equals target."""
+    return f"""* reg_loop: Tian's probe, band {band}, ring clamped
+{header}
+{common.bench_source(netlist)}
+{harness(band, True)}
+.control
+dc vclamp 0 0.45 0.0025
+let iam = i(vam)
+meas dc vmatch when iam={target:.6e} rise=1
+alter vclamp $&vmatch
+op
+let idc = i(vam)
+print idc
+print vmatch
+alter vz acmag=1
+ac dec 40 1e3 1e9
+let vdrv = v(vpass)
+let vld = v(vreg)
+alter vz acmag=0
+alter iz acmag=1
+ac dec 40 1e3 1e9
+let ip = i(vz)
+wrdata {data} ac1.vdrv ac1.vld ip
+.endc
+.end
+"""
+
+
+def read_ac(path):
+    path = Path(path)
+    if not path.exists():
+        raise common.SimulationError(f"no data in {path}")
+    data = np.loadtxt(path, ndmin=2)
+    # wrdata of complex vectors: frequency, real, imag for each vector
+    if data.shape[1] != 9:
+        raise common.SimulationError(f"{path} holds {data.shape[1]} columns, expected 9")
+    freq = data[:, 0]
+    vectors = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(3)]
+    return freq, vectors
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    probed = probe_netlist(netlist)
+
+    work = folder / "reg_loop"
+    common.spiceinit(work)
+    paths = []
+    for band in range(4):
+        path = work / f"run{band}.sp"
+        path.write_text(running_deck(header, netlist, band, f"run{band}.data"))
+        paths.append(path)
+    common.run_all(paths)
+    running = {}
+    for band in range(4):
+        t, (ring, vreg, iam) = common.read_data(work / f"run{band}.data", 3)
+        keep = t >= common.SETTLE
+        measure.ring_frequency(t, ring, float(np.mean(vreg[keep])) / 2, common.SETTLE, common.STOP)
+        running[band] = float(np.mean(iam[keep]))
+    paths = []
+    for band in range(4):
+        path = work / f"ac{band}.sp"
+        path.write_text(ac_deck(header, probed, band, f"ac{band}.data", running[band]))
+        paths.append(path)
+    common.run_all(paths)
+
+    worst = None
+    failures = []
+    for band in range(4):
+        i_run = running[band]
+        log = (work / f"ac{band}.log").read_text()
+        trim = re.search(r"^vmatch\s*=\s*(\S+)", log, re.M)
+        if not trim:
+            raise common.SimulationError(f"band {band}: no clamp voltage in 0-0.45 V gives the running current")
+        found = re.search(r"^idc\s*=\s*(\S+)", (work / f"ac{band}.log").read_text(), re.M)
+        if not found:
+            raise common.SimulationError(f"no DC current in ac{band}.log")
+        i_dc = float(found.group(1))
+        match = (i_dc - i_run) / i_run
+        freq, (vdrv, vld, ip) = read_ac(work / f"ac{band}.data")
+        gain = measure.tian_loop_gain(vdrv, vld, ip)
+        ugf, pm = measure.phase_margin(freq, gain)
+        print(f"i_run_ua_band{band} = {i_run * 1e6:.1f}")
+        print(f"i_dc_ua_band{band} = {i_dc * 1e6:.1f}")
+        print(f"dc_match_pct_band{band} = {match * 100:.1f}")
+        print(f"clamp_v_band{band} = {float(trim.group(1)):.3f}")
+        print(f"ugf_mhz_band{band} = {ugf / 1e6:.2f}")
+        print(f"t0_db_band{band} = {20 * np.log10(abs(gain[0])):.1f}")
+        print(f"phase_margin_deg = {pm:.1f}")
+        worst = pm if worst is None else min(worst, pm)
+        if abs(match) > MATCH:
+            failures.append(f"band {band}: DC current {i_dc * 1e6:.1f} uA against {i_run * 1e6:.1f} uA running")
+    print(f"phase_margin_min_deg = {worst:.1f}")
+    if failures:
+        sys.exit("reg_loop: the clamped ring's current is not within 10 % of its running average: "
+                 + "; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (common.SimulationError, measure.MeasureError, LoopError) as error:
+        sys.exit(f"reg_loop: {error}")

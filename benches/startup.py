@@ -1,0 +1,80 @@
+"""Start-up figures from the startup deck's data: settle time and the pump current at the end."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import measure  # noqa: E402
+
+VREG_BAND = 0.02
+BIAS_BAND = 0.02
+PUMP_BAND = 0.10
+RUNNING = 0.5
+FINAL = 200e-9
+
+
+def last_exit(t, v, final, band):
+    """Last time v lies outside final within a relative band; the first time when it never does."""
+    outside = np.nonzero(np.abs(v / final - 1) > band)[0]
+    if outside.size == 0:
+        return t[0]
+    if outside[-1] == t.size - 1:
+        raise measure.MeasureError("the waveform ends outside its band")
+    return t[outside[-1] + 1]
+
+
+def running_since(t, out, level, nominal):
+    """Start of the last unbroken run of cycles no longer than 1/(RUNNING nominal)."""
+    edges = measure.crossings(t, out, level, "rise")
+    if edges.size < 10:
+        raise measure.MeasureError("the vco does not run")
+    if t[-1] - edges[-1] > 1 / (RUNNING * nominal):
+        raise measure.MeasureError("the vco stops before the end")
+    gaps = np.nonzero(np.diff(edges) > 1 / (RUNNING * nominal))[0]
+    return edges[gaps[-1] + 1] if gaps.size else edges[0]
+
+
+def figures(t, vreg, out, up, down, bias, vdd):
+    end = t >= t[-1] - FINAL
+    settled = {
+        "vreg": last_exit(t, vreg, np.mean(vreg[end]), VREG_BAND),
+        "pump_up": last_exit(t, up, np.mean(up[end]), BIAS_BAND),
+        "pump_down": last_exit(t, down, np.mean(down[end]), BIAS_BAND),
+        "vco": running_since(t, out, vdd / 2, 403e6),
+    }
+    nominal = np.mean(bias[end])
+    errors = {
+        "pump_up_error_pct": (np.mean(up[end]) / nominal - 1) * 100,
+        "pump_down_error_pct": (np.mean(down[end]) / nominal - 1) * 100,
+    }
+    return settled, errors
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = np.loadtxt(folder / "startup.data", ndmin=2)
+    if data.shape[1] != 12:
+        sys.exit("startup.data does not hold the six saved vectors")
+    t = data[:, 0]
+    vreg, out, _, up, down, bias = (data[:, 2 * k + 1] for k in range(6))
+    # the up sense pushes current into its source, the down sense pulls it out
+    settled, errors = figures(t, vreg, out, up, -down, bias, vdd)
+    for name, value in settled.items():
+        print(f"settle_{name}_us = {value * 1e6:.3f}")
+    for name, value in errors.items():
+        print(f"{name} = {value:.2f}")
+    print(f"settle_us = {max(settled.values()) * 1e6:.3f}")
+    if max(abs(value) for value in errors.values()) > PUMP_BAND * 100:
+        sys.exit("the pump current is more than 10 % from nominal at the end")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"startup: {error}")

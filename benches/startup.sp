@@ -1,0 +1,34 @@
+startup: regulator, pump bias and vco from a supply ramp, every node from 0 V
+
+.include bias.inc
+
+* supply ramp and reset, released once vreg has settled
+vdd vdd 0 pwl(0 0 1u {vdd})
+vrst rst_source 0 pwl(0 0 1u {vdd} 2u {vdd} 2.0001u 0)
+rrst rst_source rst 1k
+xbias ibias_reg ibias_source vdd bench_bias
+vsense ibias_source ibias_cp 0
+
+* the analog core of the macro, wide setting, pump idle
+xreg ibias_reg vreg vdd 0 reg
+xcp_bias ibias_cp vctrl 0 vbp vbpc vbn vbnc vrep vdd 0 cp_bias
+xcp 0 vdd 0 vdd 0 vbp vbpc vbn vbnc vrep vctrl vdd 0 cp
+xlpf vctrl 0 rst vreg vdd 0 lpf
+xvco vctrl 0 vdd vreg ring 0 vco
+xlvl ring vreg out vdd 0 lvlup
+* divider input and wire
+cout out 0 25f
+
+* sense pumps: one leg each on the same bias, up and down, into 0.5 V
+xup vdd 0 0 vdd vdd vbp vbpc vbn vbnc vrep up_out vdd 0 cp
+vup up_out 0 0.5
+xdn 0 vdd vdd 0 vdd vbp vbpc vbn vbnc vrep dn_out vdd 0 cp
+vdn dn_out 0 0.5
+
+.option reltol=1e-3
+.control
+save v(vreg) v(ring) v(out) v(vctrl) i(vup) i(vdn) i(vsense)
+tran 250p 4.5u uic
+wrdata startup.data v(vreg) v(out) v(vctrl) i(vup) i(vdn) i(vsense)
+.endc
+.end

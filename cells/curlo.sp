@@ -1,0 +1,22 @@
+.subckt curlo ref rst narrow band1 band0 p4 p3 p2 p1 p0 ibias_reg ibias_cp fdiv out vdd vss
+xpfd ref fdiv rst up upb dn dnb vdd vss pfd
+xcp up upb dn dnb narrow vbp vbpc vbn vbnc vrep vctrl vdd vss cp
+xbias ibias_cp vctrl narrow vbp vbpc vbn vbnc vrep vdd vss cp_bias
+xlpf vctrl narrow rst vreg vdd vss lpf
+xreg ibias_reg vreg vdd vss reg
+xvco vctrl band1 band0 vreg ring vss vco
+xlvl ring vreg out vdd vss lvlup
+xdiv out rst p4 p3 p2 p1 p0 fdiv vdd vss div
+
+* wire loads between blocks
+cw1 up vss 5f
+cw2 upb vss 5f
+cw3 dn vss 5f
+cw4 dnb vss 5f
+cw5 vctrl vss 20f
+cw6 vrep vss 10f
+cw7 ring vss 5f
+cw8 out vss 10f
+cw9 fdiv vss 10f
+cw10 vreg vss 20f
+.ends curlo

@@ -1,0 +1,198 @@
+"""Measurements on simulated waveforms: edges, frequency, lock time, divide ratio and power."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"time and value must be one-dimensional and of equal length, not {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the waveform holds nan or inf")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise strictly")
+    return t, v
+
+
+def _edges(edges, what="edges"):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{what} must be a finite one-dimensional list")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{what} must rise strictly")
+    return edges
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, linearly interpolated; edge is rise or fall."""
+    t, v = _trace(t, v)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    above = v >= level
+    if edge == "rise":
+        where = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        where = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[where], v[where + 1]
+    return t[where] + (level - v0) / (v1 - v0) * (t[where + 1] - t[where])
+
+
+def phase(edges, times):
+    """Cycles elapsed at each time, counted from the first edge and interpolated between edges."""
+    edges = _edges(edges)
+    if edges.size < 2:
+        raise MeasureError("a phase needs at least two edges")
+    times = np.asarray(times, dtype=float)
+    if np.any(times < edges[0]) or np.any(times > edges[-1]):
+        raise MeasureError("a time lies outside the edges")
+    return np.interp(times, edges, np.arange(edges.size, dtype=float))
+
+
+def mean_frequency(edges, start, stop):
+    """Mean frequency between start and stop from the interpolated phase of the edges."""
+    if not stop > start:
+        raise MeasureError("stop must come after start")
+    cycles = phase(edges, [start, stop])
+    return (cycles[1] - cycles[0]) / (stop - start)
+
+
+def sliding_frequency(edges, marks, count):
+    """Mean frequency over the last count intervals of marks, sampled at each mark from the count-th on."""
+    marks = _edges(marks, "marks")
+    if count < 1 or marks.size <= count:
+        raise MeasureError(f"a sliding mean over {count} cycles needs more than {count} marks")
+    ends = marks[count:]
+    starts = marks[:-count]
+    return ends, (phase(edges, ends) - phase(edges, starts)) / (ends - starts)
+
+
+def lock_time(times, frequency, target, tolerance):
+    """Last exit of frequency from target within a relative tolerance, interpolated between samples.
+
+    Returns the time of the first sample when the frequency never leaves the band; raises when it ends outside."""
+    times = _edges(times, "times")
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.shape != times.shape or not np.all(np.isfinite(frequency)):
+        raise MeasureError("frequency must be finite and match times")
+    error = np.abs(frequency / target - 1) - tolerance
+    outside = np.nonzero(error > 0)[0]
+    if outside.size == 0:
+        return times[0]
+    last = outside[-1]
+    if last == times.size - 1:
+        raise MeasureError("the frequency ends outside the band: no lock")
+    share = error[last] / (error[last] - error[last + 1])
+    return times[last] + share * (times[last + 1] - times[last])
+
+
+def edge_counts(fast, slow):
+    """Edges of fast within each period of slow, a period taken from one slow edge to the next."""
+    fast = _edges(fast, "fast edges")
+    slow = _edges(slow, "slow edges")
+    if slow.size < 2:
+        raise MeasureError("no whole period of the slow clock")
+    if fast.size == 0 or fast[0] > slow[0] or fast[-1] < slow[-1]:
+        raise MeasureError("the fast edges do not span the slow clock's periods")
+    return np.diff(np.searchsorted(fast, slow, side="right"))
+
+
+def divide_errors(counts, ratios):
+    """Indices of the periods whose edge count differs from the expected ratio."""
+    counts = np.asarray(counts)
+    ratios = np.asarray(ratios)
+    if counts.shape != ratios.shape or counts.size == 0:
+        raise MeasureError(f"{counts.size} counted periods against {ratios.size} expected ratios")
+    return np.nonzero(counts != ratios)[0]
+
+
+def bits(t, levels, times, threshold):
+    """The word (first level the most significant) sampled at each time."""
+    word = np.zeros(len(times), dtype=int)
+    for v in levels:
+        tt, vv = _trace(t, v)
+        word = 2 * word + (np.interp(times, tt, vv) >= threshold)
+    return word
+
+
+def mean_power(t, current, volts, start, stop):
+    """Mean power drawn from a supply of volts between start and stop; current flows out of the supply."""
+    t, current = _trace(t, current)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("the window lies outside the waveform")
+    grid = np.union1d(t[(t > start) & (t < stop)], [start, stop])
+    samples = np.interp(grid, t, current)
+    charge = np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid))
+    return volts * charge / (stop - start)
+
+
+def cycle_frequency(t, v, level, start, stop):
+    """Per-cycle frequency from rising crossings between start and stop: (mid-times, 1/period)."""
+    edges = crossings(t, v, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 10:
+        raise MeasureError(f"only {edges.size} edges from {start:g} s to {stop:g} s")
+    return 0.5 * (edges[1:] + edges[:-1]), 1.0 / np.diff(edges)
+
+
+def ring_frequency(t, v, level, start, stop):
+    """Mean frequency over the whole cycles between the first and the last rising crossing in a window."""
+    edges = crossings(t, v, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 10:
+        raise MeasureError(f"the ring does not run from {start:g} s to {stop:g} s ({edges.size} edges)")
+    return mean_frequency(edges, edges[0], edges[-1])
+
+
+def fm_amplitude(times, frequency, modulation):
+    """Amplitude of a frequency modulation at a known rate, by least squares of a + b sin + c cos."""
+    times = np.asarray(times, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if times.shape != frequency.shape or times.size < 8 or not np.all(np.isfinite(frequency)):
+        raise MeasureError("a modulation fit needs at least 8 finite samples")
+    w = 2 * np.pi * modulation
+    basis = np.column_stack([np.ones_like(times), np.sin(w * times), np.cos(w * times)])
+    if np.linalg.cond(basis) > 1e3:
+        raise MeasureError("the samples do not span enough of a modulation period")
+    (_, b, c), *_ = np.linalg.lstsq(basis, frequency, rcond=None)
+    return float(np.hypot(b, c))
+
+
+def tian_loop_gain(v_driver, v_load, i_probe):
+    """Loop gain from Tian's two injections.
+
+    The voltage run gives the driver and load sides of the probe source, the current run the probe's current
+    from driver to load for a unit current into the load side."""
+    v_driver, v_load, i_probe = (np.asarray(x, dtype=complex) for x in (v_driver, v_load, i_probe))
+    tv = -v_driver / v_load
+    ti = -i_probe / (1 + i_probe)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, gain):
+    """Unity-gain frequency and phase margin in degrees of a loop gain that is above 1 at the lowest frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 3 or frequency.shape != gain.shape or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("a loop gain needs rising frequencies")
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("the loop gain holds nan or inf")
+    magnitude = np.abs(gain)
+    if not magnitude[0] > 1:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls below 1")
+    k = below[0]
+    phase = np.unwrap(np.angle(gain))
+    x0, x1 = np.log10(frequency[k - 1]), np.log10(frequency[k])
+    y0, y1 = np.log10(magnitude[k - 1]), np.log10(magnitude[k])
+    x = x0 - y0 * (x1 - x0) / (y1 - y0)
+    angle = phase[k - 1] + (phase[k] - phase[k - 1]) * (x - x0) / (x1 - x0)
+    return 10 ** x, 180.0 + np.degrees(angle)

@@ -1,0 +1,55 @@
+"""Pump leg and bias device sizes from the gm/ID tables (build/tables, W = 10 um, |VDS| = 0.6 V)."""
+import csv
+import math
+from pathlib import Path
+
+TABLES = Path(__file__).resolve().parent.parent / "build" / "tables"
+LEG_CURRENT = 5e-6
+SOURCE_AREA = 140.0
+FINGER_MAX = 10.0
+
+
+def load(kind):
+    with open(TABLES / f"{kind}.csv") as handle:
+        return [{key: float(value) for key, value in row.items()} for row in csv.DictReader(handle)]
+
+
+def current_density(rows, length, gm_id):
+    """Current per um of width at this gm/ID, scaled as 1/L from the nearest tabulated length."""
+    nearest = min({row["l_um"] for row in rows}, key=lambda value: abs(value - length))
+    points = sorted((row for row in rows if row["l_um"] == nearest), key=lambda row: -row["gm_id"])
+    for low, high in zip(points, points[1:]):
+        if low["gm_id"] >= gm_id >= high["gm_id"]:
+            share = (low["gm_id"] - gm_id) / (low["gm_id"] - high["gm_id"])
+            density = low["id_w"] + share * (high["id_w"] - low["id_w"])
+            return density * nearest / length
+    raise ValueError(f"gm/ID {gm_id} is outside the table at L = {nearest} um")
+
+
+def source_device(rows, gm_id):
+    """W and L of a current source of SOURCE_AREA at LEG_CURRENT and the given gm/ID."""
+    length = 1.0
+    for _ in range(50):
+        width = LEG_CURRENT / current_density(rows, length, gm_id)
+        length *= math.sqrt(SOURCE_AREA / (width * length))
+    return width, length
+
+
+def mismatch_sigma_pct(gm_id, area, avt_mv_um=3.5):
+    """Threshold part only, with an assumed AVT; the mismatch run gives the real figure."""
+    return gm_id * avt_mv_um * 1e-3 / math.sqrt(area) * 100
+
+
+if __name__ == "__main__":
+    nmos, pmos = load("nmos"), load("pmos")
+    print("device        w_um   l_um  fingers  gm/id  area_um2  sigma_pct")
+    for name, rows, gm_id in (("nmos source", nmos, 13.0), ("pmos source", pmos, 13.5)):
+        width, length = source_device(rows, gm_id)
+        print(f"{name:12s} {width:6.1f} {length:6.2f} {math.ceil(width / FINGER_MAX):7d} {gm_id:6.1f} "
+              f"{width * length:9.0f} {mismatch_sigma_pct(gm_id, width * length):10.2f}")
+    for name, rows, gm_id in (("nmos cascode", nmos, 20.0), ("pmos cascode", pmos, 17.0)):
+        width = LEG_CURRENT / current_density(rows, 1.0, gm_id)
+        print(f"{name:12s} {width:6.1f} {1.0:6.2f} {math.ceil(width / FINGER_MAX):7d} {gm_id:6.1f} {width:9.0f}")
+    print("drawn: nmos source 16/9, pmos source 34/4, nmos cascode 8/1, pmos cascode 20/1 (um)")
+    print("sources leave about 0.15 V of drain voltage from rppd 57 um x 0.5 um (about 30 kohm) times 5 uA")
+    print("fingers no wider than 10 um: wider single fingers lose current in the kit's model")

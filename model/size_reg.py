@@ -1,0 +1,52 @@
+"""First-cut sizes of the regulator from the gm/ID tables (typical corner), printed beside the cell's values.
+
+Run `make tables` first. The slow-corner factor on the pass device's current density and the loop's
+crossover were checked in simulation (benches/reg_loop.py, benches/vco_push.py).
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path[:0] = [str(Path(__file__).resolve().parent)]
+
+from size_vco import ROOT, at, cell_widths, table  # noqa: E402
+
+I_PASS = 1.3e-3          # the VCO's most at slow and slow_cold, with margin
+HEADROOM = 0.17          # vdd 1.08 V less vreg 0.91 V
+SLOW = 0.65              # current density at ss 85 C against typical at the same vsg (simulated)
+I_BIAS = 10e-6           # ibias_reg
+VREF = 0.9
+C_OUT = 150e-12
+
+
+def main():
+    nmos, pmos = table("nmos"), table("pmos")
+    cell = cell_widths(ROOT / "cells" / "reg.sp")
+    rows = []
+    # pass device: vdsat below the headroom less 40 mV needs gm/ID of about 13 or more; L = 0.5 um
+    gmid = 2 / (HEADROOM - 0.04)
+    j = at(pmos, 0.5, "id_w", "gm_id", gmid)
+    rows.append(("xmp W (um)", I_PASS / (j * SLOW), cell["xmp"][0]))
+    gm_pass = I_PASS * gmid
+    # output pole against C_OUT, and the crossover set by Cc through the cascode: about gm_pass Cc / (C_o C_OUT)
+    cgs = at(pmos, 0.5, "cgg_f", "gm_id", gmid) * cell["xmp"][0] / 10
+    print(f"pass device: gm/ID {gmid:.1f}, gm {gm_pass * 1e3:.1f} mS, cgs about {cgs * 1e12:.1f} pF, "
+          f"gm/C_out = {gm_pass / (2 * np.pi * C_OUT) / 1e6:.1f} MHz")
+    # reference string: 4 units of VREF / I_BIAS / 4; divider from vreg: 4 units, 3 uA
+    rows.append(("reference unit (kohm)", VREF / I_BIAS / 4 / 1e3, 22.5))
+    rows.append(("divider unit (kohm)", VREF / 3e-6 / 4 / 1e3, 75.0))
+    # input pair at about 8 uA a side, gm/ID about 10 (long L, moderate inversion, low gm beside the cascode's)
+    j1 = at(nmos, 3.0, "id_w", "gm_id", 10)
+    rows.append(("xm1 W at L = 3 um (um)", 8e-6 / j1, cell["xm1"][0]))
+    # load: weak inversion so that the diode's vsg leaves the cascode room at vdd = 1.08 V
+    j3 = at(pmos, 1.0, "id_w", "gm_id", 20)
+    rows.append(("xm3 W (um)", 8e-6 / j3, cell["xm3"][0]))
+    print(f"{'item':32s} {'from tables':>12s} {'in the cell':>12s}")
+    for name, value, used in rows:
+        print(f"{name:32s} {value:12.1f} {used:12.1f}")
+
+
+if __name__ == "__main__":
+    main()
