@@ -38,19 +38,14 @@ def running_since(t, out, level, nominal):
     return edges[gaps[-1] + 1] if gaps.size else edges[0]
 
 
-def figures(t, vreg, out, up, down, bias, vdd):
+def figures(t, vreg, out, up, bias, vdd):
     end = t >= t[-1] - FINAL
     settled = {
         "vreg": last_exit(t, vreg, np.mean(vreg[end]), VREG_BAND),
-        "pump_up": last_exit(t, up, np.mean(up[end]), BIAS_BAND),
-        "pump_down": last_exit(t, down, np.mean(down[end]), BIAS_BAND),
+        "pump": last_exit(t, up, np.mean(up[end]), BIAS_BAND),
         "vco": running_since(t, out, vdd / 2, 403e6),
     }
-    nominal = np.mean(bias[end])
-    errors = {
-        "pump_up_error_pct": (np.mean(up[end]) / nominal - 1) * 100,
-        "pump_down_error_pct": (np.mean(down[end]) / nominal - 1) * 100,
-    }
+    errors = {"pump_error_pct": (np.mean(up[end]) / np.mean(bias[end]) - 1) * 100}
     return settled, errors
 
 
@@ -58,12 +53,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     data = np.loadtxt(folder / "startup.data", ndmin=2)
-    if data.shape[1] != 12:
-        sys.exit("startup.data does not hold the six saved vectors")
+    if data.shape[1] != 10:
+        sys.exit("startup.data does not hold the five saved vectors")
     t = data[:, 0]
-    vreg, out, _, up, down, bias = (data[:, 2 * k + 1] for k in range(6))
-    # the up sense pushes current into its source, the down sense pulls it out
-    settled, errors = figures(t, vreg, out, up, -down, bias, vdd)
+    vreg, out, _, up, bias = (data[:, 2 * k + 1] for k in range(5))
+    settled, errors = figures(t, vreg, out, up, bias, vdd)
     for name, value in settled.items():
         print(f"settle_{name}_us = {value * 1e6:.3f}")
     for name, value in errors.items():

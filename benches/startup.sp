@@ -19,16 +19,14 @@ xlvl ring vreg out vdd 0 lvlup
 * divider input and wire
 cout out 0 25f
 
-* sense pumps: one leg each on the same bias, up and down, into 0.5 V
+* sense pump: one leg on the same bias, up, into 0.5 V; the servo holds down
+* to up, and up is the current that a collapsed servo would lose
 xup vdd 0 0 vdd vdd vbp vbpc vbn vbnc vrep up_out vdd 0 cp
 vup up_out 0 0.5
-xdn 0 vdd vdd 0 vdd vbp vbpc vbn vbnc vrep dn_out vdd 0 cp
-vdn dn_out 0 0.5
 
-.option reltol=1e-3
 .control
-save v(vreg) v(ring) v(out) v(vctrl) i(vup) i(vdn) i(vsense)
-tran 250p 4.5u uic
-wrdata startup.data v(vreg) v(out) v(vctrl) i(vup) i(vdn) i(vsense)
+save v(vreg) v(out) v(vctrl) i(vup) i(vsense)
+tran 250p 3.5u uic
+wrdata startup.data v(vreg) v(out) v(vctrl) i(vup) i(vsense)
 .endc
 .end

@@ -53,3 +53,5 @@ if __name__ == "__main__":
     print("drawn: nmos source 16/9, pmos source 34/4, nmos cascode 8/1, pmos cascode 20/1 (um)")
     print("sources leave about 0.15 V of drain voltage from rppd 57 um x 0.5 um (about 30 kohm) times 5 uA")
     print("fingers no wider than 10 um: wider single fingers lose current in the kit's model")
+    print("legs 1-9 share one switch pair per side, nine times leg 0's: pmos 36/0.13 in 4 fingers, "
+          "nmos 18/0.13 in 2 fingers")

@@ -26,6 +26,28 @@ ref 10 MHz ─►┌─────┐ up,dn ┌──────┐ icp ┌─
                 └───────────────────────────────┘
 ```
 
+## Blocks
+
+| Cell | Ports | Job |
+|---|---|---|
+| `pfd` | ref fdiv rst up upb dn dnb vdd vss | tri-state PFD, reset pulse from an rppd and cap_cmim delay |
+| `cp` | up upb dn dnb narrow vbp vbpc vbn vbnc vrep out vdd vss | cascoded current-steering pump of ten 5 µA legs; narrow enables one |
+| `cp_bias` | ibias_cp vctrl narrow vbp vbpc vbn vbnc vrep vdd vss | pump bias, replica leg and current-matching amplifier, vrep buffer |
+| `lpf` | vctrl narrow rst vreg vdd vss | series R and C1, shunt C2; R × 3.2 in the narrow setting; precharge to 0.5 V while rst |
+| `vco` | vctrl band1 band0 vreg out_p vss | three-stage current-starved ring on vreg, 2-bit band |
+| `lvlup` | in vreg out vdd vss | 0.9 V ring swing to 1.2 V CMOS |
+| `reg` | ibias_reg vreg vdd vss | two-stage Miller regulator, 0.9 V for the VCO |
+| `div23` | fin pin modin rst fout modout vdd vss | TSPC 2/3 cell |
+| `div` | fin rst p4 p3 p2 p1 p0 fdiv vdd vss | five 2/3 cells, ratio 32 + P |
+| `curlo` | ref rst narrow band1 band0 p4 p3 p2 p1 p0 ibias_reg ibias_cp fdiv out vdd vss | the analog macro |
+| `mash111` | clk rst_n nint[5:0] frac[19:0] seed[19:0] p[4:0] | MASH 1-1-1 modulator; p changes on fdiv's falling edge |
+
+The bench supplies 10 µA into `ibias_reg` and 5 µA into `ibias_cp`, each
+scaled per corner by 260 Ω / rsh_rppd, as a bandgap-over-rppd generator would
+(`benches/bias.inc`). The band is chosen per corner by the loop bench's band
+search: the VCO and regulator run open loop at vctrl = 0.5 V in each band, and
+the band nearest 403 MHz is printed.
+
 RESULTS_TABLE
 
 ## Use

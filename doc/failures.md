@@ -20,7 +20,16 @@ runs at the corner named.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Reset pulse 816 ps at typ | A delay chain on top of the flip-flops' own reset path | Delay chain removed, gates upsized: 297 ps at typ, still 476-516 ps at slow |
+| Reset pulse 816 ps at typ | A delay chain on top of the flip-flops' own reset path | Delay chain removed, gates upsized: 297 ps at typ |
+| Reset pulse 476-516 ps at slow, 208 ps at fast | Gate delays spread about 2.6:1 over the corners, wider than the 200-400 ps window | The delay is an rppd and cap_cmim RC (1.5:1 over corners), squared by a ratioed gate, and the clear reaches uq and dq directly: 251-310 ps at every corner |
+| Oscillation while ref was high, 655 µW at typ | The clear forced uq low, so the reset let go before the latch had cleared and the flip-flop set again | The reset gate reads the latch state instead of the outputs |
+| dn pulse 33-55 ps longer than up's | The two drivers see different pump loads | dn's output stage skewed: up and dn within 12 ps |
+
+## Loop filter
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Precharge from 0 V took 6-7 µs, against a 5 µs start-up | 80k/100k tap divider against C1 | A 1.2 kΩ rppd tap divider switched in only while rst is high: 0.63-1.03 µs to 1 %, about 1 nA from vreg with rst low |
 
 ## VCO and regulator
 
@@ -28,3 +37,21 @@ runs at the corner named.
 |---|---|---|
 | Frequency rose with vreg, +142 to +170 MHz/V, with starving currents proportional to vreg | In this ring the frequency barely falls with vreg at a fixed bias, so the proportional currents overcompensate | Starving reference Vgs/R (an amplifier holds a node at a diode's Vgs across rppd), trimmed by a resistor from vreg |
 | vreg/vdd about -3 dB at 2 MHz | Cascode gates referenced to vdd let the Miller current follow vdd | Cascode gates on the 0.45 V tap of the reference string |
+
+## Divider and modulator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Divider did not toggle | The prescaler latch was a clocked NAND, which gives AND | Clocked NOR of fout and sw |
+| First fdiv edge anywhere in 32-63 fin periods | The later cells' latches came up in whatever state the operating point gave | A reset port on div23: fout high and modout low while rst is high |
+| Seed not loaded under Verilator | Flip-flops start at zero and no reset edge is seen at time 0 | Every flip-flop resets to zero, and a flag picks the seed in the first cycle |
+| 48-bit input vector corrupted in d_cosim | ngspice's glue code sets input bits with a 32-bit shift | Two input vectors of at most 32 bits |
+| vlnggen left a library without a name | It names the library after .v sources only | The Makefile renames it |
+| Loop simulation far too slow, about 1.2 s a simulated ns for the divider alone | 58 MOS a 2/3 cell of static latches with keepers, at about 10 µs a PSP device a Newton iteration | TSPC cell of 27 MOS with the gates merged into the stacks; the co-simulated divider runs 2.8 times faster |
+
+## Whole loop
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The loop would have taken about 6 hours of CPU for 7.6 µs | About 700 PSP devices, about 10 µs each a Newton iteration, and steps of 20 ps forced by the transient's step argument | Pump legs 1-9 share one set of switches (208 to 62 MOS), the lean divider (298 to 143 MOS), reltol 2e-3 in the loop deck and no step limit below the reference edges; reltol 1e-2 stopped with a time step too small |
+| Start-up bench stopped with a time step too small on rst | reltol 1e-3 in the deck | The kit's header settings (gear, reltol 1e-4) |
