@@ -1,11 +1,6 @@
 """Band search: the VCO and regulator open loop at vctrl = 0.5 V in each band code, the band nearest 403 MHz.
 
-Importable: search(header_text, netlist_text, folder) -> (band, {band: f_hz}). It writes one deck a band
-code into folder and runs the four with ngspice -b side by side. As a command bench it prints
-f_band0_mhz .. f_band3_mhz and band = N.
-
-Also holds what the VCO benches share: the ngspice start-up file, running decks, reading wrdata output and
-the frequency of a ring node.
+Also holds what the VCO benches share: the ngspice start-up file, running decks and reading wrdata output.
 """
 
 import os

@@ -110,7 +110,11 @@ def figures(waves, vdd, vddd):
     # lock time: last exit of the 16-cycle sliding mean from +-0.2 %
     marks = reference[reference < out[-1]]
     times, sliding = measure.sliding_frequency(out, marks, SLIDING_CYCLES)
-    lock = measure.lock_time(times, sliding, TARGET, LOCK_BAND)
+    try:
+        lock = measure.lock_time(times, sliding, TARGET, LOCK_BAND)
+    except measure.MeasureError as problem:
+        print(f"loop: no lock time, {problem}", file=sys.stderr)
+        lock = None
 
     # every divider period against the ratio on the p pins at its start; the
     # first period starts at the reset release and is left out
@@ -121,15 +125,17 @@ def figures(waves, vdd, vddd):
     wrong = measure.divide_errors(counts, ratios)
 
     power = measure.mean_power(t, -waves["i(vdd)"], vdd, start, start + MEAN_CYCLES / REFERENCE)
-    return {
+    values = {
         "freq_error_pct": error,
         "mean_freq_mhz": mean / 1e6,
-        "lock_time_us": lock * 1e6,
         "analog_power_mw": power * 1e3,
         "divide_errors": len(wrong),
         "divide_periods": len(counts),
         "mean_ratio": np.mean(counts[whole[:-1] > SETTLED]),
-    }, wrong
+    }
+    if lock is not None:
+        values["lock_time_us"] = lock * 1e6
+    return values, wrong
 
 
 def main():

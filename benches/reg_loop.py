@@ -1,19 +1,9 @@
-"""Regulator loop gain by Tian's probe with the VCO (and its lvlup) as the load, in every band (schematic).
+"""Regulator loop gain by Tian's probe with the VCO and its lvlup as the load, in every band.
 
-The ring at its DC point (all three stages at mid-rail) draws about three times its running current, which
-would put the pass device's pole too high (DR-10). So for each band:
-- a transient at vctrl = 0.5 V gives the running average current into the VCO's vreg pin;
-- the AC deck clamps the ring node out_p to vss through 100 ohm: one stage then sources its starving
-  current into the clamp and the others are static, close to the running condition's one edge at a time
-  (about 10 % below it, the crowbar and lvlup currents being absent). The clamp's voltage is then raised by a
-  DC sweep until the next stage starts to conduct and the DC current equals the running one; vctrl stays at
-  0.5 V. The match is checked to be within 10 % and printed.
-Tian's probe sits between the pass device's drain (the instance xmp in reg) and vreg, which breaks both
-the divider path and the Miller path through the cascode. The bench adds a port to a copy of the reg
-subcircuit for it; the cell itself is unchanged.
-
-Prints per band phase_margin_deg (judged, each line), ugf_mhz_bandN and dc_match_pct_bandN, and
-i_run_ua_bandN, i_dc_ua_bandN.
+A ring at its DC point draws about three times its running current, which would put the pass device's
+pole too high. So the ring node is clamped through 100 ohm and the clamp voltage is swept until the DC
+current equals the running average from a transient in the same band; the match is printed. The probe
+sits between the pass device's drain and vreg, in a copy of the reg subcircuit that gains a port there.
 """
 
 import os

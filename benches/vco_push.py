@@ -1,16 +1,8 @@
-"""Supply pushing of the VCO through the regulator, DC to 2 MHz (schematic VCO, regulator and lvlup).
+"""Supply pushing of the VCO through the regulator, DC to 2 MHz, at the searched band.
 
-At the searched band, vctrl held at 0.5 V through the filter's impedance:
-- DC: vdd steps +50 mV and then -100 mV (to -50 mV) from nominal; mean frequency after each settles.
-- ripple: 20 mV on vdd at 2 MHz (two periods), 1 MHz (one period) and 0.2 MHz (half a period, run as
-  four quarter-long pieces, each from its own operating point, which holds at 0.2 MHz where the
-  regulator settles in well under 1 % of a period).
-The per-cycle frequency of the ring node is fitted with a + b sin + c cos at the ripple frequency;
-push = sqrt(b^2 + c^2) / 20 mV. push_mhz_per_v is the worst case; each case is printed too.
-dfdvreg_mhz_per_v: the VCO (with its lvlup load) alone, vreg from an ideal source stepped 0.88 -> 0.92 V.
-
-The ripple runs use reltol = 1e-3 (the decks' own option, after the header): against 1e-4 the ring's
-frequency moved by under 0.05 % and the cost by a factor of 1.7.
+The 0.2 MHz ripple runs as four quarter-period pieces, each from its own operating point, which holds
+because the regulator settles in well under 1 % of a period. The ripple runs use reltol = 1e-3: against
+1e-4 the ring's frequency moved by under 0.05 % and the cost fell by a factor of 1.7.
 """
 
 import os

@@ -1,21 +1,7 @@
-* reg: two-stage Miller regulator, vreg = 0.9 V for the VCO.
-* ports: ibias_reg vreg vdd vss
-*
-* Reference: ibias_reg (10 uA from the bench, scaled by 260 ohm / rsh) flows
-* through 4 x 22.5 kohm rppd to vss (no mirror from vdd); the 0.675 V tap is
-* RC-filtered (xrf, xcf: about 0.5 us) and compared with 3/4 of vreg.
-* First stage: degenerated nmos pair, pmos mirror load (xm3, xm4 from vdd) with
-* pmos cascodes xm5, xm6. The cascode gates sit on the 0.45 V tap of the
-* reference string, so c1 and c2 are vss-referenced low-impedance nodes.
-* Miller capacitance xcc runs from vreg into c2 and reaches the pass gate o through
-* the cascode xm6: o is loaded only by the vdd-referenced mirror and the pass
-* device's own gate capacitance, so it follows vdd at ripple frequencies.
-* Pass device xmp: 1000/0.5 um, saturated (gm/gds about 20) at 0.17 V and 1.3 mA at
-* slow and slow_cold. xco: 150 pF at vreg.
-* Quiescent: first stage about 15 uA, divider 3 uA.
-
 .subckt reg ibias_reg vreg vdd vss
 * reference string and filter
+* ibias_reg through the string to vss, no mirror from vdd; the 0.675 V tap is
+* compared with 3/4 of vreg and the 0.45 V tap biases the load cascodes
 xrr1 ibias_reg tap vss rppd w=1.0u l=86.787u b=0
 xrr2 tap tcas vss rppd w=1.0u l=86.787u b=0
 xrr3 tcas tm vss rppd w=1.0u l=86.787u b=0
@@ -38,9 +24,10 @@ xm3 c1 nt vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.7
 xm5 nt tcas c1 vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xm4 c2 nt vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xm6 o tcas c2 vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* Miller capacitance through the cascode node c2
+* miller capacitance through the cascode node c2, so the pass gate o sees only
+* the vdd-referenced mirror and follows vdd at ripple frequencies
 xcc vreg c2 cap_cmim w=25.82u l=25.82u m=2
-* pass device and output capacitor
+* pass device, sized for 0.17 V of headroom at 1.3 mA at slow
 xmp vreg o vdd vdd sg13_lv_pmos w=1000u l=0.5u ng=100 as=193p ad=190p ps=1059u pd=1038u
 xco vreg vss cap_cmim w=29.88u l=29.88u m=112
 * wire estimates

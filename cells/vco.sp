@@ -1,26 +1,7 @@
-* vco: three current-starved inverters on vreg with a 2-bit band and a vctrl V-to-I.
-* ports: vctrl band1 band0 vreg out_p vss
-*
-* Supply rejection. At a fixed starving bias this ring's frequency hardly depends
-* on vreg (each stage starts to slew when its input crosses a threshold, so the
-* swing that matters is set by the thresholds, not by vreg). Starving currents
-* that scale with vreg would therefore add about +170 MHz/V (measured on this
-* ring). The starving reference is instead Vgs/R: the amplifier (xma..xmlb)
-* holds x at the gate-source voltage of xmd, so i(xmx) = vgs(xmd)/r(xr0). ss
-* raises vgs and rppd's wcs raises R together, so the current holds within a few
-* percent over the corners. xrn feeds a little current from vreg into x, which
-* lowers i(xmx) as vreg rises; it trims the ring's remaining positive
-* sensitivity (about +90 MHz/V at fixed bias) to a few tens of MHz/V.
-*
-* Band. The bits switch extra fingers into the mirrors that sum the reference and
-* the vctrl current into the diode g, so one band step scales both by about 9 %.
-* Kvco relative to f is then the same in every band.
-*
-* vctrl drives the gate of xmc only. xmi0 keeps a floor current in xmc so that its
-* 1/gm stays small beside xrc (a linear Kvco down to 0.4 V).
-
 .subckt vco vctrl band1 band0 vreg out_p vss
-* --- reference: i(xmx) = vgs(xmd) / r0 - (vreg - vgs) / rn, about 17 uA
+* reference, about 17 uA: i(xmx) = vgs(xmd) / r0 - (vreg - vgs) / rn
+* the starving current is vgs/r rather than proportional to vreg, because at a
+* fixed bias this ring's frequency barely moves with vreg; xrn trims the rest
 xr0 x vss vss rppd w=1.0u l=61.637u b=0
 xrn vreg x vss rppd w=1.0u l=289.921u b=0
 xmx x gp vreg vreg sg13_lv_pmos w=25u l=1u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u

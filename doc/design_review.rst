@@ -145,3 +145,13 @@ Second review
      - ``cp_loop`` also breaks the buffer's loop, in both settings at 0.3,
        0.5 and 0.7 V with the pump as its load, and prints every margin.
      - Row ``cp_amp_stability`` (``cp_loop``), which judges both amplifiers.
+
+Changes since the review
+------------------------
+
+The VCO's starving reference departs from the plan. At a fixed bias this ring's
+frequency barely falls with vreg, so starving currents proportional to vreg
+(the fix of DR-4) overcompensate by +142 to +170 MHz/V in simulation. The cell
+uses a Vgs/R reference trimmed by a resistor from vreg instead. The change
+has not had an independent review yet; it stands in ``signoff/pending`` as
+``review_vco_reference``.

@@ -37,6 +37,16 @@ runs at the corner named.
 |---|---|---|
 | Frequency rose with vreg, +142 to +170 MHz/V, with starving currents proportional to vreg | In this ring the frequency barely falls with vreg at a fixed bias, so the proportional currents overcompensate | Starving reference Vgs/R (an amplifier holds a node at a diode's Vgs across rppd), trimmed by a resistor from vreg |
 | vreg/vdd about -3 dB at 2 MHz | Cascode gates referenced to vdd let the Miller current follow vdd | Cascode gates on the 0.45 V tap of the reference string |
+| Pushing 40.6 MHz/V at typ, 92.9 at slow_cold, 55.0 at fast (first attempt at the push row) | The resistor trim of df/dvreg holds only at typ (+60 MHz/V, but +337 at slow_cold and -123 at fast), its loop is too slow for 2 MHz, and vreg/vdd is only -12.8 dB at 2 MHz with a loop gain of about 2.5 there | Open; the row stays pending |
+| Second attempt at the push row: ring on its own rail fed by a shared cascoded source | A single uncascoded rail source gave 83 MHz/V at typ; with the cascode, df/dvreg fell to +39 MHz/V at typ, but Kvco rose to 200 MHz/V and the band search stalled in the transient operating point at fast | Not merged; the candidate needs the fast-corner start and a Kvco trim before vco_push can judge it |
+
+## PFD, lean cell
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Reset pulse 474 ps at typ, 671 ps at slow, with TSPC flip-flops | The uq inverter drove both the reset gate and the upb inverter and was too slow | uq inverter and the state-clearing nmos enlarged |
+| Pulse spread 2.2:1 from slow to fast with a shorter RC | Gate delay dominated the pulse | Output stages fall faster than they rise, and the RC lengthened again: 224-370 ps over the corners |
+| up/dn mismatch up to 67 ps | The dn skew kept from the previous cell | Removed: up and dn within 7 ps |
 
 ## Divider and modulator
 
