@@ -15,6 +15,7 @@ BIAS_BAND = 0.02
 PUMP_BAND = 0.10
 RUNNING = 0.5
 FINAL = 200e-9
+AVERAGE = 100e-9
 
 
 def last_exit(t, v, final, band):
@@ -25,6 +26,16 @@ def last_exit(t, v, final, band):
     if outside[-1] == t.size - 1:
         raise measure.MeasureError("the waveform ends outside its band")
     return t[outside[-1] + 1]
+
+
+def moving_average(t, v, span):
+    """Mean of v over the last span before each sample; the first span is left out."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size < 2 or t[-1] - t[0] <= span:
+        raise measure.MeasureError("the waveform is shorter than the averaging span")
+    charge = np.concatenate([[0], np.cumsum((v[1:] + v[:-1]) / 2 * np.diff(t))])
+    keep = t >= t[0] + span
+    return t[keep], (charge[keep] - np.interp(t[keep] - span, t, charge)) / span
 
 
 def running_since(t, out, level, nominal):
@@ -40,9 +51,11 @@ def running_since(t, out, level, nominal):
 
 def figures(t, vreg, out, up, bias, vdd):
     end = t >= t[-1] - FINAL
+    # the pump current carries the ring's ripple, so it is judged as a mean over a reference period
+    tm, mean_up = moving_average(t, up, AVERAGE)
     settled = {
         "vreg": last_exit(t, vreg, np.mean(vreg[end]), VREG_BAND),
-        "pump": last_exit(t, up, np.mean(up[end]), BIAS_BAND),
+        "pump": last_exit(tm, mean_up, np.mean(up[end]), BIAS_BAND),
         "vco": running_since(t, out, vdd / 2, 403e6),
     }
     errors = {"pump_error_pct": (np.mean(up[end]) / np.mean(bias[end]) - 1) * 100}

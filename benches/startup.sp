@@ -4,7 +4,7 @@ startup: regulator, pump bias and vco from a supply ramp, every node from 0 V
 
 * supply ramp and reset, released once vreg has settled
 vdd vdd 0 pwl(0 0 1u {vdd})
-vrst rst_source 0 pwl(0 0 1u {vdd} 2u {vdd} 2.0001u 0)
+vrst rst_source 0 pwl(0 0 1u {vdd} 3u {vdd} 3.0001u 0)
 rrst rst_source rst 1k
 xbias ibias_reg ibias_source vdd bench_bias
 vsense ibias_source ibias_cp 0
@@ -20,13 +20,15 @@ xlvl ring vreg out vdd 0 lvlup
 cout out 0 25f
 
 * sense pump: one leg on the same bias, up, into 0.5 V; the servo holds down
-* to up, and up is the current that a collapsed servo would lose
-xup vdd 0 0 vdd vdd vbp vbpc vbn vbnc vrep up_out vdd 0 cp
+* to up, and up is the current that a collapsed servo would lose. its dump
+* side goes to a copy of vctrl, so that it does not load the real vrep
+xup vdd 0 0 vdd vdd vbp vbpc vbn vbnc vrep_sense up_out vdd 0 cp
+esense vrep_sense 0 vctrl 0 1
 vup up_out 0 0.5
 
 .control
 save v(vreg) v(out) v(vctrl) i(vup) i(vsense)
-tran 250p 3.5u uic
+tran 250p 6u uic
 wrdata startup.data v(vreg) v(out) v(vctrl) i(vup) i(vsense)
 .endc
 .end

@@ -42,3 +42,23 @@ def test_running_since_fails_on_a_stopped_ring():
     out = np.where((t < 2e-6) & (((t * 400e6) % 1) < 0.5), 1.2, 0.0)
     with pytest.raises(MeasureError):
         startup.running_since(t, out, 0.6, 403e6)
+
+
+def test_moving_average_of_a_ripple_is_its_mean():
+    t = np.linspace(0, 1e-6, 10001)
+    v = 5e-6 + 1e-6 * np.sin(2 * np.pi * 50e6 * t)
+    tm, mean = startup.moving_average(t, v, 100e-9)
+    assert tm[0] == pytest.approx(100e-9)
+    assert np.allclose(mean, 5e-6, rtol=1e-3)
+
+
+def test_moving_average_follows_a_step_after_one_span():
+    t = np.linspace(0, 1e-6, 10001)
+    tm, mean = startup.moving_average(t, np.where(t < 0.5e-6, 0.0, 1.0), 100e-9)
+    assert np.interp(0.55e-6, tm, mean) == pytest.approx(0.5, abs=1e-3)
+    assert np.interp(0.65e-6, tm, mean) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_moving_average_needs_a_long_enough_waveform():
+    with pytest.raises(MeasureError):
+        startup.moving_average(np.linspace(0, 50e-9, 11), np.ones(11), 100e-9)
