@@ -128,13 +128,16 @@ def figures(waves, vdd, vddd):
     values = {
         "freq_error_pct": error,
         "mean_freq_mhz": mean / 1e6,
-        "analog_power_mw": power * 1e3,
         "divide_errors": len(wrong),
         "divide_periods": len(counts),
         "mean_ratio": np.mean(counts[whole[:-1] > SETTLED]),
     }
+    # power counts only for a locked loop
     if lock is not None:
         values["lock_time_us"] = lock * 1e6
+        values["analog_power_mw"] = power * 1e3
+    else:
+        values["unlocked_power_mw"] = power * 1e3
     return values, wrong
 
 

@@ -63,6 +63,7 @@ def test_a_loop_off_frequency_reads_its_error():
     values, _ = loop.figures(waves, VDD, VDD)
     assert values["freq_error_pct"] == pytest.approx((410 / 403 - 1) * 100, rel=1e-3)
     assert "lock_time_us" not in values
+    assert "analog_power_mw" not in values and values["unlocked_power_mw"] == pytest.approx(1.2, rel=1e-3)
 
 
 def test_a_period_that_miscounts_is_caught():
