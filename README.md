@@ -50,10 +50,10 @@ machine. CI repeats them in full with `signoff run`.
 
 Every divider period of every loop run held exactly 32 + P VCO edges (74 to 76
 periods a corner, mean ratio 40.24 to 40.29), so the modulator and the divider
-work in the loop. The loop fails in the pump bias: the acquisition overshoot
-takes vctrl above the 0.3-0.7 V range of the current-matching servo, where up
-and down no longer match, and vctrl runs to the rail. `doc/failures.md` keeps
-the cause.
+work in the loop. The loop fails in the PFD. Each of its outputs is a NAND of
+its clock and its state node, so dn lasts only while fdiv is high, one VCO
+period, and a lead of fdiv ends as a long up pulse. vctrl then runs to the
+rail. `doc/failures.md` keeps the cause.
 
 The rows of the model, the modulator's bench and its flow are not built yet
 and stand in `signoff/pending` with the parts that are still missing.
