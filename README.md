@@ -33,7 +33,11 @@ rows come from `signoff sim signoff/curlo.toml loop --corner
 typ,slow,slow_cold,fast`, the start-up row from the same command on the
 `startup` bench, and the other rows from `signoff run signoff/curlo.toml`
 with the loop bench left out, all on the cells of this commit and on this
-machine. CI repeats them in full with `signoff run`.
+machine. In those loop runs the bench stopped at the missing lock time before
+printing its figures, so the figures below were read from each run's saved
+waveforms by the bench's own `figures` after the run; the bench now prints them
+without a lock. The fast corner had not finished. CI repeats every row with
+`signoff run`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
