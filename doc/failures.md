@@ -65,6 +65,6 @@ runs at the corner named.
 |---|---|---|
 | The loop would have taken about 6 hours of CPU for 7.6 µs | About 700 PSP devices, about 10 µs each a Newton iteration, and steps of 20 ps forced by the transient's step argument | Pump legs 1-9 share one set of switches (208 to 62 MOS), the lean divider (298 to 143 MOS), reltol 2e-3 in the loop deck and no step limit below the reference edges; reltol 1e-2 stopped with a time step too small |
 | Start-up bench stopped with a time step too small on rst | reltol 1e-3 in the deck | The kit's header settings (gear, reltol 1e-4) |
-| No lock at typ, slow and slow_cold: the VCO ends 8.62 %, 4.78 % and 7.74 % high, with vctrl near 1.0-1.1 V | In the lean PFD each output is a NAND of its clock and its state node, so dn lasts only while fdiv is high, one VCO period, and falls before the reset. When fdiv leads, up then stays high until the next fdiv edge, so a lead raises vctrl and the loop runs to the rail. The cell was checked with clocks of 50 % duty, never with the divider's short fdiv pulse | Open; the flip-flops need a held output (the previous static cell, 99 MOS, showed normal acquisition at typ for the first 1.3 µs), and the PFD bench needs the real fdiv pulse |
+| No lock at typ, slow and slow_cold: the VCO ends 8.62 %, 4.78 % and 7.74 % high, with vctrl near 1.0-1.1 V | In the lean PFD each output is a NAND of its clock and its state node, so dn lasts only while fdiv is high, one VCO period, and falls before the reset. When fdiv leads, up then stays high until the next fdiv edge, so a lead raises vctrl and the loop runs to the rail. The cell was checked with clocks of 50 % duty, never with the divider's short fdiv pulse | Open; the flip-flops need a held output, and the PFD's own bench the real fdiv pulse. The same loop deck at typ with the previous static cell (99 MOS), run outside signoff for its first 1.45 µs, acquired normally: 403 MHz from about 1.1 µs, fdiv within 6.5 ns of ref, vctrl settling near 0.53 V |
 | Start-up sense pump read 45 % above nominal | The sense pump's dump side sank its current from the real vrep, whose buffer drives only 3-7 µA | The sense pump dumps into a bench copy of vctrl: 0.2 % from nominal at the end, at slow |
 | Start-up settles at 5.58 µs at slow, against 5 µs | The pump current overshoots to 153 % of nominal while vreg rises, and the matching amplifier, with 10 pF on the replica node, takes about 2.5 µs to pull it back; vreg itself creeps into its 2 % band only at 3.3 µs | Open; the row stays pending |
