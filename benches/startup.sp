@@ -2,7 +2,7 @@ startup: regulator, pump bias and vco from a supply ramp, every node from 0 V
 
 .include bias.inc
 
-* supply ramp and reset, released once vreg has settled
+* supply ramp, and reset released at 3 us, about where vreg reaches its 2 % band
 vdd vdd 0 pwl(0 0 1u {vdd})
 vrst rst_source 0 pwl(0 0 1u {vdd} 3u {vdd} 3.0001u 0)
 rrst rst_source rst 1k

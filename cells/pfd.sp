@@ -12,6 +12,9 @@ xmu2p0 uqb ua vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u 
 xmu2p1 uqb ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * flip-flop on fdiv
+* dqb is a nand of fdiv and the state, so dn falls with fdiv, one vco period
+* after it rises; with the divider's short fdiv pulse a lead of fdiv then ends
+* as a long up pulse, and the loop does not lock (doc/failures.md)
 xmd1p0 d1_0 clr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmd1p1 da fdiv d1_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmd1n0 da clr vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
