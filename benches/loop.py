@@ -26,6 +26,7 @@ SETTLED = 4e-6
 MEAN_CYCLES = 32
 SLIDING_CYCLES = 16
 LOCK_BAND = 0.002
+ITERATIONS = re.compile(r"^Transient iterations = (\d+)$", re.M)
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|could not find|unknown subckt", re.I | re.M)
 PROBES = ["out", "fdiv", "ref", "p4", "p3", "p2", "p1", "p0", "xdut.vctrl", "xdut.vreg"]
 
@@ -62,12 +63,15 @@ xmash fdiv rst p4 p3 p2 p1 p0 vddd 0 mash_cosim
 cout out 0 20f
 
 * the loop itself holds the mean frequency and the divide check catches any
-* logic slip, so the looser tolerance costs no accuracy in what is measured
+* logic slip, so the looser tolerance costs no accuracy in what is measured.
+* trap and ngspice's xtrtol would each save a quarter or more of the newton
+* iterations, but both stopped runs with a time step too small (doc/failures.md)
 .option reltol=2e-3
 
 .control
 save {saves}
 tran 250p {STOP}
+rusage traniter tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata {data} {saves}
@@ -84,7 +88,19 @@ def run(path, log):
     text = Path(log).read_text(errors="replace")
     if done.returncode or ERRORS.search(text):
         sys.exit(f"ngspice failed on {path.name}, see {log}: " + "; ".join(ERRORS.findall(text)[:3]))
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    try:
+        count = iterations(text)
+    except ValueError as problem:
+        sys.exit(f"{log}: {problem}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), count
+
+
+def iterations(log):
+    """Newton iterations of the one transient in an ngspice log, from rusage traniter."""
+    found = ITERATIONS.findall(log)
+    if len(found) != 1:
+        raise ValueError(f"the log gives the transient's newton iterations {len(found)} times, not once")
+    return int(found[0])
 
 
 def read(data):
@@ -155,8 +171,9 @@ def main():
     data = folder / "loop.data"
     path = folder / "loop.sp"
     path.write_text(deck(header, netlist, band, data))
-    cpu = run(path, folder / "loop.log")
+    cpu, count = run(path, folder / "loop.log")
     print(f"cpu_s = {cpu:.0f}")
+    print(f"nr_iterations = {count}")
 
     values, wrong = figures(read(data), vdd, float(os.environ["SIGNOFF_VDDD"]))
     for name, value in values.items():

@@ -146,6 +146,116 @@ Second review
        0.5 and 0.7 V with the pump as its load, and prints every margin.
      - Row ``cp_amp_stability`` (``cp_loop``), which judges both amplifiers.
 
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read again as netlists and benches, with its CI
+figures and failure notes, by reviewers who had no part in its blocks. Rows
+DR-13 to DR-22 are estimates from reading. Each must be shown first by the
+shortest simulation that would show it, and is entered as not reproduced where
+that run does not fail. None of them has been run yet, so each stands as open
+with the pending row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 28 26
+
+   * - DR
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 12
+     - serious
+     - In the lean PFD each output was a NAND of its clock and its state
+       node. The divider's fdiv is high for one VCO period, so dn ended when
+       fdiv fell and a lead of fdiv became a long up pulse. vctrl ran to the
+       rail at typ, slow and slow_cold.
+     - The second stage of each flip-flop is a static latch,
+       not(state and (clock or output)), so each output holds from its clock's
+       edge until the clear. ``model/size_pfd.py`` drives fdiv with the
+       divider's 2.48 ns pulse, with leads of either input from 0.1 to 50 ns.
+     - Rows ``lock_typ`` and ``lock`` (``loop``). With the held outputs the
+       loop locks at typ in ``signoff sim signoff/curlo.toml loop --corner
+       typ``: 0.019 %, lock time 3.18 µs, 0 divide errors in 71 periods. A PFD
+       bench with rows of its own is not built yet (``pfd_bench`` in
+       ``signoff/pending``).
+   * - 13
+     - serious
+     - The ring is not starved on a 0.9 V rail, so df/dvreg is +337 MHz/V at
+       slow_cold, +60 at typ and -123 at fast, and no trim resistor holds it
+       at every corner.
+     - A ring starved from one shared, cascoded PMOS source on vreg into the
+       inverters' own rail, lvlup from two ring phases.
+     - Open. Row ``push`` in ``signoff/pending``.
+   * - 14
+     - serious
+     - The regulator's load cascodes have their bulks on vdd, so body effect
+       moves the Miller node with vdd.
+     - The cascodes' bulks on their own sources.
+     - Open. Row ``push``.
+   * - 15
+     - moderate
+     - ibias_reg sits at 0.90 V, leaving the SoC's source 0.18 V at 1.08 V,
+       and the bench's ideal source hides it.
+     - The ibias_reg node at most 0.7 V, both bias pins fed through kit PMOS
+       mirrors in every bench.
+     - Open. Row ``push``.
+   * - 16
+     - moderate
+     - ``vco_push`` steps vdd by ±50 mV from the corner's supply, outside the
+       operating range at slow, slow_cold and fast.
+     - Steps inward at the ends of the range.
+     - Open. Row ``push``.
+   * - 17
+     - serious
+     - The loop takes 62 to over 95 CPU minutes a corner and the whole CI
+       95.5 minutes against a hard limit of 120.
+     - At most 300 PSP devices in the loop, trtol restored and trap where
+       the loop then runs to its end at every corner; the loop prints its CPU
+       seconds and Newton iterations.
+     - Partly. ``loop`` prints ``cpu_s`` and ``nr_iterations``: 2130 s and
+       966574 at typ, with gear and trtol 1. Trap stopped with a time step
+       too small at typ and fast, and ``set xtrtol=7`` at every corner where it
+       was run: typ, slow, slow_cold and fast under trap, typ and fast under
+       gear (``doc/failures.md``). Neither is used. The loop deck still holds
+       354 PSP devices. ``loop_cpu`` in ``signoff/pending``.
+   * - 18
+     - moderate
+     - The VCO's starving reference is a feedback amplifier that no bench
+       probes.
+     - A loop-gain probe at every corner with a row of the project's own.
+     - Open. ``review_vco_reference`` in ``signoff/pending``.
+   * - 19
+     - serious
+     - The PFD's upb pull-down drives the shared 36 µm up switch through a
+       pass gate and is too slow at slow_cold, so the pump's gain near the lock
+       point steps with the phase.
+     - Local gate buffers inside cp for the out and dump switches, identical
+       on both sides.
+     - Open. ``pump_transient`` in ``signoff/pending``.
+   * - 20
+     - moderate
+     - With dn leading in wide the legs dump 50 µA into vrep, whose buffer
+       sinks at most 7 µA, so up and down gains differ by 1.6 to 1.8 % with
+       phase.
+     - A transient pump bench with PFD-shaped pulses and a row of its own.
+     - Open. ``pump_transient``.
+   * - 21
+     - moderate
+     - Narrow to wide while locked: the parked cascode gates of legs 1 to 9
+       share charge with vbnc and vbpc and cut the pump for about three
+       reference cycles.
+     - Every leg's cascode gates tied to vbpc and vbnc for good, legs 1 to 9
+       disabled by steering.
+     - Open. ``pump_transient``.
+   * - 22
+     - moderate
+     - The start-up bench senses the pump with a whole cp instance, whose ten
+       sources slow vbn.
+     - One sense leg, a copy of leg 0, on the wide lines.
+     - Open. Row ``startup`` in ``signoff/pending``.
+
 Changes since the review
 ------------------------
 

@@ -16,7 +16,9 @@ CORNERS = {
     "slow_cold": ("ss", "wcs", 1.08, -20),
     "fast": ("ff", "bcs", 1.32, -20),
 }
-OFFSETS_NS = (-20, -2, -0.5, -0.1, 0, 0.1, 0.5, 2, 20)
+OFFSETS_NS = (-50, -45, -20, -2, -0.5, -0.1, 0, 0.1, 0.5, 2, 20, 45, 50)
+# fdiv is the first 2/3 cell's modout, high for one vco period
+FDIV_HIGH_NS = 1e3 / 403
 
 
 def header(corner, title):
@@ -49,7 +51,7 @@ xpump up upb dn dnb 0 vbp vbpc vbn vbnc vrep ctl vdd 0 cp
 def pulse_deck(corner):
     vdd = CORNERS[corner][2]
     return header(corner, f"pfd reset pulse at {corner}") + f"""vref refi 0 pulse(0 {vdd} 100n 80p 80p 49.92n 100n)
-vdiv fdivi 0 pulse(0 {vdd} 100n 80p 80p 49.92n 100n)
+vdiv fdivi 0 pulse(0 {vdd} 100n 80p 80p {FDIV_HIGH_NS - 0.08:.3f}n 100n)
 .control
 set num_threads=1
 tran 0.1n 320n
@@ -78,11 +80,11 @@ def sweep_deck(corner, offset_ns):
     ref_delay = 100 + max(0.0, offset_ns)
     div_delay = 100 + max(0.0, -offset_ns)
     return header(corner, f"pfd phase offset {offset_ns} ns at {corner}") + f"""vref refi 0 pulse(0 {vdd} {ref_delay}n 80p 80p 49.92n 100n)
-vdiv fdivi 0 pulse(0 {vdd} {div_delay}n 80p 80p 49.92n 100n)
+vdiv fdivi 0 pulse(0 {vdd} {div_delay}n 80p 80p {FDIV_HIGH_NS - 0.08:.3f}n 100n)
 .control
 set num_threads=1
-tran 0.1n 300n
-meas tran charge integ i(vctl) from=180n to=280n
+tran 0.1n 360n
+meas tran charge integ i(vctl) from=240n to=340n
 let charge_fc = charge * 1e15
 echo "charge_fc = $&charge_fc"
 .endc
@@ -147,7 +149,7 @@ if __name__ == "__main__":
     FOLDER.mkdir(exist_ok=True)
     mode = sys.argv[1] if len(sys.argv) > 1 else "pulse"
     corners = sys.argv[2:] or list(CORNERS)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "2"))) as pool:
         if mode == "pulse":
             jobs = {corner: pool.submit(spice, f"pfd_{corner}.sp", pulse_deck(corner)) for corner in corners}
         elif mode == "sweep":

@@ -71,3 +71,15 @@ def test_a_period_that_miscounts_is_caught():
     # the first period after reset is left out, so period 20 is the 19th counted
     assert values["divide_errors"] == 1
     assert list(wrong) == [19]
+
+
+def test_newton_iterations_are_read_from_the_log():
+    log = "No. of Data Rows : 691\nTransient iterations = 12774\n\nTransient timepoints = 1009\n"
+    assert loop.iterations(log) == 12774
+
+
+@pytest.mark.parametrize("log", ["", "Transient iterations = \n", "Transient iterations = 5\nTransient iterations = 6\n",
+                                 "Total iterations = 12774\n"])
+def test_a_log_without_one_iteration_count_fails(log):
+    with pytest.raises(ValueError):
+        loop.iterations(log)

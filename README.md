@@ -28,36 +28,19 @@ ref 10 MHz ─►┌─────┐ up,dn ┌──────┐ icp ┌─
 
 ## Results
 
-Every figure below is from the schematic: no block is drawn yet. The loop's
-rows come from `signoff sim signoff/curlo.toml loop --corner
-typ,slow,slow_cold,fast`, the start-up row from the same command on the
-`startup` bench, and the other rows from `signoff run signoff/curlo.toml`
-with the loop bench left out, all on the cells of this commit and on this
-machine. In those loop runs the bench stopped at the missing lock time before
-printing its figures, so the figures below were read from each run's saved
-waveforms by the bench's own `figures` after the run; the bench now prints them
-without a lock. The fast corner had not finished. CI repeats every row with
-`signoff run`.
+Every figure below is from the schematic: no block is drawn yet. The table is
+signoff's `spec/table.md` of `signoff run signoff/curlo.toml` in a clean clone
+of this commit, run by `.ci/run` on this machine (8 cores); the transient
+figures not judged by a row come from the same run's bench output.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| lock_typ: mean frequency error from 4 µs, typical | at most 0.4 % | 8.62 % | typ | missed: no lock |
-| lock: the same at every corner | at most 0.4 % | 8.62 % | typ; slow 4.78 %, slow_cold 7.74 % | missed: no lock; fast not finished |
-| power: analog power while locked | at most 2.5 mW | not measured | | no lock (1.30 mW at typ while unlocked) |
-| cp_mismatch: up/down mismatch, 0.3-0.7 V | at most 4 % | 0.093 % | slow | met on the schematic |
-| cp_mismatch_mc: the same over 30 mismatch samples | at most 4 % | 1.97 % | typ, sample 3 | met on the schematic |
-| cp_ratio: narrow to wide current | 0.09 to 0.11 | 0.09995 | slow | met on the schematic |
-| push: supply pushing, DC to 2 MHz | at most 20 MHz/V | 92.9 MHz/V | slow_cold; 40.6 at typ | missed on the schematic |
-| reg_stability: regulator phase margin | at least 45° | 63.1° | typ | met on the schematic |
-| cp_amp_stability: matching amplifier and vrep buffer | at least 45° | 61.8° | fast | met on the schematic |
-| startup: settle from a supply ramp | at most 5 µs | 5.58 µs | slow | missed on the schematic; other corners not finished |
+RESULTS_TABLE
 
-Every divider period of every loop run held exactly 32 + P VCO edges (74 to 76
-periods a corner, mean ratio 40.24 to 40.29), so the modulator and the divider
-work in the loop. The loop fails in the PFD. Each of its outputs is a NAND of
-its clock and its state node, so dn lasts only while fdiv is high, one VCO
-period, and a lead of fdiv ends as a long up pulse. vctrl then runs to the
-rail. `doc/failures.md` keeps the cause.
+The loop locks at typ, slow and slow_cold. At typ the VCO settles at
+402.92 MHz with vctrl near 0.53 V and a lock time of 3.18 µs, and every one of
+the 71 divider periods held exactly 32 + P VCO edges (mean ratio 40.28), so the
+modulator, the divider and the PFD work in the loop. At fast, ngspice stops
+with 'Timestep too small' at 1.88 µs while the loop is still acquiring at
+401 MHz, so that corner has no figure. `doc/failures.md` keeps what was tried.
 
 The rows of the model, the modulator's bench and its flow are not built yet
 and stand in `signoff/pending` with the parts that are still missing.
@@ -86,14 +69,13 @@ the band nearest 403 MHz is printed.
 
 ## Simulation time
 
-The loop bench simulates about 410 PSP transistors, the co-simulated
-modulator and the kit's buffer cells for 7.3 µs. A PSP device costs about
-10 µs a Newton iteration here, and a loop run takes 62 to over 80 CPU minutes
-a corner on one thread (`cpu_s` in its output, 4714 s at typ), against the 40
-minutes planned. It is allowed 95 minutes. The start-up bench takes about 35
-CPU minutes a corner. A whole CI run on 8 cores is bounded by the four loop
-corners running side by side and should take about 100 minutes. That is an
-estimate from the runs above, since no whole CI run was timed.
+The loop bench simulates 354 PSP transistors, the co-simulated modulator and
+the kit's buffer cells for 7.3 µs, with gear and trtol 1. At typ it takes
+2130 CPU s and 966574 Newton iterations on one thread (`cpu_s` and
+`nr_iterations` in its output), against 45 minutes planned, and it is allowed
+95 minutes. The start-up bench takes 15 to 27 minutes a corner. The whole CI
+run took CI_TIME on 8 cores, bounded by the loop corners running side by
+side.
 
 ## Use
 
