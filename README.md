@@ -28,19 +28,34 @@ ref 10 MHz ─►┌─────┐ up,dn ┌──────┐ icp ┌─
 
 ## Results
 
-Every figure below is from the schematic: no block is drawn yet. The table is
-signoff's `spec/table.md` of `signoff run signoff/curlo.toml` in a clean clone
-of this commit, run by `.ci/run` on this machine (8 cores); the transient
-figures not judged by a row come from the same run's bench output.
+Every figure below is from the schematic, since no block is drawn yet. The
+table is signoff's `spec/table.md` of `signoff run signoff/curlo.toml`, run by
+`.ci/run` in a clean clone of this commit on this machine (8 cores). The lock
+times and the figures per corner are from the same run's bench output.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| lock_typ: mean frequency error from 4 µs, typical | at most 0.4 % | 0.019 % | typ | met on the schematic |
+| lock: the same at every corner | at most 0.4 % | 0.058 % over three corners | slow_cold; slow 0.016 %, typ 0.019 % | not measured at fast, where ngspice stopped at 1.88 µs |
+| power: analog power while locked | at most 2.5 mW | 1.19 mW | typ | met on the schematic |
+| lock_time_agreement: model against transistors | at most 20 % | | | model not built; lock time 3.18 µs at typ, 2.73 µs slow, 3.80 µs slow_cold |
+| cp_mismatch: up/down mismatch, 0.3-0.7 V | at most 4 % | 0.093 % | slow | met on the schematic |
+| cp_mismatch_mc: the same over 30 mismatch samples | at most 4 % | 1.97 % | typ, sample 3 | met on the schematic |
+| cp_ratio: narrow to wide current | 0.09 to 0.11 | 0.09995 | slow | met on the schematic |
+| push: supply pushing, DC to 2 MHz | at most 20 MHz/V | 92.9 MHz/V | slow_cold; 40.6 at typ | missed on the schematic |
+| reg_stability: regulator phase margin | at least 45° | 63.1° | typ | met on the schematic |
+| cp_amp_stability: matching amplifier and vrep buffer | at least 45° | 61.8° | fast | met on the schematic |
+| startup: settle from a supply ramp | at most 5 µs | 5.58 µs | slow; slow_cold 5.22, typ 4.82, fast 4.01 | missed on the schematic |
+| loop_stability, jitter, spur (model) | | | | not built |
+| mash_* (modulator bench), flow_* (its flow) | | | | not built |
 
 The loop locks at typ, slow and slow_cold. At typ the VCO settles at
 402.92 MHz with vctrl near 0.53 V and a lock time of 3.18 µs, and every one of
 the 71 divider periods held exactly 32 + P VCO edges (mean ratio 40.28), so the
 modulator, the divider and the PFD work in the loop. At fast, ngspice stops
 with 'Timestep too small' at 1.88 µs while the loop is still acquiring at
-401 MHz, so that corner has no figure. `doc/failures.md` keeps what was tried.
+401 MHz, so that corner has no figure and the row lock stays open.
+`doc/failures.md` keeps what was tried.
 
 The rows of the model, the modulator's bench and its flow are not built yet
 and stand in `signoff/pending` with the parts that are still missing.
@@ -49,7 +64,7 @@ and stand in `signoff/pending` with the parts that are still missing.
 
 | Cell | Ports | Job |
 |---|---|---|
-| `pfd` | ref fdiv rst up upb dn dnb vdd vss | tri-state PFD, reset pulse from an rppd and cap_cmim delay |
+| `pfd` | ref fdiv rst up upb dn dnb vdd vss | tri-state PFD, each output held from its clock's edge to the clear, reset pulse from an rppd and cap_cmim delay |
 | `cp` | up upb dn dnb narrow vbp vbpc vbn vbnc vrep out vdd vss | cascoded current-steering pump of ten 5 µA legs; narrow enables one |
 | `cp_bias` | ibias_cp vctrl narrow vbp vbpc vbn vbnc vrep vdd vss | pump bias, replica leg and current-matching amplifier, vrep buffer |
 | `lpf` | vctrl narrow rst vreg vdd vss | series R and C1, shunt C2; R × 3.2 in the narrow setting; precharge to 0.5 V while rst |
@@ -69,13 +84,13 @@ the band nearest 403 MHz is printed.
 
 ## Simulation time
 
-The loop bench simulates 354 PSP transistors, the co-simulated modulator and
-the kit's buffer cells for 7.3 µs, with gear and trtol 1. At typ it takes
-2130 CPU s and 966574 Newton iterations on one thread (`cpu_s` and
-`nr_iterations` in its output), against 45 minutes planned, and it is allowed
-95 minutes. The start-up bench takes 15 to 27 minutes a corner. The whole CI
-run took CI_TIME on 8 cores, bounded by the loop corners running side by
-side.
+The loop bench simulates 354 PSP transistors, the kit's buffer cells among
+them, and the co-simulated modulator for 7.3 µs, with gear and trtol 1. In the CI run above it
+took 2300 CPU s and 966574 Newton iterations at typ, 1881 s at slow and
+2127 s at slow_cold on one thread each (`cpu_s` and `nr_iterations` in its
+output), against 45 minutes planned, and it is allowed 95 minutes. The start-up
+bench takes 15 to 27 minutes a corner. The whole `.ci/run` took 43 minutes
+22 seconds on 8 cores, bounded by the loop corners running side by side.
 
 ## Use
 
