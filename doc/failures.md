@@ -67,6 +67,6 @@ runs at the corner named.
 | The loop would have taken about 6 hours of CPU for 7.6 µs | About 700 PSP devices, about 10 µs each a Newton iteration, and steps of 20 ps forced by the transient's step argument | Pump legs 1-9 share one set of switches (208 to 62 MOS), the lean divider (298 to 143 MOS), reltol 2e-3 in the loop deck and no step limit below the reference edges; reltol 1e-2 stopped with a time step too small |
 | Start-up bench stopped with a time step too small on rst | reltol 1e-3 in the deck | The kit's header settings (gear, reltol 1e-4) |
 | No lock at typ, slow and slow_cold: the VCO ends 8.62 %, 4.78 % and 7.74 % high, with vctrl near 1.0-1.1 V | In the lean PFD each output is a NAND of its clock and its state node, so dn lasts only while fdiv is high, one VCO period, and falls before the reset. When fdiv leads, up then stays high until the next fdiv edge, so a lead raises vctrl and the loop runs to the rail. The cell was checked with clocks of 50 % duty, never with the divider's short fdiv pulse | Each flip-flop holds its output until the clear (PFD table above). The loop then locks at typ: 0.019 % from 403 MHz, lock time 3.18 µs, 1.19 mW, 2130 CPU s |
-| Loop runs stopped with 'Timestep too small ... cause unrecorded' | Seen with trap (fast at 42 ns, typ at 4.13 µs), with `set xtrtol=7` under gear or trap (typ 1.65-2.22 µs, slow 3.29 µs, slow_cold 2.40 µs, fast 0.21-0.54 µs), and with trap and 200/500 ps bridge edges (fast, 1.81 µs). Without the modulator's XSPICE instances, gear with trtol 7 stops naming a node, ibias_reg (typ 0.70 µs, fast 0.40 µs) or rst (fast 1.61 µs). 100 fF on both bias pins did not remove them and itl4 = 100 changed nothing; gmin 1e-10, reltol 1e-3 or ideal bias sources each carried the typ case past 1.2 µs, where those short runs ended. Kit buffers driving ref and rst, under gear with trtol 1, stopped at fast at 2.86 µs. The cause is not found | The loop keeps gear with trtol at 1, as in the first circuit, which ran to its end at typ |
+| Loop runs stopped with 'Timestep too small ... cause unrecorded' | Seen with trap (fast at 42 ns, typ at 4.13 µs), with `set xtrtol=7` under gear or trap (typ 1.65-2.22 µs, slow 3.29 µs, slow_cold 2.40 µs, fast 0.21-0.54 µs), and with trap and 200/500 ps bridge edges (fast, 1.81 µs). Without the modulator's XSPICE instances, gear with trtol 7 stops naming a node, ibias_reg (typ 0.70 µs, fast 0.40 µs) or rst (fast 1.61 µs). 100 fF on both bias pins did not remove them and itl4 = 100 changed nothing; gmin 1e-10, reltol 1e-3 or ideal bias sources each carried the typ case past 1.2 µs, where those short runs ended. Kit buffers driving ref and rst, under gear with trtol 1, stopped at fast at 2.86 µs. The cause is not found | Open. The loop keeps gear with trtol at 1, as in the first circuit. It runs to its end at typ, slow and slow_cold and stops at fast at 1.88 µs, so the row lock stays pending |
 | Start-up sense pump read 45 % above nominal | The sense pump's dump side sank its current from the real vrep, whose buffer drives only 3-7 µA | The sense pump dumps into a bench copy of vctrl: 0.2 % from nominal at the end, at slow |
 | Start-up settles at 5.58 µs at slow, against 5 µs | The pump current overshoots to 153 % of nominal while vreg rises, and the matching amplifier, with 10 pF on the replica node, takes about 2.5 µs to pull it back; vreg itself creeps into its 2 % band only at 3.3 µs | Open; the row stays pending |
