@@ -27,7 +27,6 @@ MEAN_CYCLES = 32
 SLIDING_CYCLES = 16
 LOCK_BAND = 0.002
 ITERATIONS = re.compile(r"^Transient iterations = (\d+)$", re.M)
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|could not find|unknown subckt", re.I | re.M)
 PROBES = ["out", "fdiv", "ref", "p4", "p3", "p2", "p1", "p0", "xdut.vctrl", "xdut.vreg"]
 
 
@@ -86,13 +85,18 @@ def run(path, log):
         done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = Path(log).read_text(errors="replace")
-    if done.returncode or ERRORS.search(text):
-        sys.exit(f"ngspice failed on {path.name}, see {log}: " + "; ".join(ERRORS.findall(text)[:3]))
+    if done.returncode or band_search.ERRORS.search(text):
+        sys.exit(f"ngspice failed on {path.name}, see {log}: " + "; ".join(problems(text)[:3]))
     try:
         count = iterations(text)
     except ValueError as problem:
         sys.exit(f"{log}: {problem}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), count
+
+
+def problems(log):
+    """The log lines that make a run fail."""
+    return [line.strip() for line in log.splitlines() if band_search.ERRORS.search(line)]
 
 
 def iterations(log):

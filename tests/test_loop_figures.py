@@ -83,3 +83,13 @@ def test_newton_iterations_are_read_from_the_log():
 def test_a_log_without_one_iteration_count_fails(log):
     with pytest.raises(ValueError):
         loop.iterations(log)
+
+
+def test_a_failed_run_names_the_lines_of_its_log():
+    log = ("Initial Transient Solution\nvdd 1.32\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 1.87661e-06, timestep = 3.125e-22: cause unrecorded.\n"
+           "tran simulation(s) aborted\nError: incomplete or empty netlist\n")
+    assert loop.problems(log) == [
+        "doAnalyses: TRAN:  Timestep too small; time = 1.87661e-06, timestep = 3.125e-22: cause unrecorded.",
+        "tran simulation(s) aborted", "Error: incomplete or empty netlist"]
+    assert loop.problems("Transient iterations = 12774\n") == []

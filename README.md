@@ -53,8 +53,8 @@ The loop locks at typ, slow and slow_cold. At typ the VCO settles at
 402.92 MHz with vctrl near 0.53 V and a lock time of 3.18 µs, and every one of
 the 71 divider periods held exactly 32 + P VCO edges (mean ratio 40.28), so the
 modulator, the divider and the PFD work in the loop. At fast, ngspice stops
-with 'Timestep too small' at 1.88 µs while the loop is still acquiring at
-401 MHz, so that corner has no figure and the row lock stays open.
+with 'Timestep too small' at 1.88 µs while the loop is still acquiring (398
+to 401 MHz over its last 0.8 µs), so that corner has no figure and the row lock stays open.
 `doc/failures.md` keeps what was tried.
 
 The rows of the model, the modulator's bench and its flow are not built yet
@@ -89,7 +89,8 @@ them, and the co-simulated modulator for 7.3 µs, with gear and trtol 1. In the 
 took 2300 CPU s and 966574 Newton iterations at typ, 1881 s at slow and
 2127 s at slow_cold on one thread each (`cpu_s` and `nr_iterations` in its
 output), against 45 minutes planned, and it is allowed 95 minutes. The start-up
-bench takes 15 to 27 minutes a corner. The whole `.ci/run` took 43 minutes
+bench took 15 to 27 minutes a corner in `signoff sim` runs of each corner
+alone. The whole `.ci/run` took 43 minutes
 22 seconds on 8 cores, bounded by the loop corners running side by side.
 
 ## Use
