@@ -153,8 +153,9 @@ The first whole circuit was read again as netlists and benches, with its CI
 figures and failure notes, by reviewers who had no part in its blocks. Rows
 DR-13 to DR-22 are estimates from reading. Each must be shown first by the
 shortest simulation that would show it, and is entered as not reproduced where
-that run does not fail. None of them has been run yet, so each stands as open
-with the pending row that covers it.
+that run does not fail. Apart from DR-17, whose simulator settings were
+tried, none of them has been run yet, so each stands as open with the pending
+row that covers it.
 
 .. list-table::
    :header-rows: 1
