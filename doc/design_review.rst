@@ -216,8 +216,8 @@ row that covers it.
        the loop then runs to its end at every corner; the loop prints its CPU
        seconds and Newton iterations.
      - Partly. ``loop`` prints ``cpu_s`` and ``nr_iterations``: 966574
-       iterations at typ, 2130 s alone and 2300 s in the whole CI run, with
-       gear and trtol 1. The whole ``.ci/run`` took 43 minutes. Trap stopped with a time step
+       iterations at typ, 2130 s alone and 2297 s in the whole CI run, with
+       gear and trtol 1. The whole ``.ci/run`` took 42 minutes. Trap stopped with a time step
        too small at typ and fast, and ``set xtrtol=7`` at every corner where it
        was run: typ, slow, slow_cold and fast under trap, typ and fast under
        gear (``doc/failures.md``). Neither is used. The loop deck still holds

@@ -86,12 +86,12 @@ the band nearest 403 MHz is printed.
 
 The loop bench simulates 354 PSP transistors, the kit's buffer cells among
 them, and the co-simulated modulator for 7.3 µs, with gear and trtol 1. In the CI run above it
-took 2300 CPU s and 966574 Newton iterations at typ, 1881 s at slow and
-2127 s at slow_cold on one thread each (`cpu_s` and `nr_iterations` in its
+took 2297 CPU s and 966574 Newton iterations at typ, 1912 s at slow and
+2067 s at slow_cold on one thread each (`cpu_s` and `nr_iterations` in its
 output), against 45 minutes planned, and it is allowed 95 minutes. The start-up
 bench took 15 to 27 minutes a corner in `signoff sim` runs of each corner
-alone. The whole `.ci/run` took 43 minutes
-22 seconds on 8 cores, bounded by the loop corners running side by side.
+alone. The whole `.ci/run` took 41 minutes
+40 seconds on 8 cores, bounded by the loop corners running side by side.
 
 ## Use
 
