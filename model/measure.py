@@ -1,4 +1,4 @@
-"""Measurements on simulated waveforms: edges, frequency, lock time, divide ratio and power."""
+"""Measurements on simulated waveforms: edges, frequency, lock time, divide ratio, pulses, charge and power."""
 
 import numpy as np
 
@@ -121,15 +121,30 @@ def bits(t, levels, times, threshold):
     return word
 
 
-def mean_power(t, current, volts, start, stop):
-    """Mean power drawn from a supply of volts between start and stop; current flows out of the supply."""
-    t, current = _trace(t, current)
+def integral(t, v, start, stop):
+    """Integral of v over time from start to stop, trapezoidal on the waveform's own points."""
+    t, v = _trace(t, v)
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasureError("the window lies outside the waveform")
     grid = np.union1d(t[(t > start) & (t < stop)], [start, stop])
-    samples = np.interp(grid, t, current)
-    charge = np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid))
-    return volts * charge / (stop - start)
+    samples = np.interp(grid, t, v)
+    return np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid))
+
+
+def mean_power(t, current, volts, start, stop):
+    """Mean power drawn from a supply of volts between start and stop; current flows out of the supply."""
+    return volts * integral(t, current, start, stop) / (stop - start)
+
+
+def pulse_width(t, v, level, start, stop):
+    """Width of the one high pulse of v between start and stop, at level."""
+    rise = crossings(t, v, level, "rise")
+    fall = crossings(t, v, level, "fall")
+    rise = rise[(rise > start) & (rise < stop)]
+    fall = fall[(fall > start) & (fall < stop)]
+    if rise.size != 1 or fall.size != 1 or fall[0] < rise[0]:
+        raise MeasureError(f"{rise.size} rising and {fall.size} falling edges between {start:.4g} and {stop:.4g} s, not one pulse")
+    return fall[0] - rise[0]
 
 
 def cycle_frequency(t, v, level, start, stop):
