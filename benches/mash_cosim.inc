@@ -13,13 +13,18 @@ amash [clk rst_n hi lo hi lo lo lo
 + hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo]
 + [d4 d3 d2 d1 d0] mash
 
-* kit buffers on vddd drive the divider's p pins
-abuffer [d4 d3 d2 d1 d0] [a4 a3 a2 a1 a0] mash_dac
-xb4 p4 a4 vddd vss sg13g2_buf_1
-xb3 p3 a3 vddd vss sg13g2_buf_1
-xb2 p2 a2 vddd vss sg13g2_buf_1
-xb1 p1 a1 vddd vss sg13g2_buf_1
-xb0 p0 a0 vddd vss sg13g2_buf_1
+* kit inverters on vddd drive the divider's p pins, from the inverted word
+ainv4 d4 e4 mash_inv
+ainv3 d3 e3 mash_inv
+ainv2 d2 e2 mash_inv
+ainv1 d1 e1 mash_inv
+ainv0 d0 e0 mash_inv
+abuffer [e4 e3 e2 e1 e0] [a4 a3 a2 a1 a0] mash_dac
+xb4 p4 a4 vddd vss sg13g2_inv_1
+xb3 p3 a3 vddd vss sg13g2_inv_1
+xb2 p2 a2 vddd vss sg13g2_inv_1
+xb1 p1 a1 vddd vss sg13g2_inv_1
+xb0 p0 a0 vddd vss sg13g2_inv_1
 
 .model mash_adc adc_bridge(in_low=0.5 in_high=0.7 rise_delay=20p fall_delay=20p)
 .model mash_inv d_inverter(rise_delay=20p fall_delay=20p)
