@@ -23,6 +23,9 @@ RAMP = 80e-12
 REF_HIGH = 50e-9
 # fdiv is the first 2/3 cell's modout, high for one vco period
 FDIV_HIGH = 1 / 403e6
+# below this lead the pump's own switching charge, a few fC, can outweigh the
+# lead's charge, so the sign is judged from here on and the offset printed
+SIGN_FROM_NS = 0.1
 
 
 def edges(lead_ns, side):
@@ -92,7 +95,7 @@ def summary(rows):
     if len(zero) != 1:
         raise measure.MeasureError("the leads hold no single zero")
     _, up, dn, charge = zero[0]
-    wrong = [lead for lead, _, _, q in rows if lead != 0 and np.sign(q) != np.sign(lead)]
+    wrong = [lead for lead, _, _, q in rows if abs(lead) >= SIGN_FROM_NS and np.sign(q) != np.sign(lead)]
     return {
         "reset_ps": [min(u, d) * 1e12 for _, u, d, _ in rows],
         "width_difference_ps": abs(up - dn) * 1e12,

@@ -36,7 +36,7 @@ xmr1p1 r1_1 dq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xmr1p2 both_b rst r1_1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * rppd and mim set most of the delay, since their product spreads less
 * over corners than gate delay does
-xrd both_b late_b vss rppd w=1u l=18u b=0
+xrd both_b late_b vss rppd w=1u l=20u b=0
 xcd late_b vss cap_cmim w=3.6u l=3.6u
 * ratioed squarer: its pull-up is on for the whole delay, so clr rises only
 * when late_b has fallen near the nmos threshold; that threshold is a larger

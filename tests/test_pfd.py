@@ -86,6 +86,13 @@ def test_summary_counts_charge_against_the_lead_in_both_orders():
     assert values["width_difference_ps"] == pytest.approx(20)
 
 
+def test_sign_is_judged_from_the_smallest_lead_on():
+    rows = [(0, 300e-12, 300e-12, 3e-15), (-0.05, 300e-12, 350e-12, 1e-15), (-0.1, 300e-12, 400e-12, 1e-15)]
+    values, wrong = pfd.summary(rows)
+    assert wrong == [-0.1]
+    assert values["zero_lead_charge_fc"] == pytest.approx(3)
+
+
 def test_summary_without_a_zero_lead_fails():
     with pytest.raises(MeasureError):
         pfd.summary([(1, 1.3e-9, 300e-12, 40e-15)])
