@@ -19,11 +19,14 @@ xlvl ring vreg out vdd 0 lvlup
 * divider input and wire
 cout out 0 25f
 
-* sense pump: one leg on the same bias, up, into 0.5 V; the servo holds down
-* to up, and up is the current that a collapsed servo would lose. its dump
-* side goes to a copy of vctrl, so that it does not load the real vrep
-xup vdd 0 0 vdd vdd vbp vbpc vbn vbnc vrep_sense up_out vdd 0 cp
-esense vrep_sense 0 vctrl 0 1
+* sense leg: a copy of leg 0's up half on the same lines, its out switch on
+* into 0.5 V. up is the current that a collapsed servo would lose, and the
+* servo holds down to it
+xsp1 sa vbp vdd vdd sg13_lv_pmos w=34u l=4u ng=4 as=11.56p ad=11.56p ps=70.72u pd=70.72u
+xsp2 su vbpc sa vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+xspo up_out 0 su vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+csa sa 0 2f
+csu su 0 2f
 vup up_out 0 0.5
 
 .control

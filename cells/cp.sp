@@ -4,93 +4,79 @@
 xmi1 wide narrow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmi2 wide narrow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cascode gates of legs 1-9
-xmpcs vbpc_wide wide vbpc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpcp vbpc_wide wide vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmncs vbnc_wide wide vbnc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmncp vbnc_wide narrow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
 * leg 0
 xmp1_0 pa0 vbp vdd vdd sg13_lv_pmos w=34u l=4u ng=4 as=11.56p ad=11.56p ps=70.72u pd=70.72u
 xmp2_0 pu0 vbpc pa0 vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xmpo_0 out upb pu0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpd_0 vrep up pu0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmno_0 out dn pd0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnd_0 vrep dnb pd0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2_0 pd0 vbnc na0 vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmpo_0 out po0 pu0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpd_0 vrep pd0 pu0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmno_0 out no0 nd0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnd_0 vrep nd0g nd0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2_0 nd0 vbnc na0 vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmn1_0 na0 vbn vss vss sg13_lv_nmos w=16u l=9u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 
-* legs 1-9
-* each keeps its own source and cascode, so that its mismatch is drawn apart
-* from the others; the drains join and share one switch pair per side
-xmp1_1 pa1 vbp vdd vdd sg13_lv_pmos w=34u l=4u ng=4 as=11.56p ad=11.56p ps=70.72u pd=70.72u
-xmp2_1 pug vbpc_wide pa1 vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xmp1_2 pa2 vbp vdd vdd sg13_lv_pmos w=34u l=4u ng=4 as=11.56p ad=11.56p ps=70.72u pd=70.72u
-xmp2_2 pug vbpc_wide pa2 vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xmp1_3 pa3 vbp vdd vdd sg13_lv_pmos w=34u l=4u ng=4 as=11.56p ad=11.56p ps=70.72u pd=70.72u
-xmp2_3 pug vbpc_wide pa3 vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xmp1_4 pa4 vbp vdd vdd sg13_lv_pmos w=34u l=4u ng=4 as=11.56p ad=11.56p ps=70.72u pd=70.72u
-xmp2_4 pug vbpc_wide pa4 vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xmp1_5 pa5 vbp vdd vdd sg13_lv_pmos w=34u l=4u ng=4 as=11.56p ad=11.56p ps=70.72u pd=70.72u
-xmp2_5 pug vbpc_wide pa5 vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xmp1_6 pa6 vbp vdd vdd sg13_lv_pmos w=34u l=4u ng=4 as=11.56p ad=11.56p ps=70.72u pd=70.72u
-xmp2_6 pug vbpc_wide pa6 vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xmp1_7 pa7 vbp vdd vdd sg13_lv_pmos w=34u l=4u ng=4 as=11.56p ad=11.56p ps=70.72u pd=70.72u
-xmp2_7 pug vbpc_wide pa7 vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xmp1_8 pa8 vbp vdd vdd sg13_lv_pmos w=34u l=4u ng=4 as=11.56p ad=11.56p ps=70.72u pd=70.72u
-xmp2_8 pug vbpc_wide pa8 vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xmp1_9 pa9 vbp vdd vdd sg13_lv_pmos w=34u l=4u ng=4 as=11.56p ad=11.56p ps=70.72u pd=70.72u
-xmp2_9 pug vbpc_wide pa9 vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xmn2_1 pdg vbnc_wide na1 vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmn1_1 na1 vbn vss vss sg13_lv_nmos w=16u l=9u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-xmn2_2 pdg vbnc_wide na2 vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmn1_2 na2 vbn vss vss sg13_lv_nmos w=16u l=9u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-xmn2_3 pdg vbnc_wide na3 vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmn1_3 na3 vbn vss vss sg13_lv_nmos w=16u l=9u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-xmn2_4 pdg vbnc_wide na4 vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmn1_4 na4 vbn vss vss sg13_lv_nmos w=16u l=9u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-xmn2_5 pdg vbnc_wide na5 vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmn1_5 na5 vbn vss vss sg13_lv_nmos w=16u l=9u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-xmn2_6 pdg vbnc_wide na6 vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmn1_6 na6 vbn vss vss sg13_lv_nmos w=16u l=9u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-xmn2_7 pdg vbnc_wide na7 vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmn1_7 na7 vbn vss vss sg13_lv_nmos w=16u l=9u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-xmn2_8 pdg vbnc_wide na8 vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmn1_8 na8 vbn vss vss sg13_lv_nmos w=16u l=9u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-xmn2_9 pdg vbnc_wide na9 vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmn1_9 na9 vbn vss vss sg13_lv_nmos w=16u l=9u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+* legs 1-9, one device of nine at each position
+* m=9 keeps leg 0's fingers, so the ratio is exact by geometry and the kit
+* draws the mismatch of nine legs in parallel
+xmp1_g pag vbp vdd vdd sg13_lv_pmos w=34u l=4u ng=4 m=9 as=11.56p ad=11.56p ps=70.72u pd=70.72u
+xmp2_g pug vbpc pag vdd sg13_lv_pmos w=20u l=1u ng=2 m=9 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+xmpo_g out pog pug vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpd_g vrep pdg pug vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmno_g out nog ndg vss sg13_lv_nmos w=2u l=0.13u ng=1 m=9 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnd_g vrep ndgg ndg vss sg13_lv_nmos w=2u l=0.13u ng=1 m=9 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2_g ndg vbnc nag vss sg13_lv_nmos w=8u l=1u ng=1 m=9 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmn1_g nag vbn vss vss sg13_lv_nmos w=16u l=9u ng=2 m=9 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 
-* shared switches, nine times leg 0's in fingers of 9 um
-xmpo_g out upbg pug vdd sg13_lv_pmos w=36u l=0.13u ng=4 as=12.24p ad=12.24p ps=74.72u pd=74.72u
-xmpd_g vrep up pug vdd sg13_lv_pmos w=36u l=0.13u ng=4 as=12.24p ad=12.24p ps=74.72u pd=74.72u
-xmno_g out dng pdg vss sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=6.12p ps=37.36u pd=37.36u
-xmnd_g vrep dnb pdg vss sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=6.12p ps=37.36u pd=37.36u
-
-* out switch drive, held off in the narrow setting
-* the pass gates are wide because each drives a nine-fold switch gate
-xmtun upbg wide upb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtup upbg narrow upb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmkup upbg wide vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmtdn dng wide dn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtdp dng narrow dn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmkdn dng narrow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* the dump switches still follow up and dnb in the narrow setting, so these
-* park the shared drains on vrep: the off cascodes' leakage then never
-* builds a voltage across the out switches
-xmkpu pug narrow vrep vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmkpd pdg narrow vrep vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* switch gate buffers, the same set on the up and the down side
+* each pfd line drives one inverter for leg 0 and one gate for legs 1-9, so
+* its load does not change with the setting; in narrow the gates hold legs
+* 1-9 dumping into vrep, where their up and down currents cancel
+xbo0 up po0 vdd vss cp_inv
+xbd0 upb pd0 vdd vss cp_inv
+xbog up wide pog vdd vss cp_nand
+xbdg upb narrow pdg vdd vss cp_nor
+xbn0 dn nd0g vdd vss cp_inv
+xbm0 dnb no0 vdd vss cp_inv
+xbng dn wide ndgg vdd vss cp_nand
+xbmg dnb narrow nog vdd vss cp_nor
 
 * wire loads
 cwd wide vss 2f
-cvpw vbpc_wide vss 10f
-cvnw vbnc_wide vss 10f
 cu0 pu0 vss 2f
-cd0 pd0 vss 2f
+cd0 nd0 vss 2f
 cug pug vss 10f
-cdg pdg vss 10f
-cupbg upbg vss 5f
-cdng dng vss 5f
+cdg ndg vss 10f
+cpo0 po0 vss 2f
+cpd0 pd0 vss 2f
+cno0 no0 vss 2f
+cnd0 nd0g vss 2f
+cpog pog vss 5f
+cpdg pdg vss 5f
+cnog nog vss 5f
+cndg ndgg vss 5f
 cout out vss 20f
 cvrep vrep vss 20f
 .ends cp
+
+* leg 0's switch driver, a ninth of the gates' drive for a ninth of the load
+.subckt cp_inv in out vdd vss
+xmn out in vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.08u pd=2.08u
+xmp out in vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u
+.ends cp_inv
+
+* in next to the output, so the always-on enable device keeps the inner node
+* at its rail while the legs switch
+.subckt cp_nand in enable out vdd vss
+xmn1 out in mid vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmn2 mid enable vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmp1 out in vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xmp2 out enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cmid mid vss 1f
+.ends cp_nand
+
+.subckt cp_nor in disable out vdd vss
+xmp1 out in mid vdd sg13_lv_pmos w=14u l=0.13u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u
+xmp2 mid disable vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u
+xmn1 out in vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmn2 out disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cmid mid vss 1f
+.ends cp_nor

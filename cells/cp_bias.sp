@@ -1,8 +1,8 @@
 .subckt cp_bias ibias_cp vctrl narrow vbp vbpc vbn vbnc vrep vdd vss
 
-* setting decode
-xmi1 narrowb narrow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmi2 narrowb narrow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* narrow is no longer used here: legs 1-9 dump into vrep in both settings,
+* so nothing in the bias changes with the setting. the port stays for the
+* macro's netlist
 
 * nmos bias, a copy of one leg's lower half
 * ibias_cp times this rppd sets the bottom device's drain at about 0.15 V and
@@ -48,10 +48,8 @@ xmf1 nf vbn vss vss sg13_lv_nmos w=16u l=9u ng=2 as=5.44p ad=5.44p ps=33.36u pd=
 xmpd vbp vbp vdd vdd sg13_lv_pmos w=47.6u l=4u ng=5 as=16.18p ad=16.18p ps=98.6u pd=98.6u
 
 * vrep buffer
-* more tail in the wide setting, where ten legs dump into vrep
-xmbt tb vbn vss vss sg13_lv_nmos w=9.6u l=9u ng=1 as=3.264p ad=3.264p ps=19.88u pd=19.88u
-xmbw tw vbn vss vss sg13_lv_nmos w=12.8u l=9u ng=2 as=4.352p ad=4.352p ps=26.96u pd=26.96u
-xmbs tb narrowb tw vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* legs 1-9 dump into vrep in both settings, so the tail does not change with it
+xmbt tb vbn vss vss sg13_lv_nmos w=22.4u l=9u ng=3 as=7.616p ad=7.616p ps=47.6u pd=47.6u
 xmb1 bd vctrl tb vss sg13_lv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
 xmb2 vrep vfb tb vss sg13_lv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
 * feedback through a small rppd: the gate takes no dc current, and the bench
@@ -59,10 +57,15 @@ xmb2 vrep vfb tb vss sg13_lv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u 
 xrfb vrep vfb vss rppd w=0.5u l=20u b=0
 xmbl1 bd bd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbl2 vrep bd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcvrep vrep vss cap_cmim w=58u l=58u
+* holds vrep while one side's legs dump alone: the drain nodes of the legs
+* swing by the droop and return it to out as charge, about 0.2 pF of nodes
+* against this capacitor
+xcvrep1 vrep vss cap_cmim w=58u l=58u
+xcvrep2 vrep vss cap_cmim w=58u l=58u
+xcvrep3 vrep vss cap_cmim w=58u l=58u
+xcvrep4 vrep vss cap_cmim w=58u l=58u
 
 * wire loads
-cnb narrowb vss 2f
 cnc nc vss 2f
 cpx px vss 2f
 cpc pc vss 2f
@@ -73,7 +76,6 @@ crn rn vss 2f
 cta ta vss 3f
 cnf nf vss 2f
 ctb tb vss 3f
-ctw tw vss 2f
 cbd bd vss 2f
 cfb vfb vss 2f
 cvbp vbp vss 20f

@@ -35,6 +35,18 @@ def source_device(rows, gm_id):
     return width, length
 
 
+def gate_cap(rows, width, vdd=1.2):
+    """Gate capacitance of a minimum-length switch of this width, from the table at |VGS| = vdd."""
+    point = min((row for row in rows if row["l_um"] == 0.13), key=lambda row: abs(row["vgs"] - vdd))
+    return point["cgg_f"] / 10.0 * width
+
+
+def drive_width(rows, load, edge, vdd=1.2, share=0.6):
+    """Width of a minimum-length device that swings load by vdd in edge seconds at share of its saturation current."""
+    point = min((row for row in rows if row["l_um"] == 0.13), key=lambda row: abs(row["vgs"] - vdd))
+    return load * vdd / edge / (share * point["id_w"])
+
+
 def mismatch_sigma_pct(gm_id, area, avt_mv_um=3.5):
     """Threshold part only, with an assumed AVT; the mismatch run gives the real figure."""
     return gm_id * avt_mv_um * 1e-3 / math.sqrt(area) * 100
@@ -51,7 +63,23 @@ if __name__ == "__main__":
         width = LEG_CURRENT / current_density(rows, 1.0, gm_id)
         print(f"{name:12s} {width:6.1f} {1.0:6.2f} {math.ceil(width / FINGER_MAX):7d} {gm_id:6.1f} {width:9.0f}")
     print("drawn: nmos source 16/9, pmos source 34/4, nmos cascode 8/1, pmos cascode 20/1 (um)")
+
+    # switch gate buffers: 60 ps at typ leaves about 100 ps at slow_cold
+    print()
+    print("gate          switch_um  load_ff  nmos_um  pmos_um")
+    for name, rows, width, wire in (("legs 1-9 p", pmos, 36.0, 5e-15), ("leg 0 p", pmos, 4.0, 2e-15),
+                                    ("legs 1-9 n", nmos, 18.0, 5e-15), ("leg 0 n", nmos, 2.0, 2e-15)):
+        # the buffer's own drains add about a quarter of its load
+        load = 1.25 * (gate_cap(rows, width) + wire)
+        print(f"{name:12s} {width:10.1f} {load * 1e15:8.1f} {drive_width(nmos, load, 60e-12):8.2f} "
+              f"{drive_width(pmos, load, 60e-12):8.2f}")
+    print("drawn a quarter or more above these, the same on both sides and sized for the p gates: legs 1-9 nand 6/7 "
+          "(series nmos), nor 3/14 (series pmos); leg 0 inverters 0.7/1.6 (um)")
+
+    # vrep holds while one side's legs dump alone
+    droop = 10 * LEG_CURRENT * 5e-9 / 20e-12
+    print()
+    print(f"vrep: 50 uA for a 5 ns lead into 20 pF droops {droop * 1e3:.1f} mV")
     print("sources leave about 0.15 V of drain voltage from rppd 57 um x 0.5 um (about 30 kohm) times 5 uA")
     print("fingers no wider than 10 um: wider single fingers lose current in the kit's model")
-    print("legs 1-9 share one switch pair per side, nine times leg 0's: pmos 36/0.13 in 4 fingers, "
-          "nmos 18/0.13 in 2 fingers")
+    print("legs 1-9 are leg 0's devices with m=9, so the kit draws the mismatch of nine legs in parallel")
