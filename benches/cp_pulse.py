@@ -98,17 +98,17 @@ vlevel lev 0 {level}
 rlevel lev ctl 1meg
 
 * the simulator integrates vq's current on a 1 pF capacitor, with the same
-* steps and method as the circuit: a trapezoid over the saved points is off
-* by about 0.1 fC on the switching spikes
+* steps and method as the circuit: a trapezoid over the saved points was off
+* by up to 0.3 fC a cycle on the switching spikes
 fq 0 qint vq 1
 cq qint 0 1p
 rq qint 0 1e12
 .ic v(qint)=0
 
 .control
-save v(qint) v(ctl) v(vrep) v(vbn) v(vbp)
+save v(qint) v(vrep)
 tran 10p {stop:.6e} 0 {MAX_STEP}
-wrdata {data} v(qint) v(ctl) v(vrep) v(vbn) v(vbp)
+wrdata {data} v(qint) v(vrep)
 .endc
 .end
 """
@@ -270,7 +270,7 @@ def main():
     # gains
     for name in SETTINGS:
         for level in LEVELS:
-            t, (qint, *_) = common.read_data(work / f"{name}_{level}.data", 5)
+            t, (qint, *_) = common.read_data(work / f"{name}_{level}.data", 2)
             charges = cycle_charges(t, qint * CHARGE_SCALE, bases(len(LEADS)), PERIOD)[WARM:]
             spans, up, down = side_gains(LEADS[WARM:], charges)
             mismatch = gain_mismatch(up, down)
@@ -278,7 +278,7 @@ def main():
             dc = abs(up_dc - down_dc) / ((up_dc + down_dc) / 2) * 100
             label = tag(name, level)
             print(f"{label}: up gain " + " ".join(f"{g * 1e6:.4f}" for g in up)
-                  + f" uA, down gain " + " ".join(f"{g * 1e6:.4f}" for g in down)
+                  + " uA, down gain " + " ".join(f"{g * 1e6:.4f}" for g in down)
                   + " uA over leads " + " ".join(f"{a * 1e9:g}-{b * 1e9:g}" for a, b in spans) + " ns")
             print(f"up_static_{label}_ua = {up_dc:.4f}")
             print(f"down_static_{label}_ua = {down_dc:.4f}")
@@ -288,7 +288,7 @@ def main():
             print(f"gain_mismatch_pct = {mismatch:.4f}")
 
     # setting change
-    t, (qint, *_) = common.read_data(work / "change.data", 5)
+    t, (qint, *_) = common.read_data(work / "change.data", 2)
     charges = cycle_charges(t, qint * CHARGE_SCALE, bases(len(CHANGE_LEADS)), PERIOD)
     print("charge per cycle across the change, fC: " + " ".join(f"{q * 1e15:.2f}" for q in charges))
     print(f"recovery_cycles = {recovery_cycles(charges, CHANGE, RECOVERY_BAND)}")
