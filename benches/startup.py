@@ -1,7 +1,6 @@
 """Start-up figures from the startup deck's data: settle time and the pump current at the end."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -17,7 +16,6 @@ PUMP_BAND = 0.10
 RUNNING = 0.5
 FINAL = 200e-9
 AVERAGE = 100e-9
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)$", re.M)
 
 
 def last_exit(t, v, final, band):
@@ -64,14 +62,6 @@ def figures(t, vreg, out, up, bias, vdd):
     return settled, errors
 
 
-def analysis_seconds(log):
-    """The simulator's own time for the transient, from the log's rusage line."""
-    found = ANALYSIS.findall(log)
-    if len(found) != 1:
-        raise measure.MeasureError(f"the log gives the analysis time {len(found)} times, not once")
-    return float(found[0])
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -86,7 +76,6 @@ def main():
     for name, value in errors.items():
         print(f"{name} = {value:.2f}")
     print(f"settle_us = {max(settled.values()) * 1e6:.3f}")
-    print(f"analysis_s = {analysis_seconds((folder / 'run.log').read_text(errors='replace')):.0f}")
     if max(abs(value) for value in errors.values()) > PUMP_BAND * 100:
         sys.exit("the pump current is more than 10 % from nominal at the end")
 

@@ -32,7 +32,6 @@ vup up_out 0 0.5
 .control
 save v(vreg) v(out) v(vctrl) i(vup) i(vsense)
 tran 250p 6u uic
-rusage time
 wrdata startup.data v(vreg) v(out) v(vctrl) i(vup) i(vsense)
 .endc
 .end

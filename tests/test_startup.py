@@ -62,12 +62,3 @@ def test_moving_average_follows_a_step_after_one_span():
 def test_moving_average_needs_a_long_enough_waveform():
     with pytest.raises(MeasureError):
         startup.moving_average(np.linspace(0, 50e-9, 11), np.ones(11), 100e-9)
-
-
-def test_analysis_time_is_read_once():
-    log = "No. of Data Rows : 10\nTotal analysis time (seconds) = 512.25\nNote: done\n"
-    assert startup.analysis_seconds(log) == pytest.approx(512.25)
-    with pytest.raises(MeasureError):
-        startup.analysis_seconds("no time here\n")
-    with pytest.raises(MeasureError):
-        startup.analysis_seconds(log + log)
