@@ -57,9 +57,9 @@ xmb2 vrep vfb tb vss sg13_lv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u 
 xrfb vrep vfb vss rppd w=0.5u l=20u b=0
 xmbl1 bd bd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbl2 vrep bd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* holds vrep while one side's legs dump alone: the drain nodes of the legs
-* swing by the droop and return it to out as charge, about 0.2 pF of nodes
-* against this capacitor
+* 20 pF, because the buffer is far too slow to hold vrep while one side's
+* legs dump alone: the legs' drain nodes follow vrep's droop and hand that
+* charge to out when they switch over (50 uA for 5 ns droops 12.5 mV)
 xcvrep1 vrep vss cap_cmim w=58u l=58u
 xcvrep2 vrep vss cap_cmim w=58u l=58u
 xcvrep3 vrep vss cap_cmim w=58u l=58u
