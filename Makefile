@@ -6,7 +6,7 @@ CORNER ?= typ
 MASH_RTL = rtl/mash111_cosim.sv rtl/mash111.sv
 MASH_LIB = build/mash/mash111_cosim.so
 TABLES = build/tables/nmos.csv build/tables/pmos.csv
-BENCHES = cp_dc cp_loop vco_push reg_loop startup div_cosim
+BENCHES = cp_dc cp_loop cp_pulse pfd vco_push reg_loop startup div_cosim
 
 .PHONY: all tables mash loop test pytest signoff mash-tb clean $(BENCHES)
 
