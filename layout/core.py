@@ -1,0 +1,465 @@
+import math
+import os
+import re
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
+    "via2": (29, 0), "m3": (30, 0), "m3text": (30, 25), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
+    "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0),
+}
+
+# routing pitches, all above the kit's minimum width and space
+STRAP_HALF = 0.1
+TRACK_HALF = 0.12
+TRACK_PITCH = 0.5
+SPINE_PITCH = 0.6
+STRAP_SPACE = 0.42
+VIA_HALF = 0.095
+PAD_HALF = 0.145
+M1_HALF = 0.155
+SEGMENT_MAX = 20.0
+CAP_GAP = 5.0
+
+
+def fail(message):
+    # klayout -r swallows the text of SystemExit
+    print(f"layout: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def microns(text):
+    scale = {"u": 1, "n": 1e-3, "p": 1e-6, "m": 1e3, "": 1e6}
+    match = re.fullmatch(r"([0-9.e+-]+)([unpm]?)", text.lower())
+    return float(match[1]) * scale[match[2]] if match[2] else float(match[1]) * 1e6
+
+
+# netlist
+
+class Device:
+    def __init__(self, name, nodes, model, values):
+        self.name, self.nodes, self.model, self.values = name, nodes, model, values
+        self.kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}[model]
+        self.w, self.l = microns(values["w"]), microns(values["l"])
+        self.ng = int(values.get("ng", "1"))
+
+    @property
+    def gate(self):
+        return self.nodes[1] if self.kind in ("nmos", "pmos") else None
+
+    @property
+    def source(self):
+        return self.nodes[2] if self.kind in ("nmos", "pmos") else None
+
+
+def read_cell(name):
+    ports, devices, inside = None, [], False
+    for raw in open(os.path.join(ROOT, "cells", f"{name}.sp")):
+        line = raw.split("*")[0].strip() if not raw.startswith("*") else ""
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            devices.append(Device(words[0], plain[:-1], plain[-1], values))
+        elif inside and words[0][0] not in "cC":
+            fail(f"{name}: cannot draw '{line}'")
+    if ports is None:
+        fail(f"{name}: no .subckt {name} in cells/{name}.sp")
+    return ports, devices
+
+
+def write_schematic(name):
+    """The cell without its estimated wire loads, which the extraction replaces."""
+    kept = [line for line in open(os.path.join(ROOT, "cells", f"{name}.sp"))
+            if not re.match(r"\s*c\w*\s", line, re.I) and not re.match(r"\s*\*\s*wire loads", line, re.I)]
+    with open(os.path.join(OUT, f"{name}.sp"), "w") as file:
+        file.write("* written by layout/core.py from cells/%s.sp, wire loads dropped\n" % name)
+        file.writelines(kept)
+
+
+# drawing
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.pcells = {}
+        self.target = self.top
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.target.shapes(self.index[layer]).insert(pya.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def place(self, pcell, params, x, y, rotation=0):
+        key = (pcell, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(pcell, "SG13_dev", params)
+            if self.pcells[key] is None:
+                fail(f"no {pcell} PCell in SG13_dev")
+        cell = self.pcells[key]
+        self.target.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, nm(x), nm(y))))
+        return cell
+
+    def shapes(self, cell, layer):
+        found = []
+        for shape in cell.shapes(self.layout.layer(*LAYERS[layer])).each():
+            if shape.is_box():
+                box = shape.box
+                found.append((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
+        return sorted(set(found))
+
+
+class Pin:
+    def __init__(self, net, x, y, layer="m2"):
+        self.net, self.x, self.y, self.layer = net, x, y, layer
+
+
+# units: one finger of a MOS, one segmented resistor, one capacitor
+
+def draw_mos(drawing, kind, width, length, nets, x, y):
+    """One finger at (x, y); nets are drain, gate, source. Returns the pins and the right edge."""
+    cell = drawing.place(kind, {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": "1"}, x, y)
+    strips = [box for box in drawing.shapes(cell, "m1")]
+    left, right = strips[0], strips[-1]
+    source_x, drain_x = x + (left[0] + left[2]) / 2, x + (right[0] + right[2]) / 2
+    gate_x0, gate_x1 = x + left[2] + 0.11, x + right[0] - 0.11
+    gate_x = (gate_x0 + gate_x1) / 2
+    top = y + width
+    pins = []
+    for net, px in ((nets[2], source_x), (nets[0], drain_x)):
+        drawing.square("m1", px, top - 0.25, M1_HALF)
+        drawing.square("via1", px, top - 0.25, VIA_HALF)
+        pins.append(Pin(net, px, top - 0.25))
+
+    # gate contact above the active, a bar to the right where the finger is short
+    contact_y = top + 0.40
+    drawing.box("poly", gate_x0, top, gate_x1, contact_y + 0.15)
+    if length < 0.3:
+        drawing.box("poly", gate_x - 0.15, contact_y - 0.15, gate_x + 0.15, contact_y + 0.15)
+    drawing.square("cont", gate_x, contact_y, 0.08)
+    if length < 0.5:
+        strap_x = drain_x + 0.5
+        drawing.box("m1", gate_x - PAD_HALF, contact_y - PAD_HALF, strap_x + PAD_HALF, contact_y + PAD_HALF)
+    else:
+        strap_x = gate_x
+        drawing.square("m1", gate_x, contact_y, M1_HALF)
+    drawing.square("via1", strap_x, contact_y, VIA_HALF)
+    pins.append(Pin(nets[1], strap_x, contact_y))
+    edge = x + (right[2] + 0.07) + (0.5 + PAD_HALF if length < 0.5 else 0)
+    return pins, edge
+
+
+def draw_rppd(drawing, device, x, y):
+    """The resistor as series segments joined at alternate ends; the extraction merges them."""
+    count = max(1, math.ceil(device.l / SEGMENT_MAX - 1e-9))
+    segment = round(device.l / count, 2)
+    if abs(segment * count - device.l) > 1e-3 * device.l:
+        fail(f"{device.name}: {device.l} um does not split into {count} segments")
+    width, pitch = device.w, device.w + 1.0
+    cell = None
+    for i in range(count):
+        cell = drawing.place("rppd", {"w": f"{width:.3f}u", "l": f"{segment:.3f}u", "b": "0"}, x + i * pitch, y)
+    pads = drawing.shapes(cell, "m1")
+    bottom, top = pads[0], pads[-1]
+    for i in range(count - 1):
+        pad = top if i % 2 == 0 else bottom
+        drawing.box("m1", x + i * pitch + pad[0], y + pad[1], x + (i + 1) * pitch + pad[2], y + pad[3])
+    pins = []
+
+    # first end at the bottom, led out to the left; the last end leaves at its top or to the right
+    low_y = y + (bottom[1] + bottom[3]) / 2
+    drawing.box("m1", x - 0.8 - PAD_HALF, y + bottom[1], x + bottom[2], y + bottom[3])
+    drawing.square("via1", x - 0.8, low_y, VIA_HALF)
+    pins.append(Pin(device.nodes[0], x - 0.8, low_y))
+    last = x + (count - 1) * pitch
+    if count % 2:
+        high_y = y + (top[1] + top[3]) / 2
+        drawing.square("via1", last + width / 2, high_y, VIA_HALF)
+        pins.append(Pin(device.nodes[1], last + width / 2, high_y))
+    else:
+        drawing.box("m1", last + bottom[0], y + bottom[1], last + width + 0.8 + PAD_HALF, y + bottom[3])
+        drawing.square("via1", last + width + 0.8, low_y, VIA_HALF)
+        pins.append(Pin(device.nodes[1], last + width + 0.8, low_y))
+    return pins, last + width + 0.8 + PAD_HALF
+
+
+def draw_cmim(drawing, device, x, y):
+    """Top plate (first node) down through a TopMetal1 tab, bottom plate out to the left on Metal5."""
+    size, length = device.w, device.l
+    drawing.place("cmim", {"w": f"{size:.3f}u", "l": f"{length:.3f}u"}, x, y)
+    pins = []
+    tab_x = x + size / 2
+    drawing.box("tm1", tab_x - 1.0, y - 4.5, tab_x + 1.0, y + 1.0)
+    drawing.square("topvia1", tab_x, y - 3.8, 0.21)
+    drawing.box("m5", tab_x - 0.5, y - 4.4, tab_x + 0.5, y - 3.2)
+    drawing.square("via4", tab_x, y - 3.8, VIA_HALF)
+    drawing.square("m4", tab_x, y - 3.8, 0.2)
+    pins.append(Pin(device.nodes[0], tab_x, y - 3.8, "m4"))
+    drawing.box("m5", x - 3.0, y, x - 0.6, y + 2.0)
+    drawing.square("via4", x - 2.0, y + 1.0, VIA_HALF)
+    drawing.square("m4", x - 2.0, y + 1.0, 0.2)
+    pins.append(Pin(device.nodes[1], x - 2.0, y + 1.0, "m4"))
+    return pins, x + size + 0.6
+
+
+# placement
+
+def centroid_order(counts):
+    """A one-row common-centroid sequence: each device's pairs mirrored about the middle, odd units at the middle."""
+    half, middle = [], []
+    pending = {name: count // 2 for name, count in counts.items()}
+    while any(pending.values()):
+        for name in counts:
+            if pending[name]:
+                half.append(name)
+                pending[name] -= 1
+    odd = [name for name, count in counts.items() if count % 2]
+    for i, name in enumerate(odd):
+        (middle.insert(0, name) if i % 2 else middle.append(name))
+    return half + middle + half[::-1]
+
+
+def select(devices, rule, taken):
+    chosen = []
+    for device in devices:
+        if device.name in taken:
+            continue
+        if isinstance(rule, (list, tuple)):
+            hit = device.name in rule
+        else:
+            hit = all(getattr(device, key) == value if not isinstance(value, (list, tuple))
+                      else getattr(device, key) in value for key, value in rule.items())
+        if hit:
+            chosen.append(device)
+    taken.update(device.name for device in chosen)
+    return chosen
+
+
+def build_rows(devices, plan):
+    """Rows of (device or dummy, unit) in order, from the plan's selectors; what no row takes gets a row of its kind."""
+    taken, rows = set(), []
+    for row in plan:
+        units, kind = [], None
+        for mode, rule in row:
+            chosen = select(devices, rule, taken)
+            if not chosen:
+                continue
+            kind = chosen[0].kind
+            if mode == "match":
+                by_name = {device.name: device for device in chosen}
+                order = centroid_order({device.name: device.ng for device in chosen})
+                dummy = by_name[order[0]]
+                units.append(("dummy", dummy))
+                units += [("unit", by_name[name]) for name in order]
+                units.append(("dummy", by_name[order[-1]]))
+            elif mode == "pairs":
+                groups = {}
+                for device in chosen:
+                    groups.setdefault(device.source, []).append(device)
+                for group in groups.values():
+                    order = centroid_order({device.name: device.ng for device in group})
+                    units += [("unit", next(d for d in group if d.name == name)) for name in order]
+            else:
+                for device in chosen:
+                    units += [("unit", device)] * (device.ng if device.kind in ("nmos", "pmos") else 1)
+        if units:
+            rows.append((kind, units))
+    for kind in ("nmos", "pmos", "rppd", "cmim"):
+        rest = select(devices, {"kind": kind}, taken)
+        if rest:
+            rows.append((kind, [("unit", device) for device in rest for _ in range(device.ng if kind in ("nmos", "pmos") else 1)]))
+    return rows
+
+
+def draw_row(drawing, kind, units, x0, y0, rails):
+    """Units left to right from x0 with the row's body tap below them; returns pins and the row's top."""
+    pins, x = [], x0
+    if kind in ("nmos", "pmos"):
+        tap_x0, units_y = x0, y0 + 2.0
+        x = x0 + 1.6
+        heights = []
+        for what, device in units:
+            width = device.w / device.ng
+            nets = [rails[kind]] * 3 if what == "dummy" else device.nodes[:3]
+            found, edge = draw_mos(drawing, kind, width, device.l, nets, x, units_y)
+            pins += found
+            heights.append(width)
+            x = edge + 0.7
+        tap_length = x - tap_x0
+        tap = "ntap1" if kind == "pmos" else "ptap1"
+        drawing.place(tap, {"w": f"{tap_length:.3f}u", "l": "1u"}, tap_x0, y0)
+        drawing.square("m1", tap_x0 + 0.5, y0 + 0.5, M1_HALF)
+        drawing.square("via1", tap_x0 + 0.5, y0 + 0.5, VIA_HALF)
+        pins.append(Pin(rails[kind], tap_x0 + 0.5, y0 + 0.5))
+        top = units_y + max(heights) + 0.55
+        if kind == "pmos":
+            drawing.box("nwell", tap_x0 - 0.31, y0 - 0.31, x + 0.31, units_y + max(heights) + 0.31)
+        return pins, top, x
+    if kind == "rppd":
+        x += 1.2
+        for _, device in units:
+            found, edge = draw_rppd(drawing, device, x, y0 + 1.0)
+            pins += found
+            x = edge + 2.0
+        return pins, y0 + 1.0 + max(min(d.l, SEGMENT_MAX) for _, d in units) + 0.5, x
+    for _, device in units:
+        found, edge = draw_cmim(drawing, device, x + 3.0, y0 + 5.0)
+        pins += found
+        x = edge + CAP_GAP
+    return pins, y0 + 5.0 + max(d.l for _, d in units) + 0.6, x
+
+
+# routing: straps up (Metal2) or down (Metal4) into one channel of Metal3 tracks, Metal4 spines on the left
+
+def assign_tracks(spans):
+    """Left-edge packing of {net: (x0, x1)} into track numbers."""
+    tracks, ends = {}, []
+    for net, (start, stop) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for i, end in enumerate(ends):
+            if end + 0.6 < start:
+                tracks[net], ends[i] = i, stop
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(stop)
+    return tracks, len(ends)
+
+
+def check_straps(pins, what):
+    columns = sorted(pin.x for pin in pins)
+    for a, b in zip(columns, columns[1:]):
+        if b - a < STRAP_SPACE:
+            fail(f"{what}: straps at {a:.3f} and {b:.3f} um are too close")
+
+
+def draw_cell(name, plan):
+    ports, devices = read_cell(name)
+    drawing = Drawing(name)
+    rails = {"pmos": "vdd", "nmos": "vss"}
+    for device in devices:
+        if device.kind in rails and device.nodes[3] != rails[device.kind]:
+            fail(f"{name}: {device.name} has its body on {device.nodes[3]}, not {rails[device.kind]}")
+    rows = build_rows(devices, plan)
+    rows.sort(key=lambda row: row[0] == "cmim")
+    nets = sorted({pin for device in devices for pin in device.nodes[:2 if device.kind == "cmim" else 3]} | set(rails.values()))
+    core_x0 = 1.0 + SPINE_PITCH * (len(nets) + 1)
+
+    # each row in a cell of its own at the origin, placed once the channels below it are known
+    drawn = []
+    for i, (kind, units) in enumerate(rows):
+        drawing.target = drawing.layout.create_cell(f"{name}_row{i}")
+        pins, height, edge = draw_row(drawing, kind, units, core_x0, 0.0, rails)
+        check_straps(pins, f"{name} row {i}")
+        drawn.append((kind, drawing.target, pins, height, edge))
+    drawing.target = drawing.top
+
+    # spines for nets in more than one channel, known before the tracks are packed
+    where = {}
+    for i, (_, _, pins, _, _) in enumerate(drawn):
+        for net in {pin.net for pin in pins}:
+            where.setdefault(net, []).append(i)
+    spines = {net: 1.0 + SPINE_PITCH * k for k, net in enumerate(sorted(net for net in where if len(where[net]) > 1))}
+
+    y, channels = 0.0, []
+    for kind, cell, pins, height, edge in drawn:
+        spans = {}
+        for pin in pins:
+            start, stop = spans.get(pin.net, (spines.get(pin.net, pin.x), pin.x))
+            spans[pin.net] = (min(start, pin.x), max(stop, pin.x, start + 0.6))
+        tracks, count = assign_tracks(spans)
+        if kind == "cmim":
+            channel_y = y + 1.0
+            row_y = channel_y + 1.2 + count * TRACK_PITCH
+        else:
+            row_y = y
+            channel_y = y + height + 1.0
+        drawing.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(0, False, 0, nm(row_y))))
+        track_y = {net: channel_y + 0.6 + k * TRACK_PITCH for net, k in tracks.items()}
+        channels.append((pins, row_y, spans, track_y))
+        y = max(row_y + height, channel_y + 1.2 + count * TRACK_PITCH) + 1.0
+
+    for net, x in spines.items():
+        heights = [channels[i][3][net] for i in where[net]]
+        drawing.box("m4", x - TRACK_HALF, min(heights) - PAD_HALF, x + TRACK_HALF, max(heights) + PAD_HALF)
+        for height in heights:
+            drawing.square("via3", x, height, VIA_HALF)
+
+    labelled = set()
+    for pins, row_y, spans, track_y in channels:
+        for pin in pins:
+            top = track_y[pin.net]
+            if pin.layer == "m2":
+                drawing.box("m2", pin.x - STRAP_HALF, pin.y + row_y - PAD_HALF, pin.x + STRAP_HALF, top + PAD_HALF)
+                drawing.square("via2", pin.x, top, VIA_HALF)
+            else:
+                drawing.box("m4", pin.x - STRAP_HALF, top - PAD_HALF, pin.x + STRAP_HALF, pin.y + row_y + PAD_HALF)
+                drawing.square("via3", pin.x, top, VIA_HALF)
+        for net, (start, stop) in spans.items():
+            drawing.box("m3", start - PAD_HALF, track_y[net] - TRACK_HALF, stop + PAD_HALF, track_y[net] + TRACK_HALF)
+            if net in ports and net not in labelled:
+                labelled.add(net)
+                text = pya.Text(net, pya.Trans(nm(stop), nm(track_y[net])))
+                drawing.top.shapes(drawing.index["m3text"]).insert(text)
+    missing = [port for port in ports if port not in labelled]
+    if missing:
+        fail(f"{name}: ports with no device: {' '.join(missing)}")
+    return drawing
+
+
+# device groups, bottom row first; a selector is a list of names or a set of attributes
+
+PLANS = {
+    "cp_bias": [
+        [("match", {"kind": "nmos", "gate": "vbn"})],
+        [("match", {"kind": "nmos", "gate": "vbnc"}), ("match", ["xma1", "xma2"]), ("match", ["xmb1", "xmb2"]),
+         ("pairs", {"kind": "nmos"})],
+        [("match", {"kind": "pmos", "l": 4.0})],
+        [("match", {"kind": "pmos", "gate": "vbpc"}), ("match", ["xmbl1", "xmbl2"]), ("pairs", {"kind": "pmos"})],
+        [("plain", {"kind": "rppd"})],
+        [("plain", {"kind": "cmim"})],
+    ],
+    "pfd": [
+        [("pairs", {"kind": "nmos"})],
+        [("pairs", {"kind": "pmos"})],
+        [("plain", {"kind": "rppd"})],
+        [("plain", {"kind": "cmim"})],
+    ],
+    "cp": [
+        [("match", {"kind": "nmos", "gate": "vbn"})],
+        [("match", {"kind": "nmos", "gate": ["vbnc", "vbnc_wide"]})],
+        [("pairs", {"kind": "nmos"})],
+        [("pairs", {"kind": "pmos"})],
+        [("match", {"kind": "pmos", "gate": ["vbpc", "vbpc_wide"]})],
+        [("match", {"kind": "pmos", "gate": "vbp"})],
+    ],
+}
+
+if __name__ == "__main__":
+    os.makedirs(OUT, exist_ok=True)
+    chosen = os.environ.get("CELLS", "cp_bias pfd cp").split()
+    for name in chosen:
+        drawing = draw_cell(name, PLANS[name])
+        drawing.layout.write(os.path.join(OUT, f"{name}.gds"))
+        write_schematic(name)
+        box = drawing.top.bbox()
+        print(f"{name}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
