@@ -256,31 +256,39 @@ def select(devices, rule, taken):
 
 
 def build_rows(devices, plan):
-    """Rows of (device or dummy, unit) in order, from the plan's selectors; what no row takes gets a row of its kind."""
-    taken, rows = set(), []
-    for row in plan:
+    """Rows of (device or dummy, unit) in order, from the plan's selectors; what no row takes gets a row of its kind.
+
+    Matched groups choose their devices first, so a broad selector further up the plan leaves them alone.
+    """
+    taken, chosen = set(), {}
+    for stage in ("match", "pairs", "plain"):
+        for i, row in enumerate(plan):
+            for j, (mode, rule) in enumerate(row):
+                if mode == stage:
+                    chosen[i, j] = select(devices, rule, taken)
+    rows = []
+    for i, row in enumerate(plan):
         units, kind = [], None
-        for mode, rule in row:
-            chosen = select(devices, rule, taken)
-            if not chosen:
+        for j, (mode, _) in enumerate(row):
+            group = chosen[i, j]
+            if not group:
                 continue
-            kind = chosen[0].kind
+            kind = group[0].kind
             if mode == "match":
-                by_name = {device.name: device for device in chosen}
-                order = centroid_order({device.name: device.ng for device in chosen})
-                dummy = by_name[order[0]]
-                units.append(("dummy", dummy))
+                by_name = {device.name: device for device in group}
+                order = centroid_order({device.name: device.ng for device in group})
+                units.append(("dummy", by_name[order[0]]))
                 units += [("unit", by_name[name]) for name in order]
                 units.append(("dummy", by_name[order[-1]]))
             elif mode == "pairs":
-                groups = {}
-                for device in chosen:
-                    groups.setdefault(device.source, []).append(device)
-                for group in groups.values():
-                    order = centroid_order({device.name: device.ng for device in group})
-                    units += [("unit", next(d for d in group if d.name == name)) for name in order]
+                sources = {}
+                for device in group:
+                    sources.setdefault(device.source, []).append(device)
+                for pair in sources.values():
+                    by_name = {device.name: device for device in pair}
+                    units += [("unit", by_name[name]) for name in centroid_order({d.name: d.ng for d in pair})]
             else:
-                for device in chosen:
+                for device in group:
                     units += [("unit", device)] * (device.ng if device.kind in ("nmos", "pmos") else 1)
         if units:
             rows.append((kind, units))
@@ -370,50 +378,76 @@ def draw_cell(name, plan):
         drawing.target = drawing.layout.create_cell(f"{name}_row{i}")
         pins, height, edge = draw_row(drawing, kind, units, core_x0, 0.0, rails)
         check_straps(pins, f"{name} row {i}")
-        drawn.append((kind, drawing.target, pins, height, edge))
+        drawn.append((kind, drawing.target, pins, height))
     drawing.target = drawing.top
 
-    # spines for nets in more than one channel, known before the tracks are packed
+    # two rows share a channel: the lower one reaches it upwards on Metal2, the upper one is
+    # mirrored and reaches down on Metal4, so their straps never meet; capacitors only sit above
+    flat = [row for row in drawn if row[0] != "cmim"]
+    groups = [[flat[k], flat[k + 1] if k + 1 < len(flat) else None] for k in range(0, len(flat), 2)]
+    for row in drawn:
+        if row[0] == "cmim":
+            if groups and groups[-1][1] is None:
+                groups[-1][1] = row
+            else:
+                groups.append([None, row])
+
     where = {}
-    for i, (_, _, pins, _, _) in enumerate(drawn):
-        for net in {pin.net for pin in pins}:
-            where.setdefault(net, []).append(i)
+    for i, group in enumerate(groups):
+        for row in filter(None, group):
+            for pin in row[2]:
+                where.setdefault(pin.net, set()).add(i)
     spines = {net: 1.0 + SPINE_PITCH * k for k, net in enumerate(sorted(net for net in where if len(where[net]) > 1))}
 
     y, channels = 0.0, []
-    for kind, cell, pins, height, edge in drawn:
+    for below, above in groups:
+        straps = []
+        if below:
+            drawing.top.insert(pya.CellInstArray(below[1].cell_index(), pya.Trans(0, False, 0, nm(y))))
+            straps += [(pin, pin.y + y, "up") for pin in below[2]]
+            y += below[3] + 1.0
         spans = {}
-        for pin in pins:
+        for pin in (below[2] if below else []) + (above[2] if above else []):
             start, stop = spans.get(pin.net, (spines.get(pin.net, pin.x), pin.x))
             spans[pin.net] = (min(start, pin.x), max(stop, pin.x, start + 0.6))
         tracks, count = assign_tracks(spans)
-        if kind == "cmim":
-            channel_y = y + 1.0
-            row_y = channel_y + 1.2 + count * TRACK_PITCH
-        else:
-            row_y = y
-            channel_y = y + height + 1.0
-        drawing.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(0, False, 0, nm(row_y))))
-        track_y = {net: channel_y + 0.6 + k * TRACK_PITCH for net, k in tracks.items()}
-        channels.append((pins, row_y, spans, track_y))
-        y = max(row_y + height, channel_y + 1.2 + count * TRACK_PITCH) + 1.0
+        track_y = {net: y + 0.6 + k * TRACK_PITCH for net, k in tracks.items()}
+        y += 1.2 + count * TRACK_PITCH
+        if above and above[0] == "cmim":
+            drawing.top.insert(pya.CellInstArray(above[1].cell_index(), pya.Trans(0, False, 0, nm(y))))
+            straps += [(pin, pin.y + y, "down") for pin in above[2]]
+        elif above:
+            flip = pya.Trans(pya.Trans.M0, pya.Vector(0, nm(y + above[3])))
+            drawing.top.insert(pya.CellInstArray(above[1].cell_index(), flip))
+            straps += [(pin, y + above[3] - pin.y, "stack") for pin in above[2]]
+        if above:
+            y += above[3]
+        channels.append((straps, spans, track_y))
+        # two n-taps face each other here at worst, and their nBuLay needs 1.5 um
+        y += 2.2
 
     for net, x in spines.items():
-        heights = [channels[i][3][net] for i in where[net]]
+        heights = [channels[i][2][net] for i in where[net]]
         drawing.box("m4", x - TRACK_HALF, min(heights) - PAD_HALF, x + TRACK_HALF, max(heights) + PAD_HALF)
         for height in heights:
             drawing.square("via3", x, height, VIA_HALF)
 
     labelled = set()
-    for pins, row_y, spans, track_y in channels:
-        for pin in pins:
-            top = track_y[pin.net]
-            if pin.layer == "m2":
-                drawing.box("m2", pin.x - STRAP_HALF, pin.y + row_y - PAD_HALF, pin.x + STRAP_HALF, top + PAD_HALF)
-                drawing.square("via2", pin.x, top, VIA_HALF)
-            else:
-                drawing.box("m4", pin.x - STRAP_HALF, top - PAD_HALF, pin.x + STRAP_HALF, pin.y + row_y + PAD_HALF)
-                drawing.square("via3", pin.x, top, VIA_HALF)
+    for straps, spans, track_y in channels:
+        for pin, height, way in straps:
+            track = track_y[pin.net]
+            if way == "up":
+                drawing.box("m2", pin.x - STRAP_HALF, height - PAD_HALF, pin.x + STRAP_HALF, track + PAD_HALF)
+                drawing.square("via2", pin.x, track, VIA_HALF)
+                continue
+            if way == "stack":
+                # tall pads keep the minimum area at the pitch of the straps
+                for layer in ("m2", "m3"):
+                    drawing.box(layer, pin.x - STRAP_HALF, height - 0.375, pin.x + STRAP_HALF, height + 0.375)
+                drawing.square("via2", pin.x, height, VIA_HALF)
+                drawing.square("via3", pin.x, height, VIA_HALF)
+            drawing.box("m4", pin.x - STRAP_HALF, track - PAD_HALF, pin.x + STRAP_HALF, height + PAD_HALF)
+            drawing.square("via3", pin.x, track, VIA_HALF)
         for net, (start, stop) in spans.items():
             drawing.box("m3", start - PAD_HALF, track_y[net] - TRACK_HALF, stop + PAD_HALF, track_y[net] + TRACK_HALF)
             if net in ports and net not in labelled:
