@@ -7,10 +7,14 @@ MASH_RTL = rtl/mash111_cosim.sv rtl/mash111.sv
 MASH_LIB = build/mash/mash111_cosim.so
 TABLES = build/tables/nmos.csv build/tables/pmos.csv
 BENCHES = cp_dc cp_loop vco_push reg_loop startup div_cosim
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN = cp_bias pfd cp
+GDS = $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all tables mash loop test pytest signoff mash-tb clean $(BENCHES)
+.PHONY: all tables mash layout picture loop test pytest signoff mash-tb clean $(BENCHES)
 
-all: tables mash
+all: tables mash layout
 
 tables: $(TABLES)
 
@@ -27,6 +31,17 @@ $(MASH_LIB): $(MASH_RTL)
 	cd build/mash && $(NGSPICE) -- vlnggen --top-module mash111_cosim \
 		$(addprefix ../../,$(MASH_RTL))
 	mv build/mash/.so $@
+
+layout: $(GDS)
+
+# the script also writes build/gds/CELL.sp, the schematic less its wire loads
+build/gds/%.gds: layout/core.py cells/%.sp
+	CELLS=$* KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/core.py
+
+picture: doc/layout_core.png
+
+doc/layout_core.png: layout/core.py $(GDS)
+	PICTURE=$@ KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/core.py
 
 loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)

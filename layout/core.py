@@ -17,7 +17,7 @@ LAYERS = {
 # routing pitches, all above the kit's minimum width and space
 STRAP_HALF = 0.1
 TRACK_HALF = 0.12
-TRACK_PITCH = 0.5
+TRACK_PITCH = 0.6
 SPINE_PITCH = 0.6
 STRAP_SPACE = 0.42
 VIA_HALF = 0.095
@@ -51,6 +51,16 @@ class Device:
         self.kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}[model]
         self.w, self.l = microns(values["w"]), microns(values["l"])
         self.ng = int(values.get("ng", "1"))
+        self.units, self.finger = self.ng, self.w / self.ng
+
+    def split(self, longest):
+        """Fingers of at most longest um on the 10 nm grid; the extraction merges the parallel units."""
+        if self.kind not in ("nmos", "pmos"):
+            return
+        count = self.ng * max(1, math.ceil(self.w / self.ng / longest - 1e-9))
+        while abs(round(self.w / count, 2) * count - self.w) > 1e-6:
+            count += self.ng
+        self.units, self.finger = count, round(self.w / count, 2)
 
     @property
     def gate(self):
@@ -170,11 +180,11 @@ def draw_mos(drawing, kind, width, length, nets, x, y):
 
 
 def draw_rppd(drawing, device, x, y):
-    """The resistor as series segments joined at alternate ends; the extraction merges them."""
-    count = max(1, math.ceil(device.l / SEGMENT_MAX - 1e-9))
+    """The resistor as an even number of series segments, so both ends leave at the top; the extraction merges them."""
+    count = 2 * max(1, math.ceil(device.l / SEGMENT_MAX / 2 - 1e-9))
+    while abs(round(device.l / count, 2) * count - device.l) > 1e-6:
+        count += 2
     segment = round(device.l / count, 2)
-    if abs(segment * count - device.l) > 1e-3 * device.l:
-        fail(f"{device.name}: {device.l} um does not split into {count} segments")
     width, pitch = device.w, device.w + 1.0
     cell = None
     for i in range(count):
@@ -182,25 +192,14 @@ def draw_rppd(drawing, device, x, y):
     pads = drawing.shapes(cell, "m1")
     bottom, top = pads[0], pads[-1]
     for i in range(count - 1):
-        pad = top if i % 2 == 0 else bottom
+        pad = bottom if i % 2 == 0 else top
         drawing.box("m1", x + i * pitch + pad[0], y + pad[1], x + (i + 1) * pitch + pad[2], y + pad[3])
     pins = []
-
-    # first end at the bottom, led out to the left; the last end leaves at its top or to the right
-    low_y = y + (bottom[1] + bottom[3]) / 2
-    drawing.box("m1", x - 0.8 - PAD_HALF, y + bottom[1], x + bottom[2], y + bottom[3])
-    drawing.square("via1", x - 0.8, low_y, VIA_HALF)
-    pins.append(Pin(device.nodes[0], x - 0.8, low_y))
-    last = x + (count - 1) * pitch
-    if count % 2:
-        high_y = y + (top[1] + top[3]) / 2
-        drawing.square("via1", last + width / 2, high_y, VIA_HALF)
-        pins.append(Pin(device.nodes[1], last + width / 2, high_y))
-    else:
-        drawing.box("m1", last + bottom[0], y + bottom[1], last + width + 0.8 + PAD_HALF, y + bottom[3])
-        drawing.square("via1", last + width + 0.8, low_y, VIA_HALF)
-        pins.append(Pin(device.nodes[1], last + width + 0.8, low_y))
-    return pins, last + width + 0.8 + PAD_HALF
+    high_y = y + (top[1] + top[3]) / 2
+    for node, left in zip(device.nodes[:2], (x, x + (count - 1) * pitch)):
+        drawing.square("via1", left + width / 2, high_y, VIA_HALF)
+        pins.append(Pin(node, left + width / 2, high_y))
+    return pins, x + (count - 1) * pitch + width
 
 
 def draw_cmim(drawing, device, x, y):
@@ -255,6 +254,56 @@ def select(devices, rule, taken):
     return chosen
 
 
+def unit_width(device):
+    return device.l + 1.5 + (0.65 if device.l < 0.5 else 0)
+
+
+def shorten(rows):
+    """Reorder the devices of rows that hold no matched group, two rows at a time, for short tracks."""
+    def order(units):
+        names = []
+        for _, device in units:
+            if device not in names:
+                names.append(device)
+        return names
+
+    def cost(orders):
+        spans = {}
+        for devices in orders:
+            x = 0.0
+            for device in devices:
+                width = unit_width(device) * device.units
+                for net in device.nodes[:3]:
+                    low, high = spans.get(net, (x + width / 2, x + width / 2))
+                    spans[net] = (min(low, x + width / 2), max(high, x + width / 2))
+                x += width
+        return sum(high - low for net, (low, high) in spans.items() if net not in ("vdd", "vss"))
+
+    flat = [i for i, row in enumerate(rows) if row[0] in ("nmos", "pmos")]
+    for pair in (flat[k:k + 2] for k in range(0, len(flat), 2)):
+        if any(what == "dummy" for i in pair for what, _ in rows[i][1]):
+            continue
+        orders = [order(rows[i][1]) for i in pair]
+        best = cost(orders)
+        better = True
+        while better:
+            better = False
+            for devices in orders:
+                for a in range(len(devices)):
+                    for b in range(len(devices)):
+                        if a == b:
+                            continue
+                        moved = devices[:a] + devices[a + 1:]
+                        moved.insert(b, devices[a])
+                        trial = [moved if other is devices else other for other in orders]
+                        value = cost(trial)
+                        if value < best - 1e-9:
+                            best, better = value, True
+                            devices[:] = moved
+        for i, devices in zip(pair, orders):
+            rows[i] = (rows[i][0], [("unit", device) for device in devices for _ in range(device.units)])
+
+
 def build_rows(devices, plan):
     """Rows of (device or dummy, unit) in order, from the plan's selectors; what no row takes gets a row of its kind.
 
@@ -276,7 +325,7 @@ def build_rows(devices, plan):
             kind = group[0].kind
             if mode == "match":
                 by_name = {device.name: device for device in group}
-                order = centroid_order({device.name: device.ng for device in group})
+                order = centroid_order({device.name: device.units for device in group})
                 units.append(("dummy", by_name[order[0]]))
                 units += [("unit", by_name[name]) for name in order]
                 units.append(("dummy", by_name[order[-1]]))
@@ -286,16 +335,16 @@ def build_rows(devices, plan):
                     sources.setdefault(device.source, []).append(device)
                 for pair in sources.values():
                     by_name = {device.name: device for device in pair}
-                    units += [("unit", by_name[name]) for name in centroid_order({d.name: d.ng for d in pair})]
+                    units += [("unit", by_name[name]) for name in centroid_order({d.name: d.units for d in pair})]
             else:
                 for device in group:
-                    units += [("unit", device)] * (device.ng if device.kind in ("nmos", "pmos") else 1)
+                    units += [("unit", device)] * device.units
         if units:
             rows.append((kind, units))
     for kind in ("nmos", "pmos", "rppd", "cmim"):
         rest = select(devices, {"kind": kind}, taken)
         if rest:
-            rows.append((kind, [("unit", device) for device in rest for _ in range(device.ng if kind in ("nmos", "pmos") else 1)]))
+            rows.append((kind, [("unit", device) for device in rest for _ in range(device.units)]))
     return rows
 
 
@@ -305,13 +354,13 @@ def draw_row(drawing, kind, units, x0, y0, rails):
     if kind in ("nmos", "pmos"):
         tap_x0, units_y = x0, y0 + 2.0
         x = x0 + 1.6
-        heights = []
+        heights = [device.finger for _, device in units]
+
+        # tops aligned on the channel side, so that short fingers get short straps
         for what, device in units:
-            width = device.w / device.ng
             nets = [rails[kind]] * 3 if what == "dummy" else device.nodes[:3]
-            found, edge = draw_mos(drawing, kind, width, device.l, nets, x, units_y)
+            found, edge = draw_mos(drawing, kind, device.finger, device.l, nets, x, units_y + max(heights) - device.finger)
             pins += found
-            heights.append(width)
             x = edge + 0.7
         tap_length = x - tap_x0
         tap = "ntap1" if kind == "pmos" else "ptap1"
@@ -329,7 +378,7 @@ def draw_row(drawing, kind, units, x0, y0, rails):
             found, edge = draw_rppd(drawing, device, x, y0 + 1.0)
             pins += found
             x = edge + 2.0
-        return pins, y0 + 1.0 + max(min(d.l, SEGMENT_MAX) for _, d in units) + 0.5, x
+        return pins, y0 + 1.0 + max(min(d.l / 2, SEGMENT_MAX) for _, d in units) + 0.5, x
     for _, device in units:
         found, edge = draw_cmim(drawing, device, x + 3.0, y0 + 5.0)
         pins += found
@@ -360,8 +409,30 @@ def check_straps(pins, what):
             fail(f"{what}: straps at {a:.3f} and {b:.3f} um are too close")
 
 
+def place_spines(groups, where):
+    """A Metal4 spine for each net in more than one channel, near its pins and clear of the Metal4 straps it passes."""
+    blocked = [[pin.x for row in group[1:] if row for pin in row[2]] for group in groups]
+    spines, taken = {}, []
+    for net in sorted((net for net in where if len(where[net]) > 1), key=lambda net: -len(where[net])):
+        span = range(min(where[net]), max(where[net]) + 1)
+        near = sorted(pin.x for i in where[net] for row in filter(None, groups[i]) for pin in row[2] if pin.net == net)
+        obstacles = [x for i in span for x in blocked[i]] + taken
+        centre = near[len(near) // 2]
+        for step in range(2000):
+            x = round(centre + (step + 1) // 2 * 0.02 * (1 if step % 2 else -1), 3)
+            if all(abs(x - other) >= STRAP_SPACE for other in obstacles):
+                break
+        else:
+            fail(f"no room for the spine of {net}")
+        spines[net] = x
+        taken.append(x)
+    return spines
+
+
 def draw_cell(name, plan):
     ports, devices = read_cell(name)
+    for device in devices:
+        device.split(FINGER_MAX.get(name, 10.0))
     drawing = Drawing(name)
     rails = {"pmos": "vdd", "nmos": "vss"}
     for device in devices:
@@ -369,8 +440,9 @@ def draw_cell(name, plan):
             fail(f"{name}: {device.name} has its body on {device.nodes[3]}, not {rails[device.kind]}")
     rows = build_rows(devices, plan)
     rows.sort(key=lambda row: row[0] == "cmim")
+    shorten(rows)
     nets = sorted({pin for device in devices for pin in device.nodes[:2 if device.kind == "cmim" else 3]} | set(rails.values()))
-    core_x0 = 1.0 + SPINE_PITCH * (len(nets) + 1)
+    core_x0 = 1.0
 
     # each row in a cell of its own at the origin, placed once the channels below it are known
     drawn = []
@@ -397,7 +469,7 @@ def draw_cell(name, plan):
         for row in filter(None, group):
             for pin in row[2]:
                 where.setdefault(pin.net, set()).add(i)
-    spines = {net: 1.0 + SPINE_PITCH * k for k, net in enumerate(sorted(net for net in where if len(where[net]) > 1))}
+    spines = place_spines(groups, where)
 
     y, channels = 0.0, []
     for below, above in groups:
@@ -428,7 +500,7 @@ def draw_cell(name, plan):
 
     for net, x in spines.items():
         heights = [channels[i][2][net] for i in where[net]]
-        drawing.box("m4", x - TRACK_HALF, min(heights) - PAD_HALF, x + TRACK_HALF, max(heights) + PAD_HALF)
+        drawing.box("m4", x - STRAP_HALF, min(heights) - PAD_HALF, x + STRAP_HALF, max(heights) + PAD_HALF)
         for height in heights:
             drawing.square("via3", x, height, VIA_HALF)
 
@@ -460,6 +532,9 @@ def draw_cell(name, plan):
     return drawing
 
 
+# the logic's rows stay low, so its straps stay short
+FINGER_MAX = {"pfd": 2.0}
+
 # device groups, bottom row first; a selector is a list of names or a set of attributes
 
 PLANS = {
@@ -473,8 +548,8 @@ PLANS = {
         [("plain", {"kind": "cmim"})],
     ],
     "pfd": [
-        [("pairs", {"kind": "nmos"})],
-        [("pairs", {"kind": "pmos"})],
+        [("plain", {"kind": "nmos"})],
+        [("plain", {"kind": "pmos"})],
         [("plain", {"kind": "rppd"})],
         [("plain", {"kind": "cmim"})],
     ],
@@ -488,10 +563,35 @@ PLANS = {
     ],
 }
 
+def picture(path):
+    """The three drawn cells side by side, as one small image."""
+    layout = pya.Layout()
+    core = layout.create_cell("core")
+    x = 0
+    for name in ("cp_bias", "pfd", "cp"):
+        layout.read(os.path.join(OUT, f"{name}.gds"))
+        cell = layout.cell(name)
+        if cell is None:
+            fail(f"build/gds/{name}.gds holds no cell {name}")
+        core.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x - cell.bbox().left, -cell.bbox().bottom)))
+        x += cell.bbox().width() + 20000
+    merged = os.path.join(OUT, "core.gds")
+    layout.write(merged)
+    view = pya.LayoutView()
+    view.load_layout(merged, "sg13g2", True)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 1200, 500)
+
+
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
-    chosen = os.environ.get("CELLS", "cp_bias pfd cp").split()
-    for name in chosen:
+    if os.environ.get("PICTURE"):
+        picture(os.environ["PICTURE"])
+        sys.exit(0)
+    for name in os.environ.get("CELLS", "cp_bias pfd cp").split():
         drawing = draw_cell(name, PLANS[name])
         drawing.layout.write(os.path.join(OUT, f"{name}.gds"))
         write_schematic(name)
