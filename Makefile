@@ -11,8 +11,9 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN = cp_bias pfd cp
 GDS = $(DRAWN:%=build/gds/%.gds)
+EXTRACTED = $(DRAWN:%=build/gds/%.pex.spice)
 
-.PHONY: all tables mash layout picture loop test pytest signoff mash-tb clean $(BENCHES)
+.PHONY: all tables mash layout extracted picture loop test pytest signoff mash-tb clean $(BENCHES)
 
 all: tables mash layout
 
@@ -37,6 +38,13 @@ layout: $(GDS)
 # the script also writes build/gds/CELL.sp, the schematic less its wire loads
 build/gds/%.gds: layout/core.py cells/%.sp
 	CELLS=$* KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/core.py
+
+# magic's netlist with each device's fingers joined, so the loop keeps the schematic's device count
+extracted: $(EXTRACTED)
+
+build/gds/%.pex.spice: build/gds/%.gds
+	signoff extract signoff/$*.toml $*
+	MERGE=build/extracted/$*.spice:$@ $(PYTHON) layout/core.py
 
 picture: doc/layout_core.png
 

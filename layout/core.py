@@ -3,7 +3,11 @@ import os
 import re
 import sys
 
-import pya
+try:
+    import pya
+except ImportError:
+    # the netlist merge below runs, and is tested, without KLayout
+    pya = None
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds")
@@ -563,6 +567,58 @@ PLANS = {
     ],
 }
 
+# extracted netlists
+
+def merge_fingers(text):
+    """Magic's netlist with each device's parallel fingers joined into one, and shorted dummies dropped.
+
+    The loop simulates one instance per schematic device, as the schematic does, and keeps every
+    wiring capacitor; sizes and junctions add up.
+    """
+    kept, merged, order = [], {}, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0][0] in "Xx" or not re.fullmatch(r"sg13_lv_[np]mos", words[5] if len(words) > 5 else ""):
+            kept.append(line)
+            continue
+        drain, gate, source, body, model = words[1:6]
+        values = dict(word.split("=", 1) for word in words[6:])
+        if any(key not in values for key in ("w", "l", "ad", "as", "pd", "ps")):
+            raise ValueError(f"a device with no size: {line}")
+        if drain == gate == source == body:
+            continue
+        if source > drain:
+            drain, source = source, drain
+            values["ad"], values["as"], values["pd"], values["ps"] = values["as"], values["ad"], values["ps"], values["pd"]
+        others = " ".join(f"{name}={value}" for name, value in values.items() if name not in ("w", "l", "ng", "ad", "as", "pd", "ps"))
+        key = (model, drain, gate, source, body, values["l"], others)
+        if key not in merged:
+            merged[key] = {"name": words[0], "ng": 0, **{name: 0.0 for name in ("w", "ad", "as", "pd", "ps")}}
+            order.append(key)
+        entry = merged[key]
+        entry["ng"] += int(values.get("ng", "1"))
+        for name in ("w", "ad", "as", "pd", "ps"):
+            entry[name] += spice_number(values[name])
+    devices = []
+    for key in order:
+        model, drain, gate, source, body, length, others = key
+        entry = merged[key]
+        devices.append(f"{entry['name']} {drain} {gate} {source} {body} {model} w={entry['w']:.6g} l={length} ng={entry['ng']} "
+                       f"ad={entry['ad']:.6g} as={entry['as']:.6g} pd={entry['pd']:.6g} ps={entry['ps']:.6g} {others}".rstrip())
+    at = next((i for i, line in enumerate(kept) if line.lower().startswith(".subckt")), None)
+    if at is None:
+        raise ValueError("the netlist holds no .subckt")
+    return "\n".join(kept[:at + 1] + devices + kept[at + 1:]) + "\n"
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[+-]?[0-9]+)?)(meg|[tgkmunpfa])?", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+    return float(match[1]) * scale.get(match[2] or "", 1.0)
+
+
 def picture(path):
     """The three drawn cells side by side, as one small image."""
     layout = pya.Layout()
@@ -588,6 +644,11 @@ def picture(path):
 
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
+    if os.environ.get("MERGE"):
+        source, target = os.environ["MERGE"].split(":")
+        with open(target, "w") as file:
+            file.write(merge_fingers(open(source).read()))
+        sys.exit(0)
     if os.environ.get("PICTURE"):
         picture(os.environ["PICTURE"])
         sys.exit(0)
