@@ -419,9 +419,15 @@ def place_spines(groups, where):
     spines, taken = {}, []
     for net in sorted((net for net in where if len(where[net]) > 1), key=lambda net: -len(where[net])):
         span = range(min(where[net]), max(where[net]) + 1)
-        near = sorted(pin.x for i in where[net] for row in filter(None, groups[i]) for pin in row[2] if pin.net == net)
+        ranges = []
+        for i in where[net]:
+            xs = [pin.x for row in filter(None, groups[i]) for pin in row[2] if pin.net == net]
+            ranges.append((min(xs), max(xs)))
+
+        # where the tracks need the least extension to reach it
+        centre = min((x for pair in ranges for x in pair),
+                     key=lambda x: sum(max(0, low - x, x - high) for low, high in ranges))
         obstacles = [x for i in span for x in blocked[i]] + taken
-        centre = near[len(near) // 2]
         for step in range(2000):
             x = round(centre + (step + 1) // 2 * 0.02 * (1 if step % 2 else -1), 3)
             if all(abs(x - other) >= STRAP_SPACE for other in obstacles):
@@ -486,7 +492,24 @@ def draw_cell(name, plan):
         for pin in (below[2] if below else []) + (above[2] if above else []):
             start, stop = spans.get(pin.net, (spines.get(pin.net, pin.x), pin.x))
             spans[pin.net] = (min(start, pin.x), max(stop, pin.x, start + 0.6))
-        tracks, count = assign_tracks(spans)
+        pairs = [pair for pair in SHIELDED.get(name, []) if all(net in spans for net in pair)]
+        shielded = [net for pair in pairs for net in pair]
+        tracks, count = assign_tracks({net: span for net, span in spans.items() if net not in shielded})
+
+        # each pair on tracks of its own above the others, with a grounded track either side
+        if pairs:
+            if "vss" not in spines:
+                fail(f"{name}: the shields need a vss spine")
+            low = min(spines["vss"], *(spans[net][0] for net in shielded)) - 0.5
+            high = max(spines["vss"], *(spans[net][1] for net in shielded)) + 0.5
+            block = ["vss~0"]
+            for i, pair in enumerate(pairs):
+                block += [*pair, f"vss~{i + 1}"]
+            for net in block:
+                if net.startswith("vss~"):
+                    spans[net] = (low, high)
+                tracks[net] = count
+                count += 1
         track_y = {net: y + 0.6 + k * TRACK_PITCH for net, k in tracks.items()}
         y += 1.2 + count * TRACK_PITCH
         if above and above[0] == "cmim":
@@ -504,6 +527,8 @@ def draw_cell(name, plan):
 
     for net, x in spines.items():
         heights = [channels[i][2][net] for i in where[net]]
+        if net == "vss":
+            heights += [track_y[key] for _, _, track_y in channels for key in track_y if key.startswith("vss~")]
         drawing.box("m4", x - STRAP_HALF, min(heights) - PAD_HALF, x + STRAP_HALF, max(heights) + PAD_HALF)
         for height in heights:
             drawing.square("via3", x, height, VIA_HALF)
@@ -535,6 +560,9 @@ def draw_cell(name, plan):
         fail(f"{name}: ports with no device: {' '.join(missing)}")
     return drawing
 
+
+# complementary switch drives run between grounded tracks
+SHIELDED = {"cp": [["up", "upb"], ["dn", "dnb"]], "pfd": [["up", "upb"], ["dn", "dnb"]]}
 
 # the logic's rows stay low, so its straps stay short
 FINGER_MAX = {"pfd": 2.0}
