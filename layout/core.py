@@ -242,6 +242,12 @@ def centroid_order(counts):
     return half + middle + half[::-1]
 
 
+def spread(counts):
+    """Units of each device at even intervals along one row."""
+    slots = [((k + 0.5) / count, name) for name, count in counts.items() for k in range(count)]
+    return [name for _, name in sorted(slots)]
+
+
 def select(devices, rule, taken):
     chosen = []
     for device in devices:
@@ -260,6 +266,19 @@ def select(devices, rule, taken):
 
 def unit_width(device):
     return device.l + 1.5 + (0.65 if device.l < 0.5 else 0)
+
+
+def pair_rows(rows):
+    """Index pairs (below, above) of the rows that share a channel; a folded array keeps its two rows together."""
+    pairs = []
+    for i, (kind, opens) in enumerate(rows):
+        if kind == "cmim":
+            continue
+        if pairs and pairs[-1][1] is None and not opens:
+            pairs[-1][1] = i
+        else:
+            pairs.append([i, None])
+    return pairs
 
 
 def shorten(rows):
@@ -283,8 +302,8 @@ def shorten(rows):
                 x += width
         return sum(high - low for net, (low, high) in spans.items() if net not in ("vdd", "vss"))
 
-    flat = [i for i, row in enumerate(rows) if row[0] in ("nmos", "pmos")]
-    for pair in (flat[k:k + 2] for k in range(0, len(flat), 2)):
+    for pair in pair_rows([(row[0], row[2]) for row in rows]):
+        pair = [i for i in pair if i is not None and rows[i][0] in ("nmos", "pmos")]
         if any(what == "dummy" for i in pair for what, _ in rows[i][1]):
             continue
         orders = [order(rows[i][1]) for i in pair]
@@ -305,7 +324,7 @@ def shorten(rows):
                             best, better = value, True
                             devices[:] = moved
         for i, devices in zip(pair, orders):
-            rows[i] = (rows[i][0], [("unit", device) for device in devices for _ in range(device.units)])
+            rows[i] = (rows[i][0], [("unit", device) for device in devices for _ in range(device.units)], rows[i][2])
 
 
 def build_rows(devices, plan):
@@ -314,7 +333,7 @@ def build_rows(devices, plan):
     Matched groups choose their devices first, so a broad selector further up the plan leaves them alone.
     """
     taken, chosen = set(), {}
-    for stage in ("match", "pairs", "plain"):
+    for stage in ("match", "fold", "pairs", "plain"):
         for i, row in enumerate(plan):
             for j, (mode, rule) in enumerate(row):
                 if mode == stage:
@@ -333,6 +352,15 @@ def build_rows(devices, plan):
                 units.append(("dummy", by_name[order[0]]))
                 units += [("unit", by_name[name]) for name in order]
                 units.append(("dummy", by_name[order[-1]]))
+            elif mode == "fold":
+                # two rows, the second the first read backwards: every device's centroid sits at the
+                # array's centre in both directions
+                by_name = {device.name: device for device in group}
+                first = spread({device.name: (device.units + 1) // 2 for device in group})
+                second = spread({device.name: device.units // 2 for device in group})[::-1]
+                for order, opens in ((first, True), (second, False)):
+                    row = [("dummy", by_name[order[0]])] + [("unit", by_name[name]) for name in order]
+                    rows.append((group[0].kind, row + [("dummy", by_name[order[-1]])], opens))
             elif mode == "pairs":
                 sources = {}
                 for device in group:
@@ -344,11 +372,11 @@ def build_rows(devices, plan):
                 for device in group:
                     units += [("unit", device)] * device.units
         if units:
-            rows.append((kind, units))
+            rows.append((kind, units, False))
     for kind in ("nmos", "pmos", "rppd", "cmim"):
         rest = select(devices, {"kind": kind}, taken)
         if rest:
-            rows.append((kind, [("unit", device) for device in rest for _ in range(device.units)]))
+            rows.append((kind, [("unit", device) for device in rest for _ in range(device.units)], False))
     return rows
 
 
@@ -456,17 +484,16 @@ def draw_cell(name, plan):
 
     # each row in a cell of its own at the origin, placed once the channels below it are known
     drawn = []
-    for i, (kind, units) in enumerate(rows):
+    for i, (kind, units, opens) in enumerate(rows):
         drawing.target = drawing.layout.create_cell(f"{name}_row{i}")
         pins, height, edge = draw_row(drawing, kind, units, core_x0, 0.0, rails)
         check_straps(pins, f"{name} row {i}")
-        drawn.append((kind, drawing.target, pins, height))
+        drawn.append((kind, drawing.target, pins, height, opens))
     drawing.target = drawing.top
 
     # two rows share a channel: the lower one reaches it upwards on Metal2, the upper one is
     # mirrored and reaches down on Metal4, so their straps never meet; capacitors only sit above
-    flat = [row for row in drawn if row[0] != "cmim"]
-    groups = [[flat[k], flat[k + 1] if k + 1 < len(flat) else None] for k in range(0, len(flat), 2)]
+    groups = [[drawn[i] if i is not None else None for i in pair] for pair in pair_rows([(row[0], row[4]) for row in drawn])]
     for row in drawn:
         if row[0] == "cmim":
             if groups and groups[-1][1] is None:
@@ -571,11 +598,11 @@ FINGER_MAX = {"pfd": 2.0}
 
 PLANS = {
     "cp_bias": [
-        [("match", {"kind": "nmos", "gate": "vbn"})],
+        [("fold", {"kind": "nmos", "gate": "vbn"})],
         [("match", {"kind": "nmos", "gate": "vbnc"}), ("match", ["xma1", "xma2"]), ("match", ["xmb1", "xmb2"]),
          ("pairs", {"kind": "nmos"})],
-        [("match", {"kind": "pmos", "l": 4.0})],
         [("match", {"kind": "pmos", "gate": "vbpc"}), ("match", ["xmbl1", "xmbl2"]), ("pairs", {"kind": "pmos"})],
+        [("match", {"kind": "pmos", "l": 4.0})],
         [("plain", {"kind": "rppd"})],
         [("plain", {"kind": "cmim"})],
     ],
@@ -586,14 +613,15 @@ PLANS = {
         [("plain", {"kind": "cmim"})],
     ],
     "cp": [
-        [("match", {"kind": "nmos", "gate": "vbn"})],
+        [("fold", {"kind": "nmos", "gate": "vbn"})],
         [("match", {"kind": "nmos", "gate": ["vbnc", "vbnc_wide"]})],
         [("pairs", {"kind": "nmos"})],
         [("pairs", {"kind": "pmos"})],
         [("match", {"kind": "pmos", "gate": ["vbpc", "vbpc_wide"]})],
-        [("match", {"kind": "pmos", "gate": "vbp"})],
+        [("fold", {"kind": "pmos", "gate": "vbp"})],
     ],
 }
+
 
 # extracted netlists
 
