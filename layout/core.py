@@ -29,6 +29,7 @@ PAD_HALF = 0.145
 M1_HALF = 0.155
 SEGMENT_MAX = 20.0
 CAP_GAP = 5.0
+CAP_ROW = 140.0
 
 
 def fail(message):
@@ -49,13 +50,19 @@ def microns(text):
 
 # netlist
 
+KIT_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
+
+
 class Device:
     def __init__(self, name, nodes, model, values):
         self.name, self.nodes, self.model, self.values = name, nodes, model, values
-        self.kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}[model]
+        self.kind = KIT_MODELS[model]
         self.w, self.l = microns(values["w"]), microns(values["l"])
         self.ng = int(values.get("ng", "1"))
-        self.units, self.finger = self.ng, self.w / self.ng
+        self.m = int(values.get("m", "1"))
+        if self.m != 1 and self.kind not in ("nmos", "pmos"):
+            fail(f"{name}: m is drawn for transistors only")
+        self.units, self.finger = self.ng * self.m, self.w / self.ng
 
     def split(self, longest):
         """Fingers of at most longest um on the 10 nm grid; the extraction merges the parallel units."""
@@ -64,7 +71,7 @@ class Device:
         count = self.ng * max(1, math.ceil(self.w / self.ng / longest - 1e-9))
         while abs(round(self.w / count, 2) * count - self.w) > 1e-6:
             count += self.ng
-        self.units, self.finger = count, round(self.w / count, 2)
+        self.units, self.finger = count * self.m, round(self.w / count, 2)
 
     @property
     def gate(self):
@@ -76,25 +83,42 @@ class Device:
 
 
 def read_cell(name):
-    ports, devices, inside = None, [], False
+    """The cell's ports and its kit devices, with its own subcircuits flattened (x1/n becomes x1_n)."""
+    circuits, inside = {}, None
     for raw in open(os.path.join(ROOT, "cells", f"{name}.sp")):
-        line = raw.split("*")[0].strip() if not raw.startswith("*") else ""
-        words = line.split()
+        words = raw.split() if not raw.lstrip().startswith("*") else []
         if not words:
             continue
-        if words[0].lower() == ".subckt" and words[1] == name:
-            ports, inside = words[2:], True
+        if words[0].lower() == ".subckt":
+            inside = words[1]
+            circuits[inside] = (words[2:], [])
         elif words[0].lower() == ".ends":
-            inside = False
+            inside = None
         elif inside and words[0][0] in "xX":
             plain = [word for word in words[1:] if "=" not in word]
             values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            devices.append(Device(words[0], plain[:-1], plain[-1], values))
+            circuits[inside][1].append((words[0], plain[:-1], plain[-1], values))
         elif inside and words[0][0] not in "cC":
-            fail(f"{name}: cannot draw '{line}'")
-    if ports is None:
+            fail(f"{name}: cannot draw '{raw.strip()}'")
+    if name not in circuits:
         fail(f"{name}: no .subckt {name} in cells/{name}.sp")
-    return ports, devices
+
+    def expand(circuit, prefix, nets):
+        ports, elements = circuits[circuit]
+        for element, nodes, model, values in elements:
+            nodes = [nets.get(node, prefix + node) for node in nodes]
+            if model in circuits:
+                inner = circuits[model][0]
+                if len(inner) != len(nodes):
+                    fail(f"{name}: {element} gives {len(nodes)} nodes to {model}, which has {len(inner)}")
+                yield from expand(model, f"{prefix}{element}_", dict(zip(inner, nodes)))
+            elif model in KIT_MODELS:
+                yield Device(prefix + element, nodes, model, values)
+            else:
+                fail(f"{name}: {element} is a {model}, neither a kit device nor a subcircuit of the file")
+
+    ports = circuits[name][0]
+    return ports, list(expand(name, "", {port: port for port in ports}))
 
 
 def write_schematic(name):
@@ -411,11 +435,24 @@ def draw_row(drawing, kind, units, x0, y0, rails):
             pins += found
             x = edge + 2.0
         return pins, y0 + 1.0 + max(min(d.l / 2, SEGMENT_MAX) for _, d in units) + 0.5, x
-    for _, device in units:
-        found, edge = draw_cmim(drawing, device, x + 3.0, y0 + 5.0)
+    # capacitors in rows of at most CAP_ROW um; the straps of an upper row pass under the plates
+    # of the rows below, so each capacitor is nudged clear of the pads already there
+    caps = sorted((device for _, device in units), key=lambda device: -device.l)
+    pitch, y, x, right = caps[0].l + 7.2, y0 + 5.0, x0 + 3.0, x0
+    taken = []
+    for device in caps:
+        if x + device.w > x0 + CAP_ROW and x > x0 + 3.0:
+            y, x = y + pitch, x0 + 3.0
+        while True:
+            columns = (x - 2.0, x + device.w / 2)
+            if all(abs(column - other) >= 0.7 for column in columns for other in taken):
+                break
+            x += 0.2
+        found, edge = draw_cmim(drawing, device, x, y)
         pins += found
-        x = edge + CAP_GAP
-    return pins, y0 + 5.0 + max(d.l for _, d in units) + 0.6, x
+        taken += list(columns)
+        right, x = max(right, edge), edge + CAP_GAP
+    return pins, y + caps[0].l + 0.6, right
 
 
 # routing: straps up (Metal2) or down (Metal4) into one channel of Metal3 tracks, Metal4 spines on the left
@@ -582,9 +619,11 @@ def draw_cell(name, plan):
                 labelled.add(net)
                 text = pya.Text(net, pya.Trans(nm(stop), nm(track_y[net])))
                 drawing.top.shapes(drawing.index["m3text"]).insert(text)
-    missing = [port for port in ports if port not in labelled]
-    if missing:
-        fail(f"{name}: ports with no device: {' '.join(missing)}")
+    # a port that no device uses still gets its labelled piece of metal
+    top = drawing.top.bbox().top / 1000
+    for i, port in enumerate(port for port in ports if port not in labelled):
+        drawing.box("m3", core_x0, top + 1.0 + i * TRACK_PITCH - TRACK_HALF, core_x0 + 1.0, top + 1.0 + i * TRACK_PITCH + TRACK_HALF)
+        drawing.top.shapes(drawing.index["m3text"]).insert(pya.Text(port, pya.Trans(nm(core_x0 + 0.5), nm(top + 1.0 + i * TRACK_PITCH))))
     return drawing
 
 
