@@ -68,9 +68,10 @@ class Device:
         """Fingers of at most longest um on the 10 nm grid; the extraction merges the parallel units."""
         if self.kind not in ("nmos", "pmos"):
             return
-        count = self.ng * max(1, math.ceil(self.w / self.ng / longest - 1e-9))
-        while abs(round(self.w / count, 2) * count - self.w) > 1e-6:
-            count += self.ng
+        least = self.ng * max(1, math.ceil(self.w / self.ng / longest - 1e-9))
+        count = min(range(least, 4 * least + 1, self.ng), key=lambda count: abs(round(self.w / count, 2) * count - self.w))
+        if abs(round(self.w / count, 2) * count - self.w) > 1e-3 * self.w:
+            fail(f"{self.name}: {self.w} um does not split into fingers on the 10 nm grid")
         self.units, self.finger = count * self.m, round(self.w / count, 2)
 
     @property
@@ -493,7 +494,7 @@ def place_spines(groups, where):
         centre = min((x for pair in ranges for x in pair),
                      key=lambda x: sum(max(0, low - x, x - high) for low, high in ranges))
         obstacles = [x for i in span for x in blocked[i]] + taken
-        for step in range(2000):
+        for step in range(40000):
             x = round(centre + (step + 1) // 2 * 0.02 * (1 if step % 2 else -1), 3)
             if all(abs(x - other) >= STRAP_SPACE for other in obstacles):
                 break
