@@ -22,7 +22,6 @@ LAYERS = {
 STRAP_HALF = 0.1
 TRACK_HALF = 0.12
 TRACK_PITCH = 0.6
-SPINE_PITCH = 0.6
 STRAP_SPACE = 0.42
 VIA_HALF = 0.095
 PAD_HALF = 0.145
@@ -149,14 +148,14 @@ class Drawing:
     def square(self, layer, x, y, half):
         self.box(layer, x - half, y - half, x + half, y + half)
 
-    def place(self, pcell, params, x, y, rotation=0):
+    def place(self, pcell, params, x, y):
         key = (pcell, tuple(sorted(params.items())))
         if key not in self.pcells:
             self.pcells[key] = self.layout.create_cell(pcell, "SG13_dev", params)
             if self.pcells[key] is None:
                 fail(f"no {pcell} PCell in SG13_dev")
         cell = self.pcells[key]
-        self.target.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, nm(x), nm(y))))
+        self.target.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(0, False, nm(x), nm(y))))
         return cell
 
     def shapes(self, cell, layer):
@@ -169,8 +168,8 @@ class Drawing:
 
 
 class Pin:
-    def __init__(self, net, x, y, layer="m2"):
-        self.net, self.x, self.y, self.layer = net, x, y, layer
+    def __init__(self, net, x, y):
+        self.net, self.x, self.y = net, x, y
 
 
 # units: one finger of a MOS, one segmented resistor, one capacitor
@@ -178,7 +177,7 @@ class Pin:
 def draw_mos(drawing, kind, width, length, nets, x, y):
     """One finger at (x, y); nets are drain, gate, source. Returns the pins and the right edge."""
     cell = drawing.place(kind, {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": "1"}, x, y)
-    strips = [box for box in drawing.shapes(cell, "m1")]
+    strips = drawing.shapes(cell, "m1")
     left, right = strips[0], strips[-1]
     source_x, drain_x = x + (left[0] + left[2]) / 2, x + (right[0] + right[2]) / 2
     gate_x0, gate_x1 = x + left[2] + 0.11, x + right[0] - 0.11
@@ -242,11 +241,11 @@ def draw_cmim(drawing, device, x, y):
     drawing.box("m5", tab_x - 0.5, y - 4.4, tab_x + 0.5, y - 3.2)
     drawing.square("via4", tab_x, y - 3.8, VIA_HALF)
     drawing.square("m4", tab_x, y - 3.8, 0.2)
-    pins.append(Pin(device.nodes[0], tab_x, y - 3.8, "m4"))
+    pins.append(Pin(device.nodes[0], tab_x, y - 3.8))
     drawing.box("m5", x - 3.0, y, x - 0.6, y + 2.0)
     drawing.square("via4", x - 2.0, y + 1.0, VIA_HALF)
     drawing.square("m4", x - 2.0, y + 1.0, 0.2)
-    pins.append(Pin(device.nodes[1], x - 2.0, y + 1.0, "m4"))
+    pins.append(Pin(device.nodes[1], x - 2.0, y + 1.0))
     return pins, x + size + 0.6
 
 
@@ -456,7 +455,7 @@ def draw_row(drawing, kind, units, x0, y0, rails):
     return pins, y + caps[0].l + 0.6, right
 
 
-# routing: straps up (Metal2) or down (Metal4) into one channel of Metal3 tracks, Metal4 spines on the left
+# routing: straps up (Metal2) or down (Metal4) into a channel of Metal3 tracks, Metal4 spines between channels
 
 def assign_tracks(spans):
     """Left-edge packing of {net: (x0, x1)} into track numbers."""
@@ -517,7 +516,6 @@ def draw_cell(name, plan):
     rows = build_rows(devices, plan)
     rows.sort(key=lambda row: row[0] == "cmim")
     shorten(rows)
-    nets = sorted({pin for device in devices for pin in device.nodes[:2 if device.kind == "cmim" else 3]} | set(rails.values()))
     core_x0 = 1.0
 
     # each row in a cell of its own at the origin, placed once the channels below it are known
