@@ -29,6 +29,7 @@ M1_HALF = 0.155
 SEGMENT_MAX = 20.0
 CAP_GAP = 5.0
 CAP_ROW = 140.0
+FINGER_MAX = 10.0
 
 
 def fail(message):
@@ -507,7 +508,7 @@ def place_spines(groups, where):
 def draw_cell(name, plan):
     ports, devices = read_cell(name)
     for device in devices:
-        device.split(FINGER_MAX.get(name, 10.0))
+        device.split(FINGER_MAX)
     drawing = Drawing(name)
     rails = {"pmos": "vdd", "nmos": "vss"}
     for device in devices:
@@ -628,9 +629,6 @@ def draw_cell(name, plan):
 
 # complementary switch drives run between grounded tracks
 SHIELDED = {"cp": [["up", "upb"], ["dn", "dnb"]], "pfd": [["up", "upb"], ["dn", "dnb"]]}
-
-# the logic's rows stay low, so its straps stay short
-FINGER_MAX = {"pfd": 2.0}
 
 # device groups, bottom row first; a selector is a list of names or a set of attributes
 
