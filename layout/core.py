@@ -1,0 +1,752 @@
+import math
+import os
+import re
+import sys
+
+try:
+    import pya
+except ImportError:
+    # the netlist merge below runs, and is tested, without KLayout
+    pya = None
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
+    "via2": (29, 0), "m3": (30, 0), "m3text": (30, 25), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
+    "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0),
+}
+
+# routing pitches, all above the kit's minimum width and space
+STRAP_HALF = 0.1
+TRACK_HALF = 0.12
+TRACK_PITCH = 0.6
+STRAP_SPACE = 0.42
+VIA_HALF = 0.095
+PAD_HALF = 0.145
+M1_HALF = 0.155
+SEGMENT_MAX = 20.0
+CAP_GAP = 5.0
+CAP_ROW = 140.0
+FINGER_MAX = 10.0
+
+
+def fail(message):
+    # klayout -r swallows the text of SystemExit
+    print(f"layout: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def microns(text):
+    scale = {"u": 1, "n": 1e-3, "p": 1e-6, "m": 1e3, "": 1e6}
+    match = re.fullmatch(r"([0-9.e+-]+)([unpm]?)", text.lower())
+    return float(match[1]) * scale[match[2]] if match[2] else float(match[1]) * 1e6
+
+
+# netlist
+
+KIT_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
+
+
+class Device:
+    def __init__(self, name, nodes, model, values):
+        self.name, self.nodes, self.model, self.values = name, nodes, model, values
+        self.kind = KIT_MODELS[model]
+        self.w, self.l = microns(values["w"]), microns(values["l"])
+        self.ng = int(values.get("ng", "1"))
+        self.m = int(values.get("m", "1"))
+        if self.m != 1 and self.kind not in ("nmos", "pmos"):
+            fail(f"{name}: m is drawn for transistors only")
+        self.units, self.finger = self.ng * self.m, self.w / self.ng
+
+    def split(self, longest):
+        """Fingers of at most longest um on the 10 nm grid; the extraction merges the parallel units."""
+        if self.kind not in ("nmos", "pmos"):
+            return
+        least = self.ng * max(1, math.ceil(self.w / self.ng / longest - 1e-9))
+        count = min(range(least, 4 * least + 1, self.ng), key=lambda count: abs(round(self.w / count, 2) * count - self.w))
+        if abs(round(self.w / count, 2) * count - self.w) > 1e-3 * self.w:
+            fail(f"{self.name}: {self.w} um does not split into fingers on the 10 nm grid")
+        self.units, self.finger = count * self.m, round(self.w / count, 2)
+
+    @property
+    def gate(self):
+        return self.nodes[1] if self.kind in ("nmos", "pmos") else None
+
+    @property
+    def source(self):
+        return self.nodes[2] if self.kind in ("nmos", "pmos") else None
+
+
+def read_cell(name):
+    """The cell's ports and its kit devices, with its own subcircuits flattened (x1/n becomes x1_n)."""
+    circuits, inside = {}, None
+    for raw in open(os.path.join(ROOT, "cells", f"{name}.sp")):
+        words = raw.split() if not raw.lstrip().startswith("*") else []
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1]
+            circuits[inside] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            inside = None
+        elif inside and words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            circuits[inside][1].append((words[0], plain[:-1], plain[-1], values))
+        elif inside and words[0][0] not in "cC":
+            fail(f"{name}: cannot draw '{raw.strip()}'")
+    if name not in circuits:
+        fail(f"{name}: no .subckt {name} in cells/{name}.sp")
+
+    def expand(circuit, prefix, nets):
+        ports, elements = circuits[circuit]
+        for element, nodes, model, values in elements:
+            nodes = [nets.get(node, prefix + node) for node in nodes]
+            if model in circuits:
+                inner = circuits[model][0]
+                if len(inner) != len(nodes):
+                    fail(f"{name}: {element} gives {len(nodes)} nodes to {model}, which has {len(inner)}")
+                yield from expand(model, f"{prefix}{element}_", dict(zip(inner, nodes)))
+            elif model in KIT_MODELS:
+                yield Device(prefix + element, nodes, model, values)
+            else:
+                fail(f"{name}: {element} is a {model}, neither a kit device nor a subcircuit of the file")
+
+    ports = circuits[name][0]
+    return ports, list(expand(name, "", {port: port for port in ports}))
+
+
+def write_schematic(name):
+    """The cell without its estimated wire loads, which the extraction replaces."""
+    kept = [line for line in open(os.path.join(ROOT, "cells", f"{name}.sp"))
+            if not re.match(r"\s*c\w*\s", line, re.I) and not re.match(r"\s*\*\s*wire loads", line, re.I)]
+    with open(os.path.join(OUT, f"{name}.sp"), "w") as file:
+        file.write("* written by layout/core.py from cells/%s.sp, wire loads dropped\n" % name)
+        file.writelines(kept)
+
+
+# drawing
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.pcells = {}
+        self.target = self.top
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.target.shapes(self.index[layer]).insert(pya.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def place(self, pcell, params, x, y):
+        key = (pcell, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(pcell, "SG13_dev", params)
+            if self.pcells[key] is None:
+                fail(f"no {pcell} PCell in SG13_dev")
+        cell = self.pcells[key]
+        self.target.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(0, False, nm(x), nm(y))))
+        return cell
+
+    def shapes(self, cell, layer):
+        found = []
+        for shape in cell.shapes(self.layout.layer(*LAYERS[layer])).each():
+            if shape.is_box():
+                box = shape.box
+                found.append((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
+        return sorted(set(found))
+
+
+class Pin:
+    def __init__(self, net, x, y):
+        self.net, self.x, self.y = net, x, y
+
+
+# units: one finger of a MOS, one segmented resistor, one capacitor
+
+def draw_mos(drawing, kind, width, length, nets, x, y):
+    """One finger at (x, y); nets are drain, gate, source. Returns the pins and the right edge."""
+    cell = drawing.place(kind, {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": "1"}, x, y)
+    strips = drawing.shapes(cell, "m1")
+    left, right = strips[0], strips[-1]
+    source_x, drain_x = x + (left[0] + left[2]) / 2, x + (right[0] + right[2]) / 2
+    gate_x0, gate_x1 = x + left[2] + 0.11, x + right[0] - 0.11
+    gate_x = (gate_x0 + gate_x1) / 2
+    top = y + width
+    pins = []
+    for net, px in ((nets[2], source_x), (nets[0], drain_x)):
+        drawing.square("m1", px, top - 0.25, M1_HALF)
+        drawing.square("via1", px, top - 0.25, VIA_HALF)
+        pins.append(Pin(net, px, top - 0.25))
+
+    # gate contact above the active, a bar to the right where the finger is short
+    contact_y = top + 0.40
+    drawing.box("poly", gate_x0, top, gate_x1, contact_y + 0.15)
+    if length < 0.3:
+        drawing.box("poly", gate_x - 0.15, contact_y - 0.15, gate_x + 0.15, contact_y + 0.15)
+    drawing.square("cont", gate_x, contact_y, 0.08)
+    if length < 0.5:
+        strap_x = drain_x + 0.5
+        drawing.box("m1", gate_x - PAD_HALF, contact_y - PAD_HALF, strap_x + PAD_HALF, contact_y + PAD_HALF)
+    else:
+        strap_x = gate_x
+        drawing.square("m1", gate_x, contact_y, M1_HALF)
+    drawing.square("via1", strap_x, contact_y, VIA_HALF)
+    pins.append(Pin(nets[1], strap_x, contact_y))
+    edge = x + (right[2] + 0.07) + (0.5 + PAD_HALF if length < 0.5 else 0)
+    return pins, edge
+
+
+def draw_rppd(drawing, device, x, y):
+    """The resistor as an even number of series segments, so both ends leave at the top; the extraction merges them."""
+    count = 2 * max(1, math.ceil(device.l / SEGMENT_MAX / 2 - 1e-9))
+    while abs(round(device.l / count, 2) * count - device.l) > 1e-6:
+        count += 2
+    segment = round(device.l / count, 2)
+    width, pitch = device.w, device.w + 1.0
+    cell = None
+    for i in range(count):
+        cell = drawing.place("rppd", {"w": f"{width:.3f}u", "l": f"{segment:.3f}u", "b": "0"}, x + i * pitch, y)
+    pads = drawing.shapes(cell, "m1")
+    bottom, top = pads[0], pads[-1]
+    for i in range(count - 1):
+        pad = bottom if i % 2 == 0 else top
+        drawing.box("m1", x + i * pitch + pad[0], y + pad[1], x + (i + 1) * pitch + pad[2], y + pad[3])
+    pins = []
+    high_y = y + (top[1] + top[3]) / 2
+    for node, left in zip(device.nodes[:2], (x, x + (count - 1) * pitch)):
+        drawing.square("via1", left + width / 2, high_y, VIA_HALF)
+        pins.append(Pin(node, left + width / 2, high_y))
+    return pins, x + (count - 1) * pitch + width
+
+
+def draw_cmim(drawing, device, x, y):
+    """Top plate (first node) down through a TopMetal1 tab, bottom plate out to the left on Metal5."""
+    size, length = device.w, device.l
+    drawing.place("cmim", {"w": f"{size:.3f}u", "l": f"{length:.3f}u"}, x, y)
+    pins = []
+    tab_x = x + size / 2
+    drawing.box("tm1", tab_x - 1.0, y - 4.5, tab_x + 1.0, y + 1.0)
+    drawing.square("topvia1", tab_x, y - 3.8, 0.21)
+    drawing.box("m5", tab_x - 0.5, y - 4.4, tab_x + 0.5, y - 3.2)
+    drawing.square("via4", tab_x, y - 3.8, VIA_HALF)
+    drawing.square("m4", tab_x, y - 3.8, 0.2)
+    pins.append(Pin(device.nodes[0], tab_x, y - 3.8))
+    drawing.box("m5", x - 3.0, y, x - 0.6, y + 2.0)
+    drawing.square("via4", x - 2.0, y + 1.0, VIA_HALF)
+    drawing.square("m4", x - 2.0, y + 1.0, 0.2)
+    pins.append(Pin(device.nodes[1], x - 2.0, y + 1.0))
+    return pins, x + size + 0.6
+
+
+# placement
+
+def centroid_order(counts):
+    """A one-row common-centroid sequence: each device's pairs mirrored about the middle, odd units at the middle."""
+    half, middle = [], []
+    pending = {name: count // 2 for name, count in counts.items()}
+    while any(pending.values()):
+        for name in counts:
+            if pending[name]:
+                half.append(name)
+                pending[name] -= 1
+    odd = [name for name, count in counts.items() if count % 2]
+    for i, name in enumerate(odd):
+        (middle.insert(0, name) if i % 2 else middle.append(name))
+    return half + middle + half[::-1]
+
+
+def spread(counts):
+    """Units of each device at even intervals along one row."""
+    slots = [((k + 0.5) / count, name) for name, count in counts.items() for k in range(count)]
+    return [name for _, name in sorted(slots)]
+
+
+def select(devices, rule, taken):
+    chosen = []
+    for device in devices:
+        if device.name in taken:
+            continue
+        if isinstance(rule, (list, tuple)):
+            hit = device.name in rule
+        else:
+            hit = all(getattr(device, key) == value if not isinstance(value, (list, tuple))
+                      else getattr(device, key) in value for key, value in rule.items())
+        if hit:
+            chosen.append(device)
+    taken.update(device.name for device in chosen)
+    return chosen
+
+
+def unit_width(device):
+    return device.l + 1.5 + (0.65 if device.l < 0.5 else 0)
+
+
+def pair_rows(rows):
+    """Index pairs (below, above) of the rows that share a channel; a folded array keeps its two rows together."""
+    pairs = []
+    for i, (kind, opens) in enumerate(rows):
+        if kind == "cmim":
+            continue
+        if pairs and pairs[-1][1] is None and not opens:
+            pairs[-1][1] = i
+        else:
+            pairs.append([i, None])
+    return pairs
+
+
+def shorten(rows):
+    """Reorder the devices of rows that hold no matched group, two rows at a time, for short tracks."""
+    def order(units):
+        names = []
+        for _, device in units:
+            if device not in names:
+                names.append(device)
+        return names
+
+    def cost(orders):
+        spans = {}
+        for devices in orders:
+            x = 0.0
+            for device in devices:
+                width = unit_width(device) * device.units
+                for net in device.nodes[:3]:
+                    low, high = spans.get(net, (x + width / 2, x + width / 2))
+                    spans[net] = (min(low, x + width / 2), max(high, x + width / 2))
+                x += width
+        return sum(high - low for net, (low, high) in spans.items() if net not in ("vdd", "vss"))
+
+    for pair in pair_rows([(row[0], row[2]) for row in rows]):
+        pair = [i for i in pair if i is not None and rows[i][0] in ("nmos", "pmos")]
+        if any(what == "dummy" for i in pair for what, _ in rows[i][1]):
+            continue
+        orders = [order(rows[i][1]) for i in pair]
+        best = cost(orders)
+        better = True
+        while better:
+            better = False
+            for devices in orders:
+                for a in range(len(devices)):
+                    for b in range(len(devices)):
+                        if a == b:
+                            continue
+                        moved = devices[:a] + devices[a + 1:]
+                        moved.insert(b, devices[a])
+                        trial = [moved if other is devices else other for other in orders]
+                        value = cost(trial)
+                        if value < best - 1e-9:
+                            best, better = value, True
+                            devices[:] = moved
+        for i, devices in zip(pair, orders):
+            rows[i] = (rows[i][0], [("unit", device) for device in devices for _ in range(device.units)], rows[i][2])
+
+
+def build_rows(devices, plan):
+    """Rows of (device or dummy, unit) in order, from the plan's selectors; what no row takes gets a row of its kind.
+
+    Matched groups choose their devices first, so a broad selector further up the plan leaves them alone.
+    """
+    taken, chosen = set(), {}
+    for stage in ("match", "fold", "pairs", "plain"):
+        for i, row in enumerate(plan):
+            for j, (mode, rule) in enumerate(row):
+                if mode == stage:
+                    chosen[i, j] = select(devices, rule, taken)
+    rows = []
+    for i, row in enumerate(plan):
+        units, kind = [], None
+        for j, (mode, _) in enumerate(row):
+            group = chosen[i, j]
+            if not group:
+                continue
+            kind = group[0].kind
+            if mode == "match":
+                by_name = {device.name: device for device in group}
+                order = centroid_order({device.name: device.units for device in group})
+                units.append(("dummy", by_name[order[0]]))
+                units += [("unit", by_name[name]) for name in order]
+                units.append(("dummy", by_name[order[-1]]))
+            elif mode == "fold":
+                # two rows, the second the first read backwards: every device's centroid sits at the
+                # array's centre in both directions
+                by_name = {device.name: device for device in group}
+                first = spread({device.name: (device.units + 1) // 2 for device in group})
+                second = spread({device.name: device.units // 2 for device in group})[::-1]
+                for order, opens in ((first, True), (second, False)):
+                    row = [("dummy", by_name[order[0]])] + [("unit", by_name[name]) for name in order]
+                    rows.append((group[0].kind, row + [("dummy", by_name[order[-1]])], opens))
+            elif mode == "pairs":
+                sources = {}
+                for device in group:
+                    sources.setdefault(device.source, []).append(device)
+                for pair in sources.values():
+                    by_name = {device.name: device for device in pair}
+                    units += [("unit", by_name[name]) for name in centroid_order({d.name: d.units for d in pair})]
+            else:
+                for device in group:
+                    units += [("unit", device)] * device.units
+        if units:
+            rows.append((kind, units, False))
+    for kind in ("nmos", "pmos", "rppd", "cmim"):
+        rest = select(devices, {"kind": kind}, taken)
+        if rest:
+            rows.append((kind, [("unit", device) for device in rest for _ in range(device.units)], False))
+    return rows
+
+
+def draw_row(drawing, kind, units, x0, y0, rails):
+    """Units left to right from x0 with the row's body tap below them; returns pins and the row's top."""
+    pins, x = [], x0
+    if kind in ("nmos", "pmos"):
+        tap_x0, units_y = x0, y0 + 2.0
+        x = x0 + 1.6
+        heights = [device.finger for _, device in units]
+
+        # tops aligned on the channel side, so that short fingers get short straps
+        for what, device in units:
+            nets = [rails[kind]] * 3 if what == "dummy" else device.nodes[:3]
+            found, edge = draw_mos(drawing, kind, device.finger, device.l, nets, x, units_y + max(heights) - device.finger)
+            pins += found
+            x = edge + 0.7
+        tap_length = x - tap_x0
+        tap = "ntap1" if kind == "pmos" else "ptap1"
+        drawing.place(tap, {"w": f"{tap_length:.3f}u", "l": "1u"}, tap_x0, y0)
+        drawing.square("m1", tap_x0 + 0.5, y0 + 0.5, M1_HALF)
+        drawing.square("via1", tap_x0 + 0.5, y0 + 0.5, VIA_HALF)
+        pins.append(Pin(rails[kind], tap_x0 + 0.5, y0 + 0.5))
+        top = units_y + max(heights) + 0.55
+        if kind == "pmos":
+            drawing.box("nwell", tap_x0 - 0.31, y0 - 0.31, x + 0.31, units_y + max(heights) + 0.31)
+        return pins, top, x
+    if kind == "rppd":
+        x += 1.2
+        for _, device in units:
+            found, edge = draw_rppd(drawing, device, x, y0 + 1.0)
+            pins += found
+            x = edge + 2.0
+        return pins, y0 + 1.0 + max(min(d.l / 2, SEGMENT_MAX) for _, d in units) + 0.5, x
+    # capacitors in rows of at most CAP_ROW um; the straps of an upper row pass under the plates
+    # of the rows below, so each capacitor is nudged clear of the pads already there
+    caps = sorted((device for _, device in units), key=lambda device: -device.l)
+    pitch, y, x, right = caps[0].l + 7.2, y0 + 5.0, x0 + 3.0, x0
+    taken = []
+    for device in caps:
+        if x + device.w > x0 + CAP_ROW and x > x0 + 3.0:
+            y, x = y + pitch, x0 + 3.0
+        while True:
+            columns = (x - 2.0, x + device.w / 2)
+            if all(abs(column - other) >= 0.7 for column in columns for other in taken):
+                break
+            x += 0.2
+        found, edge = draw_cmim(drawing, device, x, y)
+        pins += found
+        taken += list(columns)
+        right, x = max(right, edge), edge + CAP_GAP
+    return pins, y + caps[0].l + 0.6, right
+
+
+# routing: straps up (Metal2) or down (Metal4) into a channel of Metal3 tracks, Metal4 spines between channels
+
+def assign_tracks(spans):
+    """Left-edge packing of {net: (x0, x1)} into track numbers."""
+    tracks, ends = {}, []
+    for net, (start, stop) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for i, end in enumerate(ends):
+            if end + 0.6 < start:
+                tracks[net], ends[i] = i, stop
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(stop)
+    return tracks, len(ends)
+
+
+def check_straps(pins, what):
+    columns = sorted(pin.x for pin in pins)
+    for a, b in zip(columns, columns[1:]):
+        if b - a < STRAP_SPACE:
+            fail(f"{what}: straps at {a:.3f} and {b:.3f} um are too close")
+
+
+def place_spines(groups, where):
+    """A Metal4 spine for each net in more than one channel, near its pins and clear of the Metal4 straps it passes."""
+    blocked = [[pin.x for row in group[1:] if row for pin in row[2]] for group in groups]
+    spines, taken = {}, []
+    for net in sorted((net for net in where if len(where[net]) > 1), key=lambda net: -len(where[net])):
+        span = range(min(where[net]), max(where[net]) + 1)
+        ranges = []
+        for i in where[net]:
+            xs = [pin.x for row in filter(None, groups[i]) for pin in row[2] if pin.net == net]
+            ranges.append((min(xs), max(xs)))
+
+        # where the tracks need the least extension to reach it
+        centre = min((x for pair in ranges for x in pair),
+                     key=lambda x: sum(max(0, low - x, x - high) for low, high in ranges))
+        obstacles = [x for i in span for x in blocked[i]] + taken
+        for step in range(40000):
+            x = round(centre + (step + 1) // 2 * 0.02 * (1 if step % 2 else -1), 3)
+            if all(abs(x - other) >= STRAP_SPACE for other in obstacles):
+                break
+        else:
+            fail(f"no room for the spine of {net}")
+        spines[net] = x
+        taken.append(x)
+    return spines
+
+
+def draw_cell(name, plan):
+    ports, devices = read_cell(name)
+    for device in devices:
+        device.split(FINGER_MAX)
+    drawing = Drawing(name)
+    rails = {"pmos": "vdd", "nmos": "vss"}
+    for device in devices:
+        if device.kind in rails and device.nodes[3] != rails[device.kind]:
+            fail(f"{name}: {device.name} has its body on {device.nodes[3]}, not {rails[device.kind]}")
+    rows = build_rows(devices, plan)
+    rows.sort(key=lambda row: row[0] == "cmim")
+    shorten(rows)
+    core_x0 = 1.0
+
+    # each row in a cell of its own at the origin, placed once the channels below it are known
+    drawn = []
+    for i, (kind, units, opens) in enumerate(rows):
+        drawing.target = drawing.layout.create_cell(f"{name}_row{i}")
+        pins, height, edge = draw_row(drawing, kind, units, core_x0, 0.0, rails)
+        check_straps(pins, f"{name} row {i}")
+        drawn.append((kind, drawing.target, pins, height, opens))
+    drawing.target = drawing.top
+
+    # two rows share a channel: the lower one reaches it upwards on Metal2, the upper one is
+    # mirrored and reaches down on Metal4, so their straps never meet; capacitors only sit above
+    groups = [[drawn[i] if i is not None else None for i in pair] for pair in pair_rows([(row[0], row[4]) for row in drawn])]
+    for row in drawn:
+        if row[0] == "cmim":
+            if groups and groups[-1][1] is None:
+                groups[-1][1] = row
+            else:
+                groups.append([None, row])
+
+    where = {}
+    for i, group in enumerate(groups):
+        for row in filter(None, group):
+            for pin in row[2]:
+                where.setdefault(pin.net, set()).add(i)
+    spines = place_spines(groups, where)
+
+    y, channels = 0.0, []
+    for below, above in groups:
+        straps = []
+        if below:
+            drawing.top.insert(pya.CellInstArray(below[1].cell_index(), pya.Trans(0, False, 0, nm(y))))
+            straps += [(pin, pin.y + y, "up") for pin in below[2]]
+            y += below[3] + 1.0
+        spans = {}
+        for pin in (below[2] if below else []) + (above[2] if above else []):
+            start, stop = spans.get(pin.net, (spines.get(pin.net, pin.x), pin.x))
+            spans[pin.net] = (min(start, pin.x), max(stop, pin.x, start + 0.6))
+        pairs = [pair for pair in SHIELDED.get(name, []) if all(net in spans for net in pair)]
+        shielded = [net for pair in pairs for net in pair]
+        tracks, count = assign_tracks({net: span for net, span in spans.items() if net not in shielded})
+
+        # each pair on tracks of its own above the others, with a grounded track either side
+        if pairs:
+            if "vss" not in spines:
+                fail(f"{name}: the shields need a vss spine")
+            low = min(spines["vss"], *(spans[net][0] for net in shielded)) - 0.5
+            high = max(spines["vss"], *(spans[net][1] for net in shielded)) + 0.5
+            block = ["vss~0"]
+            for i, pair in enumerate(pairs):
+                block += [*pair, f"vss~{i + 1}"]
+            for net in block:
+                if net.startswith("vss~"):
+                    spans[net] = (low, high)
+                tracks[net] = count
+                count += 1
+        track_y = {net: y + 0.6 + k * TRACK_PITCH for net, k in tracks.items()}
+        y += 1.2 + count * TRACK_PITCH
+        if above and above[0] == "cmim":
+            drawing.top.insert(pya.CellInstArray(above[1].cell_index(), pya.Trans(0, False, 0, nm(y))))
+            straps += [(pin, pin.y + y, "down") for pin in above[2]]
+        elif above:
+            flip = pya.Trans(pya.Trans.M0, pya.Vector(0, nm(y + above[3])))
+            drawing.top.insert(pya.CellInstArray(above[1].cell_index(), flip))
+            straps += [(pin, y + above[3] - pin.y, "stack") for pin in above[2]]
+        if above:
+            y += above[3]
+        channels.append((straps, spans, track_y))
+        # two n-taps face each other here at worst, and their nBuLay needs 1.5 um
+        y += 2.2
+
+    for net, x in spines.items():
+        heights = [channels[i][2][net] for i in where[net]]
+        if net == "vss":
+            heights += [track_y[key] for _, _, track_y in channels for key in track_y if key.startswith("vss~")]
+        drawing.box("m4", x - STRAP_HALF, min(heights) - PAD_HALF, x + STRAP_HALF, max(heights) + PAD_HALF)
+        for height in heights:
+            drawing.square("via3", x, height, VIA_HALF)
+
+    labelled = set()
+    for straps, spans, track_y in channels:
+        for pin, height, way in straps:
+            track = track_y[pin.net]
+            if way == "up":
+                drawing.box("m2", pin.x - STRAP_HALF, height - PAD_HALF, pin.x + STRAP_HALF, track + PAD_HALF)
+                drawing.square("via2", pin.x, track, VIA_HALF)
+                continue
+            if way == "stack":
+                # tall pads keep the minimum area at the pitch of the straps
+                for layer in ("m2", "m3"):
+                    drawing.box(layer, pin.x - STRAP_HALF, height - 0.375, pin.x + STRAP_HALF, height + 0.375)
+                drawing.square("via2", pin.x, height, VIA_HALF)
+                drawing.square("via3", pin.x, height, VIA_HALF)
+            drawing.box("m4", pin.x - STRAP_HALF, track - PAD_HALF, pin.x + STRAP_HALF, height + PAD_HALF)
+            drawing.square("via3", pin.x, track, VIA_HALF)
+        for net, (start, stop) in spans.items():
+            drawing.box("m3", start - PAD_HALF, track_y[net] - TRACK_HALF, stop + PAD_HALF, track_y[net] + TRACK_HALF)
+            if net in ports and net not in labelled:
+                labelled.add(net)
+                text = pya.Text(net, pya.Trans(nm(stop), nm(track_y[net])))
+                drawing.top.shapes(drawing.index["m3text"]).insert(text)
+    # a port that no device uses still gets its labelled piece of metal
+    top = drawing.top.bbox().top / 1000
+    for i, port in enumerate(port for port in ports if port not in labelled):
+        drawing.box("m3", core_x0, top + 1.0 + i * TRACK_PITCH - TRACK_HALF, core_x0 + 1.0, top + 1.0 + i * TRACK_PITCH + TRACK_HALF)
+        drawing.top.shapes(drawing.index["m3text"]).insert(pya.Text(port, pya.Trans(nm(core_x0 + 0.5), nm(top + 1.0 + i * TRACK_PITCH))))
+    return drawing
+
+
+# complementary switch drives run between grounded tracks
+SHIELDED = {"cp": [["up", "upb"], ["dn", "dnb"]], "pfd": [["up", "upb"], ["dn", "dnb"]]}
+
+# device groups, bottom row first; a selector is a list of names or a set of attributes
+
+PLANS = {
+    "cp_bias": [
+        [("fold", {"kind": "nmos", "gate": "vbn"})],
+        [("match", {"kind": "nmos", "gate": "vbnc"}), ("match", ["xma1", "xma2"]), ("match", ["xmb1", "xmb2"]),
+         ("pairs", {"kind": "nmos"})],
+        [("match", {"kind": "pmos", "gate": "vbpc"}), ("match", ["xmbl1", "xmbl2"]), ("pairs", {"kind": "pmos"})],
+        [("match", {"kind": "pmos", "l": 4.0})],
+        [("plain", {"kind": "rppd"})],
+        [("plain", {"kind": "cmim"})],
+    ],
+    "pfd": [
+        [("plain", {"kind": "nmos"})],
+        [("plain", {"kind": "pmos"})],
+        [("plain", {"kind": "rppd"})],
+        [("plain", {"kind": "cmim"})],
+    ],
+    "cp": [
+        [("fold", {"kind": "nmos", "gate": "vbn"})],
+        [("match", {"kind": "nmos", "gate": ["vbnc", "vbnc_wide"]})],
+        [("pairs", {"kind": "nmos"})],
+        [("pairs", {"kind": "pmos"})],
+        [("match", {"kind": "pmos", "gate": ["vbpc", "vbpc_wide"]})],
+        [("fold", {"kind": "pmos", "gate": "vbp"})],
+    ],
+}
+
+
+# extracted netlists
+
+def merge_fingers(text):
+    """Magic's netlist with each device's parallel fingers joined into one, and shorted dummies dropped.
+
+    The loop simulates one instance per schematic device, as the schematic does, and keeps every
+    wiring capacitor; sizes and junctions add up.
+    """
+    kept, merged, order = [], {}, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0][0] in "Xx" or not re.fullmatch(r"sg13_lv_[np]mos", words[5] if len(words) > 5 else ""):
+            kept.append(line)
+            continue
+        drain, gate, source, body, model = words[1:6]
+        values = dict(word.split("=", 1) for word in words[6:])
+        if any(key not in values for key in ("w", "l", "ad", "as", "pd", "ps")):
+            raise ValueError(f"a device with no size: {line}")
+        if drain == gate == source == body:
+            continue
+        if source > drain:
+            drain, source = source, drain
+            values["ad"], values["as"], values["pd"], values["ps"] = values["as"], values["ad"], values["ps"], values["pd"]
+        others = " ".join(f"{name}={value}" for name, value in values.items() if name not in ("w", "l", "ng", "ad", "as", "pd", "ps"))
+        key = (model, drain, gate, source, body, values["l"], others)
+        if key not in merged:
+            merged[key] = {"name": words[0], "ng": 0, **{name: 0.0 for name in ("w", "ad", "as", "pd", "ps")}}
+            order.append(key)
+        entry = merged[key]
+        entry["ng"] += int(values.get("ng", "1"))
+        for name in ("w", "ad", "as", "pd", "ps"):
+            entry[name] += spice_number(values[name])
+    devices = []
+    for key in order:
+        model, drain, gate, source, body, length, others = key
+        entry = merged[key]
+        devices.append(f"{entry['name']} {drain} {gate} {source} {body} {model} w={entry['w']:.6g} l={length} ng={entry['ng']} "
+                       f"ad={entry['ad']:.6g} as={entry['as']:.6g} pd={entry['pd']:.6g} ps={entry['ps']:.6g} {others}".rstrip())
+    at = next((i for i, line in enumerate(kept) if line.lower().startswith(".subckt")), None)
+    if at is None:
+        raise ValueError("the netlist holds no .subckt")
+    return "\n".join(kept[:at + 1] + devices + kept[at + 1:]) + "\n"
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[+-]?[0-9]+)?)(meg|[tgkmunpfa])?", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+    return float(match[1]) * scale.get(match[2] or "", 1.0)
+
+
+def picture(path):
+    """The three drawn cells side by side, as one small image."""
+    layout = pya.Layout()
+    core = layout.create_cell("core")
+    x = 0
+    for name in ("cp_bias", "pfd", "cp"):
+        layout.read(os.path.join(OUT, f"{name}.gds"))
+        cell = layout.cell(name)
+        if cell is None:
+            fail(f"build/gds/{name}.gds holds no cell {name}")
+        core.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x - cell.bbox().left, -cell.bbox().bottom)))
+        x += cell.bbox().width() + 20000
+    merged = os.path.join(OUT, "core.gds")
+    layout.write(merged)
+    view = pya.LayoutView()
+    view.load_layout(merged, "sg13g2", True)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 1200, 500)
+
+
+if __name__ == "__main__":
+    os.makedirs(OUT, exist_ok=True)
+    if os.environ.get("MERGE"):
+        source, target = os.environ["MERGE"].split(":")
+        with open(target, "w") as file:
+            file.write(merge_fingers(open(source).read()))
+        sys.exit(0)
+    if os.environ.get("PICTURE"):
+        picture(os.environ["PICTURE"])
+        sys.exit(0)
+    for name in os.environ.get("CELLS", "cp_bias pfd cp").split():
+        drawing = draw_cell(name, PLANS[name])
+        drawing.layout.write(os.path.join(OUT, f"{name}.gds"))
+        write_schematic(name)
+        box = drawing.top.bbox()
+        print(f"{name}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
