@@ -9,7 +9,9 @@ TABLES = build/tables/nmos.csv build/tables/pmos.csv
 BENCHES = cp_dc cp_loop vco_push reg_loop startup div_cosim
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAWN = cp_bias pfd cp
+DRAWN = cp_bias pfd cp lpf
+# the filter is extracted in the bias's configuration, whose bench loads it
+EXTRACT_lpf = cp_bias
 GDS = $(DRAWN:%=build/gds/%.gds)
 EXTRACTED = $(DRAWN:%=build/gds/%.pex.spice)
 
@@ -43,7 +45,7 @@ build/gds/%.gds: layout/core.py cells/%.sp
 extracted: $(EXTRACTED)
 
 build/gds/%.pex.spice: build/gds/%.gds
-	signoff extract signoff/$*.toml $*
+	signoff extract signoff/$(or $(EXTRACT_$*),$*).toml $*
 	MERGE=build/extracted/$*.spice:$@ $(PYTHON) layout/core.py
 
 picture: doc/layout_core.png

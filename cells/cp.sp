@@ -38,23 +38,6 @@ xbn0 dn nd0g vdd vss cp_inv
 xbm0 dnb no0 vdd vss cp_inv
 xbng dn wide ndgg vdd vss cp_nand
 xbmg dnb narrow nog vdd vss cp_nor
-
-* wire loads
-cwd wide vss 2f
-cu0 pu0 vss 2f
-cd0 nd0 vss 2f
-cug pug vss 10f
-cdg ndg vss 10f
-cpo0 po0 vss 2f
-cpd0 pd0 vss 2f
-cno0 no0 vss 2f
-cnd0 nd0g vss 2f
-cpog pog vss 5f
-cpdg pdg vss 5f
-cnog nog vss 5f
-cndg ndgg vss 5f
-cout out vss 20f
-cvrep vrep vss 20f
 .ends cp
 
 * leg 0's switch driver, a ninth of the gates' drive for a ninth of the load
@@ -70,7 +53,6 @@ xmn1 out in mid vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u p
 xmn2 mid enable vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmp1 out in vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 xmp2 out enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-cmid mid vss 1f
 .ends cp_nand
 
 .subckt cp_nor in disable out vdd vss
@@ -78,5 +60,4 @@ xmp1 out in mid vdd sg13_lv_pmos w=14u l=0.13u ng=2 as=4.76p ad=4.76p ps=29.36u 
 xmp2 mid disable vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u
 xmn1 out in vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmn2 out disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-cmid mid vss 1f
 .ends cp_nor

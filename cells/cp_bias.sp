@@ -64,20 +64,4 @@ xcvrep1 vrep vss cap_cmim w=58u l=58u
 xcvrep2 vrep vss cap_cmim w=58u l=58u
 xcvrep3 vrep vss cap_cmim w=58u l=58u
 xcvrep4 vrep vss cap_cmim w=58u l=58u
-
-* wire loads
-cnc nc vss 2f
-cpx px vss 2f
-cpc pc vss 2f
-cra ra vss 2f
-cru ru vss 2f
-crd rd vss 2f
-crn rn vss 2f
-cta ta vss 3f
-cnf nf vss 2f
-ctb tb vss 3f
-cbd bd vss 2f
-cfb vfb vss 2f
-cvbp vbp vss 20f
-cvbn vbn vss 20f
 .ends cp_bias

@@ -9,14 +9,16 @@ xlvl ring vreg out vdd vss lvlup
 xdiv out rst p4 p3 p2 p1 p0 fdiv vdd vss div
 
 * wire loads between blocks
-cw1 up vss 5f
-cw2 upb vss 5f
-cw3 dn vss 5f
-cw4 dnb vss 5f
-cw5 vctrl vss 20f
-cw6 vrep vss 10f
+cw1 up vss 10f
+cw2 upb vss 10f
+cw3 dn vss 10f
+cw4 dnb vss 10f
+cw5 vctrl vss 40f
+cw6 vrep vss 30f
 cw7 ring vss 5f
 cw8 out vss 10f
 cw9 fdiv vss 10f
 cw10 vreg vss 20f
+cw11 vbp vss 20f
+cw12 vbn vss 20f
 .ends curlo

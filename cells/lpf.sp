@@ -44,10 +44,4 @@ xmtl tap_low rst vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.3
 xmpv tap rst vctrl vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * wide for slow_cold, where the gate has only 0.58 V over a 0.5 V source
 xmpc tap rst nc1 vss sg13_lv_nmos w=40u l=0.13u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
-
-* wire loads
-cwd wide vss 2f
-cnr nr vss 5f
-ctap tap vss 5f
-ctl tap_low vss 2f
 .ends lpf

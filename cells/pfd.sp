@@ -36,7 +36,7 @@ xmr1p1 r1_1 dq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xmr1p2 both_b rst r1_1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * rppd and mim set a third of the delay, since their product spreads less
 * over corners than gate delay does
-xrd both_b late_b vss rppd w=1u l=14.5u b=0
+xrd both_b late_b vss rppd w=1u l=9u b=0
 xcd late_b vss cap_cmim w=3.6u l=3.6u
 * ratioed squarer: its pull-up is on for the whole delay, so clr rises only
 * when late_b has fallen near the nmos threshold; that threshold is a larger
@@ -65,19 +65,4 @@ xmdbn dn dqb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u p
 xmdbp dn dqb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmdtn dnb vdd dqb vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmdtp dnb vss dqb vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-
-* wire loads
-cua ua vss 2f
-cuqb uqb vss 3f
-cuq uq vss 2f
-cda da vss 2f
-cdqb dqb vss 3f
-cdq dq vss 2f
-cboth both_b vss 3f
-clate late_b vss 2f
-cclr clr vss 5f
-cup up vss 10f
-cupb upb vss 10f
-cdn dn vss 10f
-cdnb dnb vss 10f
 .ends pfd

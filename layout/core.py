@@ -648,6 +648,12 @@ PLANS = {
         [("plain", {"kind": "rppd"})],
         [("plain", {"kind": "cmim"})],
     ],
+    "lpf": [
+        [("plain", {"kind": "nmos"})],
+        [("plain", {"kind": "pmos"})],
+        [("plain", {"kind": "rppd"})],
+        [("plain", {"kind": "cmim"})],
+    ],
     "cp": [
         [("fold", {"kind": "nmos", "gate": "vbn"})],
         [("match", {"kind": "nmos", "gate": ["vbnc", "vbnc_wide"]})],
