@@ -17,7 +17,7 @@ EXTRACTED = $(DRAWN:%=build/gds/%.pex.spice)
 
 .PHONY: all tables mash layout extracted picture loop test pytest signoff mash-tb clean $(BENCHES)
 
-all: tables mash layout
+all: tables mash layout extracted
 
 tables: $(TABLES)
 
