@@ -26,7 +26,7 @@ C2 = 8e-12
 C_LVL = 25e-15
 SETTLE = 100e-9
 STOP = 200e-9
-WORKERS = 4
+WORKERS = 3
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"could not find|unknown subckt", re.I | re.M)
 
@@ -82,7 +82,7 @@ def bench_source(netlist_text):
 def harness(band, vctrl=VCTRL, vdd="{vdd}"):
     """VCO, regulator and lvlup with the bench bias, band pins and vctrl through the filter's impedance.
 
-    Nodes: vdd, vreg, ring (out_p), out (lvlup), vctrl. The ring is started from out_p = 0 by .ic.
+    Nodes: vdd, vreg, ring (out_p), ringq (out_q), out (lvlup), vctrl. The ring is started from out_p = 0 by .ic.
     """
     band1, band0 = (band >> 1) & 1, band & 1
     return f"""vdd vdd 0 {vdd}
@@ -90,8 +90,8 @@ xbias ibias_reg ibias_cp vdd bench_bias
 * the pump's bias pin is not used here: its current goes to a quiet node
 vcp ibias_cp 0 0.6
 xreg ibias_reg vreg vdd 0 reg
-xvco vctrl band1 band0 vreg ring 0 vco
-xlvl ring vreg out vdd 0 lvlup
+xvco vctrl band1 band0 vreg ring ringq 0 vco
+xlvl ring ringq out vdd 0 lvlup
 cl out 0 {C_LVL}
 * band pins: CMOS levels through 1 kohm
 vb1 nb1 0 {{{band1}*vdd}}

@@ -50,8 +50,7 @@ def harness(band, clamp):
     text = common.harness(band)
     text = text.replace("xreg ibias_reg vreg vdd 0 reg", "xreg ibias_reg vreg vdd 0 vpass reg\nvam vreg vregv 0"
                         if clamp else "xreg ibias_reg vreg vdd 0 reg\nvam vreg vregv 0")
-    text = text.replace("xvco vctrl band1 band0 vreg ring 0 vco", "xvco vctrl band1 band0 vregv ring 0 vco")
-    text = text.replace("xlvl ring vreg out vdd 0 lvlup", "xlvl ring vregv out vdd 0 lvlup")
+    text = text.replace("xvco vctrl band1 band0 vreg ring ringq 0 vco", "xvco vctrl band1 band0 vregv ring ringq 0 vco")
     if clamp:
         text = text.replace(".ic v(ring)=0", f"rclamp ring nclamp {R_CLAMP}\nvclamp nclamp 0 0\n"
                             "vz vpass vreg dc 0 ac 0\niz 0 vreg dc 0 ac 0")

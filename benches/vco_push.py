@@ -56,8 +56,8 @@ def vco_deck(header, netlist, band, data):
 {netlist}
 vdd vdd 0 {{vdd}}
 vreg vreg 0 pwl(0 0.9 {t1} 0.9 {t1 + 5e-9} {0.9 + VREG_STEP} {t2} {0.9 + VREG_STEP} {t2 + 5e-9} {0.9 - VREG_STEP})
-xvco vctrl band1 band0 vreg ring 0 vco
-xlvl ring vreg out vdd 0 lvlup
+xvco vctrl band1 band0 vreg ring ringq 0 vco
+xlvl ring ringq out vdd 0 lvlup
 cl out 0 {common.C_LVL}
 vb1 nb1 0 {{{band1}*vdd}}
 rb1 nb1 band1 1k

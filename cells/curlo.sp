@@ -4,8 +4,8 @@ xcp up upb dn dnb narrow vbp vbpc vbn vbnc vrep vctrl vdd vss cp
 xbias ibias_cp vctrl narrow vbp vbpc vbn vbnc vrep vdd vss cp_bias
 xlpf vctrl narrow rst vreg vdd vss lpf
 xreg ibias_reg vreg vdd vss reg
-xvco vctrl band1 band0 vreg ring vss vco
-xlvl ring vreg out vdd vss lvlup
+xvco vctrl band1 band0 vreg ring ringq vss vco
+xlvl ring ringq out vdd vss lvlup
 xdiv out rst p4 p3 p2 p1 p0 fdiv vdd vss div
 
 * wire loads between blocks
@@ -16,6 +16,7 @@ cw4 dnb vss 5f
 cw5 vctrl vss 20f
 cw6 vrep vss 10f
 cw7 ring vss 5f
+cw11 ringq vss 5f
 cw8 out vss 10f
 cw9 fdiv vss 10f
 cw10 vreg vss 20f

@@ -1,14 +1,15 @@
-.subckt lvlup in vreg out vdd vss
-* single-input latch: xm2 has its gate on vreg and its source on in, so it pulls
-* nb low while in is low and shuts off as in rises; vreg carries no current
-xm1 na in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm2 nb vreg in vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp1 na nb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xp2 nb na vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.subckt lvlup in_p in_q out vdd vss
+* cross-coupled shifter driven by two ring phases that are high together for a
+* sixth of a period: nb rises when in_q falls and falls when in_q rises, so the
+* output has the ring's duty. the pmos are weak so that a 0.5 V gate wins
+xm1 na in_p vss vss sg13_lv_nmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2 nb in_q vss vss sg13_lv_nmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xp1 na nb vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp2 nb na vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* output inverter: divider's first cell and the output buffer, about 25 fF
-xbn out na vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbp out na vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* output inverter: the divider's first cell, the output buffer and wire
+xbn out nb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp out nb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire estimates
 cwa na vss 1f
