@@ -74,6 +74,15 @@ def read_data(path, columns):
 
 
 
+def ring_level(t, ring, start=SETTLE):
+    """Crossing level of a ring node: its mean from start on, since the ring's rail floats below vreg."""
+    t, ring = np.asarray(t, dtype=float), np.asarray(ring, dtype=float)
+    keep = t >= start
+    if not keep.any() or np.ptp(ring[keep]) < 0.1:
+        raise SimulationError("the ring node does not swing")
+    return float(np.mean(ring[keep]))
+
+
 def bench_source(netlist_text):
     """The cells and the bench's bias generator as deck text."""
     return f".include {ROOT / 'benches' / 'bias.inc'}\n{netlist_text}\n"
@@ -122,8 +131,7 @@ wrdata {data} v(ring) v(out) v(vreg)
 
 def band_frequency(data):
     t, (ring, out, vreg) = read_data(data, 3)
-    level = float(np.mean(vreg[t >= SETTLE])) / 2
-    return measure.ring_frequency(t, ring, level, SETTLE, STOP)
+    return measure.ring_frequency(t, ring, ring_level(t, ring), SETTLE, STOP)
 
 
 def search(header_text, netlist_text, folder):

@@ -133,7 +133,7 @@ def main():
     for band in range(4):
         t, (ring, vreg, iam) = common.read_data(work / f"run{band}.data", 3)
         keep = t >= common.SETTLE
-        measure.ring_frequency(t, ring, float(np.mean(vreg[keep])) / 2, common.SETTLE, common.STOP)
+        measure.ring_frequency(t, ring, common.ring_level(t, ring), common.SETTLE, common.STOP)
         running[band] = float(np.mean(iam[keep]))
     paths = []
     for band in range(4):

@@ -18,6 +18,7 @@ import measure  # noqa: E402
 
 STEP = 0.05
 RIPPLE = 0.02
+SUPPLY = (1.08, 1.32)
 START = 100e-9           # ring and regulator settled (band search: within 0.2 % by 100 ns)
 DC_HOLD = 250e-9         # each DC level; the mean is taken over its last 120 ns
 DC_WINDOW = 120e-9
@@ -26,8 +27,22 @@ VREG_STEP = 0.02
 OPTIONS = ".options reltol=1e-3"
 
 
+def supply_levels(vdd, low=SUPPLY[0], high=SUPPLY[1]):
+    """The corner's supply and the steps from it that stay inside the operating range."""
+    if not low <= vdd <= high:
+        raise ValueError(f"supply {vdd} V lies outside {low}-{high} V")
+    steps = [vdd + STEP, vdd - STEP]
+    inside = [level for level in steps if low - 1e-9 <= level <= high + 1e-9]
+    if not inside:
+        raise ValueError(f"no step of {STEP} V from {vdd} V stays inside {low}-{high} V")
+    return [vdd] + inside
 
 
+def ripple_centre(vdd, low=SUPPLY[0], high=SUPPLY[1]):
+    """The ripple's mean: the corner's supply, moved inward until the ripple stays inside the range."""
+    if high - low < 2 * RIPPLE:
+        raise ValueError("the range is narrower than the ripple")
+    return min(max(vdd, low + RIPPLE), high - RIPPLE)
 
 
 def system_deck(header, netlist, band, source, stop, data, options=""):
@@ -47,15 +62,15 @@ wrdata {data} v(ring) v(vreg) v(vdd)
 """
 
 
-def vco_deck(header, netlist, band, data):
-    """The VCO alone with its lvlup load, vreg an ideal source stepped by +-VREG_STEP."""
-    t1, t2, t3 = START + DC_HOLD, START + 2 * DC_HOLD, START + 3 * DC_HOLD
+def vco_deck(header, netlist, band, data, source, stop, options=""):
+    """The VCO alone with its lvlup load, vreg from an ideal source line (node vreg)."""
     band1, band0 = (band >> 1) & 1, band & 1
     return f"""* vco_push: df/dvreg, band {band}
 {header}
+{options}
 {netlist}
 vdd vdd 0 {{vdd}}
-vreg vreg 0 pwl(0 0.9 {t1} 0.9 {t1 + 5e-9} {0.9 + VREG_STEP} {t2} {0.9 + VREG_STEP} {t2 + 5e-9} {0.9 - VREG_STEP})
+{source}
 xvco vctrl band1 band0 vreg ring ringq 0 vco
 xlvl ring ringq out vdd 0 lvlup
 cl out 0 {common.C_LVL}
@@ -69,17 +84,21 @@ cc2 vctrl 0 {common.C2}
 .ic v(ring)=0
 .control
 save v(ring) v(vreg)
-tran 5p {t3} 0 40p
+tran 5p {stop} 0 40p
 wrdata {data} v(ring) v(vreg)
 .endc
 .end
 """
 
 
-def level_means(t, ring, vreg, stops):
+def level_means(t, ring, stops):
     """Mean frequency over the last DC_WINDOW before each stop."""
-    level = float(np.mean(vreg)) / 2
+    level = common.ring_level(t, ring)
     return [measure.ring_frequency(t, ring, level, stop - DC_WINDOW, stop) for stop in stops]
+
+
+def db(ratio):
+    return 20 * np.log10(max(abs(ratio), 1e-12))
 
 
 def main():
@@ -87,6 +106,8 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    levels = supply_levels(vdd)
+    centre = ripple_centre(vdd)
 
     band, found = common.search(header, netlist, folder / "band")
     print(f"band = {band}")
@@ -95,10 +116,14 @@ def main():
     work = folder / "push"
     common.spiceinit(work)
     decks = {}
-    # DC steps: nominal, +STEP, -STEP
-    t1, t2, t3 = START + DC_HOLD, START + 2 * DC_HOLD, START + 3 * DC_HOLD
-    steps = f"vdd vdd 0 pwl(0 {vdd} {t1} {vdd} {t1 + 10e-9} {vdd + STEP} {t2} {vdd + STEP} {t2 + 10e-9} {vdd - STEP})"
-    decks["dc"] = (steps, t3, "")
+
+    # dc steps inward from the corner's supply
+    stops = [START + (k + 1) * DC_HOLD for k in range(len(levels))]
+    points = [f"0 {levels[0]}"]
+    for k in range(1, len(levels)):
+        points.append(f"{stops[k - 1]} {levels[k - 1]} {stops[k - 1] + 10e-9} {levels[k]}")
+    decks["dc"] = (f"vdd vdd 0 pwl({' '.join(points)})", stops[-1], "")
+
     # ripple pieces: each piece starts at its own phase and settles for START before its window
     pieces = {}
     for name, (fmod, periods, count) in RIPPLES.items():
@@ -106,7 +131,7 @@ def main():
         for k in range(count):
             phase0 = 2 * np.pi * fmod * k * span
             # sin(w (t - START) + phase0) as ngspice's SIN with a phase in degrees and a delay of START
-            source = f"vdd vdd 0 sin({vdd} {RIPPLE} {fmod} {START} 0 {np.degrees(phase0):.6f})"
+            source = f"vdd vdd 0 sin({centre} {RIPPLE} {fmod} {START} 0 {np.degrees(phase0):.6f})"
             key = f"{name}_{k}"
             decks[key] = (source, START + span, OPTIONS)
             pieces.setdefault(name, []).append((key, k * span))
@@ -115,36 +140,66 @@ def main():
         path = work / f"{key}.sp"
         path.write_text(system_deck(header, netlist, band, source, stop, f"{key}.data", options))
         paths.append(path)
+
+    # the vco alone on an ideal vreg: steps, and ripple at 2 MHz
+    vreg_stops = [START + (k + 1) * DC_HOLD for k in range(3)]
+    t1, t2 = vreg_stops[0], vreg_stops[1]
+    steps = (f"vreg vreg 0 pwl(0 0.9 {t1} 0.9 {t1 + 5e-9} {0.9 + VREG_STEP} {t2} {0.9 + VREG_STEP} "
+             f"{t2 + 5e-9} {0.9 - VREG_STEP})")
     vpath = work / "vreg.sp"
-    vpath.write_text(vco_deck(header, netlist, band, "vreg.data"))
+    vpath.write_text(vco_deck(header, netlist, band, "vreg.data", steps, vreg_stops[-1]))
     paths.append(vpath)
+    fmod = RIPPLES["2mhz"][0]
+    ripple = f"vreg vreg 0 sin(0.9 {VREG_STEP} {fmod} {START} 0 0)"
+    rpath = work / "vreg_2mhz.sp"
+    rpath.write_text(vco_deck(header, netlist, band, "vreg_2mhz.data", ripple, START + 2 / fmod, OPTIONS))
+    paths.append(rpath)
     common.run_all(paths)
 
     results = {}
     t, (ring, vreg, _) = common.read_data(work / "dc.data", 3)
-    f0, fup, fdn = level_means(t, ring, vreg, [t1, t2, t3])
-    results["push_dc_up_mhz_per_v"] = abs(fup - f0) / STEP / 1e6
-    results["push_dc_down_mhz_per_v"] = abs(fdn - f0) / STEP / 1e6
+    freqs = level_means(t, ring, stops)
+    regs = [float(np.mean(vreg[(t >= stop - DC_WINDOW) & (t <= stop)])) for stop in stops]
+    rejection_dc = 0.0
+    for k in range(1, len(levels)):
+        change = levels[k] - levels[0]
+        label = "up" if change > 0 else "down"
+        results[f"push_dc_{label}_mhz_per_v"] = abs(freqs[k] - freqs[0]) / abs(change) / 1e6
+        rejection_dc = max(rejection_dc, abs(regs[k] - regs[0]) / abs(change))
+    rejection_2mhz = None
     for name, parts in pieces.items():
         fmod = RIPPLES[name][0]
         times, freqs = [], []
         for key, offset in parts:
-            t, (ring, vreg, _) = common.read_data(work / f"{key}.data", 3)
-            level = float(np.mean(vreg[t >= START])) / 2
+            t, (ring, vreg, supply) = common.read_data(work / f"{key}.data", 3)
+            level = common.ring_level(t, ring)
             mid, f = measure.cycle_frequency(t, ring, level, START, t[-1])
             times.append(mid - START + offset)
             freqs.append(f)
+            if name == "2mhz":
+                keep = t >= START
+                rejection_2mhz = (measure.fm_amplitude(t[keep], vreg[keep], fmod)
+                                  / measure.fm_amplitude(t[keep], supply[keep], fmod))
         results[f"push_{name}_mhz_per_v"] = measure.fm_amplitude(np.concatenate(times), np.concatenate(freqs), fmod) / RIPPLE / 1e6
 
     t, (ring, vreg) = common.read_data(work / "vreg.data", 2)
-    g0, gup, gdn = level_means(t, ring, np.full_like(t, 0.9), [t1, t2, t3])
+    g0, gup, gdn = level_means(t, ring, vreg_stops)
     dfdvreg = (gup - gdn) / (2 * VREG_STEP) / 1e6
+    t, (ring, vreg) = common.read_data(work / "vreg_2mhz.data", 2)
+    mid, f = measure.cycle_frequency(t, ring, common.ring_level(t, ring), START, t[-1])
+    fmod = RIPPLES["2mhz"][0]
+    dfdvreg_2mhz = measure.fm_amplitude(mid, f, fmod) / VREG_STEP / 1e6
 
+    print(f"supply_levels_v = {' '.join(f'{level:.3f}' for level in levels)}")
+    print(f"ripple_centre_v = {centre:.3f}")
     for name, value in results.items():
         print(f"{name} = {value:.2f}")
     print(f"dfdvreg_mhz_per_v = {dfdvreg:.1f}")
     print(f"dfdvreg_up_mhz_per_v = {(gup - g0) / VREG_STEP / 1e6:.1f}")
     print(f"dfdvreg_down_mhz_per_v = {(g0 - gdn) / VREG_STEP / 1e6:.1f}")
+    print(f"dfdvreg_2mhz_mhz_per_v = {dfdvreg_2mhz:.1f}")
+    print(f"vreg_vdd_dc_db = {db(rejection_dc):.1f}")
+    print(f"vreg_vdd_2mhz_db = {db(rejection_2mhz):.1f}")
     print(f"push_mhz_per_v = {max(results.values()):.2f}")
 
 

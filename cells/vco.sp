@@ -4,9 +4,12 @@
 xr0 x vss vss rppd w=1.0u l=61.637u b=0
 xmx x gp vreg vreg sg13_lv_pmos w=25u l=1u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u
 xmpd vr gp vreg vreg sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmd vr vr vss vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* start-up: a weak long pmos keeps xmd conducting, about 0.4 uA
-xmsu vr vss vreg vreg sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmd vr vr vss vss sg13_lv_nmos w=4.5u l=3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+* start-up: while x is low, sn is high and xsu pulls gp down; once running
+* nothing of it reaches the reference, whose current would follow vreg
+xsup sn vss vreg vreg sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsin sn x vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsu gp sn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * reference amplifier, dominant pole on xcgp
 xma la x st vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -17,32 +20,32 @@ xmlb gp la vreg vreg sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xcgp vreg gp cap_cmim w=14u l=14u m=1
 
 * floor current, a copy of xmd summed into the source's reference
-xmf ps vr vss vss sg13_lv_nmos w=3.55u l=1u ng=1 as=1.207p ad=1.207p ps=7.78u pd=7.78u
+xmf sc vr vss vss sg13_lv_nmos w=16u l=3u ng=2 as=4.4p ad=2.4p ps=28.8u pd=16u
 
 * vctrl V-to-I, wide and long so that it stays conducting at slow_cold
 xmc ps vctrl sc vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.7p ad=15.2p ps=114.4u pd=83.04u
-xrc sc vss vss rppd w=1.0u l=238u b=0
+xrc sc vss vss rppd w=1.0u l=333u b=0
 
 * rail source: low-voltage cascode mirror from vreg into the ring's own rail
-xmr pr ps vreg vreg sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmrc ps pc pr vreg sg13_lv_pmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xms ns ps vreg vreg sg13_lv_pmos w=455u l=0.5u ng=91 as=77.35p ad=77.35p ps=610u pd=610u
+xmr pr ps vreg vreg sg13_lv_pmos w=20u l=0.5u ng=4 as=4.42p ad=3.4p ps=29.04u pd=20.56u
+xmrc ps pc pr vreg sg13_lv_pmos w=20u l=0.25u ng=4 as=4.42p ad=3.4p ps=29.04u pd=20.56u
+xms ns ps vreg vreg sg13_lv_pmos w=910u l=0.5u ng=182 as=154.7p ad=154.7p ps=1220u pd=1220u
 xmsc rail pc ns vreg sg13_lv_pmos w=455u l=0.25u ng=91 as=77.35p ad=77.35p ps=610u pd=610u
 * band legs add 12 % and 24 % of the base leg, so kvco is the same in every band.
 * a leg's gate is passed from ps by an nmos driven by the 1.2 V band pin, or
 * pulled to vreg by a pmos that the same pin shuts off above vreg
 xsn0 g0 band0 ps vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsp0 g0 band0 vreg vreg sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms0 ns0 g0 vreg vreg sg13_lv_pmos w=55u l=0.5u ng=11 as=9.35p ad=9.35p ps=74.8u pd=74.8u
+xms0 ns0 g0 vreg vreg sg13_lv_pmos w=110u l=0.5u ng=22 as=18.7p ad=18.7p ps=149.6u pd=149.6u
 xmsc0 rail pc ns0 vreg sg13_lv_pmos w=55u l=0.25u ng=11 as=9.35p ad=9.35p ps=74.8u pd=74.8u
 xsn1 g1 band1 ps vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsp1 g1 band1 vreg vreg sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms1 ns1 g1 vreg vreg sg13_lv_pmos w=110u l=0.5u ng=22 as=18.7p ad=18.7p ps=149.6u pd=149.6u
+xms1 ns1 g1 vreg vreg sg13_lv_pmos w=220u l=0.5u ng=44 as=37.4p ad=37.4p ps=299.2u pd=299.2u
 xmsc1 rail pc ns1 vreg sg13_lv_pmos w=110u l=0.25u ng=22 as=18.7p ad=18.7p ps=149.6u pd=149.6u
 
 * cascode gate: a diode of a fifth the density sits about 0.1 V below ps
 xmpc pc pc vreg vreg sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpcn pc vr vss vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmpcn pc vr vss vss sg13_lv_nmos w=4.5u l=3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 
 * ring rail decoupling
 xcr rail vss cap_cmim w=30u l=30u m=16
