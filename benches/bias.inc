@@ -8,9 +8,10 @@ vsense nsense 0 0
 freg dreg 0 vsense 0.2567
 fcp dcp 0 vsense 0.1279
 
-* pin mirrors, long so that the pin current barely moves with vdd
-xpdr dreg dreg vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpor ibias_reg dreg vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpdc dcp dcp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpoc ibias_cp dcp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pin mirrors, long and in weak inversion so that they stay saturated with
+* 0.38 V across them at 1.08 V and the pin current barely moves with vdd
+xpdr dreg dreg vdd vdd sg13_lv_pmos w=16u l=8u ng=2 as=4.4p ad=2.4p ps=28.8u pd=16u
+xpor ibias_reg dreg vdd vdd sg13_lv_pmos w=16u l=8u ng=2 as=4.4p ad=2.4p ps=28.8u pd=16u
+xpdc dcp dcp vdd vdd sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpoc ibias_cp dcp vdd vdd sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends bench_bias
