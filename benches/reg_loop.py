@@ -1,10 +1,10 @@
 """Regulator loop gain by Tian's probe with the VCO and its lvlup as the load, in every band.
 
-A ring at its DC point draws about three times its running current, which would put the pass device's
-pole too high. So the ring node is clamped through 100 ohm and the clamp voltage is swept until the DC
-current equals the running average from a transient in the same band; the match is printed. The probe
-sits between the pass device's drain and vreg, in a copy of the reg subcircuit that gains a port there.
-"""
+The AC point must draw the ring's running current (DR-10). The ring's rail is fed by a cascoded source, so at
+its DC point it draws the same current, and the match with the running average from a transient in the same
+band is checked and printed. Should it miss by more than 10 %, the ring node is clamped through 100 ohm and
+the clamp swept until the DC current equals the running current. The probe sits between the pass device's
+drain and vreg, in a copy of the reg subcircuit that gains a port there."""
 
 import os
 import re
@@ -46,14 +46,16 @@ def probe_netlist(netlist):
 
 
 
-def harness(band, clamp):
+def harness(band, probe, clamp=False):
     text = common.harness(band)
     text = text.replace("xreg ibias_reg vreg vdd 0 reg", "xreg ibias_reg vreg vdd 0 vpass reg\nvam vreg vregv 0"
-                        if clamp else "xreg ibias_reg vreg vdd 0 reg\nvam vreg vregv 0")
+                        if probe else "xreg ibias_reg vreg vdd 0 reg\nvam vreg vregv 0")
     text = text.replace("xvco vctrl band1 band0 vreg ring ringq 0 vco", "xvco vctrl band1 band0 vregv ring ringq 0 vco")
-    if clamp:
-        text = text.replace(".ic v(ring)=0", f"rclamp ring nclamp {R_CLAMP}\nvclamp nclamp 0 0\n"
-                            "vz vpass vreg dc 0 ac 0\niz 0 vreg dc 0 ac 0")
+    if probe:
+        probe_lines = "vz vpass vreg dc 0 ac 0\niz 0 vreg dc 0 ac 0"
+        if clamp:
+            probe_lines = f"rclamp ring nclamp {R_CLAMP}\nvclamp nclamp 0 0\n" + probe_lines
+        text = text.replace(".ic v(ring)=0", probe_lines)
     if "vam vreg vregv" not in text or "vregv ring" not in text:
         raise LoopError("the bench harness changed: cannot place the ammeter")
     return text
@@ -63,7 +65,7 @@ def running_deck(header, netlist, band, data):
     return f"""* reg_loop: running current, band {band}
 {header}
 {common.bench_source(netlist)}
-{harness(band, False)}
+{harness(band, probe=False)}
 .control
 save v(ring) v(vreg) i(vam)
 tran 5p {common.STOP} 0 40p
@@ -73,21 +75,27 @@ wrdata {data} v(ring) v(vreg) i(vam)
 """
 
 
-def ac_deck(header, netlist, band, data, target):
-    """Ring node held by the clamp source, whose voltage is swept up from 0 until the DC current equals target."""
-    return f"""* reg_loop: Tian's probe, band {band}, ring clamped
+def ac_deck(header, netlist, band, data, target, clamp):
+    """Tian's probe at the ring's DC point. The ring rail is fed by a current source, so its DC current is
+    normally the running current already; otherwise the ring node is clamped, the clamp swept up from 0 until
+    the DC current equals target."""
+    if clamp:
+        trim = f"""dc vclamp 0 0.45 0.0025
+let iam = i(vam)
+meas dc vmatch when iam={target:.6e} cross=1
+alter vclamp $&vmatch
+print vmatch
+"""
+    else:
+        trim = ""
+    return f"""* reg_loop: Tian's probe, band {band}{", ring clamped" if clamp else ""}
 {header}
 {common.bench_source(netlist)}
-{harness(band, True)}
+{harness(band, True, clamp)}
 .control
-dc vclamp 0 0.45 0.0025
-let iam = i(vam)
-meas dc vmatch when iam={target:.6e} rise=1
-alter vclamp $&vmatch
-op
+{trim}op
 let idc = i(vam)
 print idc
-print vmatch
 alter vz acmag=1
 ac dec 40 1e3 1e9
 let vdrv = v(vpass)
@@ -135,12 +143,24 @@ def main():
         keep = t >= common.SETTLE
         measure.ring_frequency(t, ring, common.ring_level(t, ring), common.SETTLE, common.STOP)
         running[band] = float(np.mean(iam[keep]))
-    paths = []
-    for band in range(4):
-        path = work / f"ac{band}.sp"
-        path.write_text(ac_deck(header, probed, band, f"ac{band}.data", running[band]))
-        paths.append(path)
-    common.run_all(paths)
+    clamped = {}
+    for attempt in (False, True):
+        paths = []
+        for band in range(4):
+            if attempt and not clamped.get(band):
+                continue
+            path = work / f"ac{band}.sp"
+            path.write_text(ac_deck(header, probed, band, f"ac{band}.data", running[band], attempt))
+            paths.append(path)
+        if not paths:
+            break
+        common.run_all(paths)
+        for band in range(4):
+            found = re.search(r"^idc\s*=\s*(\S+)", (work / f"ac{band}.log").read_text(), re.M)
+            if not found:
+                raise common.SimulationError(f"no DC current in ac{band}.log")
+            if not attempt:
+                clamped[band] = abs(float(found.group(1)) / running[band] - 1) > MATCH
 
     worst = None
     failures = []
@@ -148,9 +168,9 @@ def main():
         i_run = running[band]
         log = (work / f"ac{band}.log").read_text()
         trim = re.search(r"^vmatch\s*=\s*(\S+)", log, re.M)
-        if not trim:
+        if clamped[band] and not trim:
             raise common.SimulationError(f"band {band}: no clamp voltage in 0-0.45 V gives the running current")
-        found = re.search(r"^idc\s*=\s*(\S+)", (work / f"ac{band}.log").read_text(), re.M)
+        found = re.search(r"^idc\s*=\s*(\S+)", log, re.M)
         if not found:
             raise common.SimulationError(f"no DC current in ac{band}.log")
         i_dc = float(found.group(1))
@@ -161,7 +181,8 @@ def main():
         print(f"i_run_ua_band{band} = {i_run * 1e6:.1f}")
         print(f"i_dc_ua_band{band} = {i_dc * 1e6:.1f}")
         print(f"dc_match_pct_band{band} = {match * 100:.1f}")
-        print(f"clamp_v_band{band} = {float(trim.group(1)):.3f}")
+        if trim:
+            print(f"clamp_v_band{band} = {float(trim.group(1)):.3f}")
         print(f"ugf_mhz_band{band} = {ugf / 1e6:.2f}")
         print(f"t0_db_band{band} = {20 * np.log10(abs(gain[0])):.1f}")
         print(f"phase_margin_deg = {pm:.1f}")
