@@ -4,7 +4,7 @@
 xr0 x vss vss rppd w=1.0u l=61.637u b=0
 xmx x gp vreg vreg sg13_lv_pmos w=25u l=1u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u
 xmpd vr gp vreg vreg sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmd vr vr vss vss sg13_lv_nmos w=4.5u l=3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xmd vr vr vss vss sg13_lv_nmos w=9u l=6u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 * start-up: while x is low, sn is high and xsu pulls gp down; once running
 * nothing of it reaches the reference, whose current would follow vreg
 xsup sn vss vreg vreg sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -20,32 +20,35 @@ xmlb gp la vreg vreg sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xcgp vreg gp cap_cmim w=14u l=14u m=1
 
 * floor current, a copy of xmd summed into the source's reference
-xmf sc vr vss vss sg13_lv_nmos w=16u l=3u ng=2 as=4.4p ad=2.4p ps=28.8u pd=16u
+xmf sc vr vss vss sg13_lv_nmos w=176u l=6u ng=18 as=41.4p ad=38.8p ps=258u pd=234u
 
 * vctrl V-to-I, wide and long so that it stays conducting at slow_cold
-xmc ps vctrl sc vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.7p ad=15.2p ps=114.4u pd=83.04u
-xrc sc vss vss rppd w=1.0u l=333u b=0
+xmc ps vctrl sc vss sg13_lv_nmos w=480u l=0.5u ng=48 as=105.4p ad=91.2p ps=660.8u pd=498.2u
+xrc sc vss vss rppd w=1.0u l=166.5u b=0
 
 * rail source: low-voltage cascode mirror from vreg into the ring's own rail
-xmr pr ps vreg vreg sg13_lv_pmos w=20u l=0.5u ng=4 as=4.42p ad=3.4p ps=29.04u pd=20.56u
-xmrc ps pc pr vreg sg13_lv_pmos w=20u l=0.25u ng=4 as=4.42p ad=3.4p ps=29.04u pd=20.56u
-xms ns ps vreg vreg sg13_lv_pmos w=910u l=0.5u ng=182 as=154.7p ad=154.7p ps=1220u pd=1220u
-xmsc rail pc ns vreg sg13_lv_pmos w=455u l=0.25u ng=91 as=77.35p ad=77.35p ps=610u pd=610u
+xmr pr ps vreg vreg sg13_lv_pmos w=160u l=0.5u ng=32 as=35.36p ad=27.2p ps=232.3u pd=164.5u
+xmrc ps pc pr vreg sg13_lv_pmos w=160u l=0.25u ng=32 as=35.36p ad=27.2p ps=232.3u pd=164.5u
+xms ns ps vreg vreg sg13_lv_pmos w=1675u l=0.5u ng=335 as=284.8p ad=284.8p ps=2245u pd=2245u
+xmsc rail pc ns vreg sg13_lv_pmos w=1365u l=0.25u ng=273 as=232.05p ad=232.05p ps=1830u pd=1830u
 * band legs add 12 % and 24 % of the base leg, so kvco is the same in every band.
 * a leg's gate is passed from ps by an nmos driven by the 1.2 V band pin, or
 * pulled to vreg by a pmos that the same pin shuts off above vreg
 xsn0 g0 band0 ps vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsp0 g0 band0 vreg vreg sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms0 ns0 g0 vreg vreg sg13_lv_pmos w=110u l=0.5u ng=22 as=18.7p ad=18.7p ps=149.6u pd=149.6u
-xmsc0 rail pc ns0 vreg sg13_lv_pmos w=55u l=0.25u ng=11 as=9.35p ad=9.35p ps=74.8u pd=74.8u
+xms0 ns0 g0 vreg vreg sg13_lv_pmos w=200u l=0.5u ng=40 as=34p ad=34p ps=272u pd=272u
+xmsc0 rail pc ns0 vreg sg13_lv_pmos w=165u l=0.25u ng=33 as=28.05p ad=28.05p ps=224.4u pd=224.4u
 xsn1 g1 band1 ps vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsp1 g1 band1 vreg vreg sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms1 ns1 g1 vreg vreg sg13_lv_pmos w=220u l=0.5u ng=44 as=37.4p ad=37.4p ps=299.2u pd=299.2u
-xmsc1 rail pc ns1 vreg sg13_lv_pmos w=110u l=0.25u ng=22 as=18.7p ad=18.7p ps=149.6u pd=149.6u
+xms1 ns1 g1 vreg vreg sg13_lv_pmos w=400u l=0.5u ng=80 as=68p ad=68p ps=544u pd=544u
+xmsc1 rail pc ns1 vreg sg13_lv_pmos w=330u l=0.25u ng=66 as=56.1p ad=56.1p ps=448.8u pd=448.8u
 
-* cascode gate: a diode of a fifth the density sits about 0.1 V below ps
+* cascode gate: a diode of a fifth the density sits about 0.1 V below ps. the
+* capacitor holds pc to vreg at ripple frequencies against the cascodes' gate
+* to rail capacitance, which would otherwise move ns and the source's current
 xmpc pc pc vreg vreg sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpcn pc vr vss vss sg13_lv_nmos w=4.5u l=3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xmpcn pc vr vss vss sg13_lv_nmos w=9u l=6u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xcpc pc vreg cap_cmim w=30u l=30u m=4
 
 * ring rail decoupling
 xcr rail vss cap_cmim w=30u l=30u m=16
