@@ -26,7 +26,8 @@ C2 = 8e-12
 C_LVL = 25e-15
 SETTLE = 100e-9
 STOP = 200e-9
-WORKERS = 3
+# decks run side by side, each ngspice on one thread
+WORKERS = int(os.environ.get("CURLO_WORKERS", "3"))
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"could not find|unknown subckt", re.I | re.M)
 

@@ -2,8 +2,8 @@
 
 The AC point must draw the ring's running current (DR-10). The ring's rail is fed by a cascoded source, so at
 its DC point it draws the same current, and the match with the running average from a transient in the same
-band is checked and printed. Should it miss by more than 10 %, the ring node is clamped through 100 ohm and
-the clamp swept until the DC current equals the running current. The probe sits between the pass device's
+band is checked and printed. Should it miss by more than 10 %, the ring node is clamped through 100 ohm at
+the voltage whose DC current lies nearest the running current. The probe sits between the pass device's
 drain and vreg, in a copy of the reg subcircuit that gains a port there."""
 
 import os
@@ -77,12 +77,12 @@ wrdata {data} v(ring) v(vreg) i(vam)
 
 def ac_deck(header, netlist, band, data, target, clamp):
     """Tian's probe at the ring's DC point. The ring rail is fed by a current source, so its DC current is
-    normally the running current already; otherwise the ring node is clamped, the clamp swept up from 0 until
-    the DC current equals target."""
+    normally the running current already; otherwise the ring node is clamped at the voltage, from a sweep of
+    0 to 0.45 V, whose DC current lies nearest target."""
     if clamp:
         trim = f"""dc vclamp 0 0.45 0.0025
-let iam = i(vam)
-meas dc vmatch when iam={target:.6e} cross=1
+let err = abs(i(vam) - {target:.6e})
+meas dc vmatch min_at err
 alter vclamp $&vmatch
 print vmatch
 """

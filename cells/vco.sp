@@ -1,6 +1,7 @@
 .subckt vco vctrl band1 band0 vreg out_p out_q vss
 * fixed reference: the amplifier holds x at vgs(xmd), so i(xmx) = vgs(xmd) / r0,
-* about 25 uA; ss raises vgs as wcs raises rppd, so it holds over the corners
+* about 20 uA; ss raises vgs as wcs raises rppd, so it holds over the corners.
+* xmd is long so that its copies keep their ratio with the drain voltage
 xr0 x vss vss rppd w=1.0u l=61.637u b=0
 xmx x gp vreg vreg sg13_lv_pmos w=25u l=1u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u
 xmpd vr gp vreg vreg sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -19,14 +20,17 @@ xmla la la vreg vreg sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xmlb gp la vreg vreg sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcgp vreg gp cap_cmim w=14u l=14u m=1
 
-* floor current, a copy of xmd summed into the source's reference
+* floor current, a copy of xmd. it is sunk through xmc, so its drain sits on
+* sc, which the loop holds, rather than on ps, which follows vreg
 xmf sc vr vss vss sg13_lv_nmos w=176u l=6u ng=18 as=41.4p ad=38.8p ps=258u pd=234u
 
-* vctrl V-to-I, wide and long so that it stays conducting at slow_cold
+* vctrl V-to-I, wide so that sc leaves xmf in saturation at slow_cold
 xmc ps vctrl sc vss sg13_lv_nmos w=480u l=0.5u ng=48 as=105.4p ad=91.2p ps=660.8u pd=498.2u
 xrc sc vss vss rppd w=1.0u l=166.5u b=0
 
-* rail source: low-voltage cascode mirror from vreg into the ring's own rail
+* rail source: low-voltage cascode mirror from vreg into the ring's own rail.
+* the reference carries 100 uA: capacitance from ps to ground lets ps lag vreg
+* at 2 MHz by about wC/gm of the diode, and a larger current keeps that small
 xmr pr ps vreg vreg sg13_lv_pmos w=160u l=0.5u ng=32 as=35.36p ad=27.2p ps=232.3u pd=164.5u
 xmrc ps pc pr vreg sg13_lv_pmos w=160u l=0.25u ng=32 as=35.36p ad=27.2p ps=232.3u pd=164.5u
 xms ns ps vreg vreg sg13_lv_pmos w=1675u l=0.5u ng=335 as=284.8p ad=284.8p ps=2245u pd=2245u

@@ -17,7 +17,8 @@ I_PASS = 1.3e-3          # the VCO's most at slow and slow_cold, with margin
 HEADROOM = 0.17          # vdd 1.08 V less vreg 0.91 V
 SLOW = 0.65              # current density at ss 85 C against typical at the same vsg (simulated)
 I_BIAS = 10e-6           # ibias_reg
-VREF = 0.9
+VREG = 0.9
+VREF = 0.68               # reference tap; the bias pin sits just above it, under 0.70 V
 C_OUT = 150e-12
 
 
@@ -34,15 +35,19 @@ def main():
     cgs = at(pmos, 0.5, "cgg_f", "gm_id", gmid) * cell["xmp"][0] / 10
     print(f"pass device: gm/ID {gmid:.1f}, gm {gm_pass * 1e3:.1f} mS, cgs about {cgs * 1e12:.1f} pF, "
           f"gm/C_out = {gm_pass / (2 * np.pi * C_OUT) / 1e6:.1f} MHz")
-    # reference string: 4 units of VREF / I_BIAS / 4; divider from vreg: 4 units, 3 uA
-    rows.append(("reference unit (kohm)", VREF / I_BIAS / 4 / 1e3, 22.5))
-    rows.append(("divider unit (kohm)", VREF / 3e-6 / 4 / 1e3, 75.0))
+    # reference string: VREF / I_BIAS below the tap in three units; divider from vreg: 300 kohm, fb = VREF / VREG
+    rows.append(("reference unit below the tap (kohm)", VREF / I_BIAS / 3 / 1e3, cell["xrr2"][1] * 0.26))
+    rows.append(("divider top (kohm)", 300 * (1 - VREF / VREG), cell["xrd1"][1] * 0.26))
     # input pair at about 8 uA a side, gm/ID about 10 (long L, moderate inversion, low gm beside the cascode's)
     j1 = at(nmos, 3.0, "id_w", "gm_id", 10)
     rows.append(("xm1 W at L = 3 um (um)", 8e-6 / j1, cell["xm1"][0]))
-    # load: weak inversion so that the diode's vsg leaves the cascode room at vdd = 1.08 V
+    # load: weak inversion, so that the pass gate can rise to 0.89 V at fast with the mirror saturated
     j3 = at(pmos, 1.0, "id_w", "gm_id", 20)
     rows.append(("xm3 W (um)", 8e-6 / j3, cell["xm3"][0]))
+    # nmos cascodes on the pair, gates on the 0.68 V tap: weak inversion leaves the pair about 0.12 V at
+    # slow_cold, where vgs is highest
+    j5 = at(nmos, 0.5, "id_w", "gm_id", 26)
+    rows.append(("xm5 W (um)", 8e-6 / j5, cell["xm5"][0]))
     print(f"{'item':32s} {'from tables':>12s} {'in the cell':>12s}")
     for name, value, used in rows:
         print(f"{name:32s} {value:12.1f} {used:12.1f}")
