@@ -47,7 +47,7 @@ xsp1 g1 band1 vreg vreg sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xms1 ns1 g1 vreg vreg sg13_lv_pmos w=400u l=0.5u ng=80 as=68p ad=68p ps=544u pd=544u
 xmsc1 rail pc ns1 vreg sg13_lv_pmos w=330u l=0.25u ng=66 as=56.1p ad=56.1p ps=448.8u pd=448.8u
 
-* cascode gate: a diode of a fifth the density sits about 0.1 V below ps. the
+* cascode gate: a diode at about ten times the density sits below ps. the
 * capacitor holds pc to vreg at ripple frequencies against the cascodes' gate
 * to rail capacitance, which would otherwise move ns and the source's current
 xmpc pc pc vreg vreg sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
