@@ -26,7 +26,8 @@ C2 = 8e-12
 C_LVL = 25e-15
 SETTLE = 100e-9
 STOP = 200e-9
-WORKERS = 4
+# decks run side by side, each ngspice on one thread
+WORKERS = int(os.environ.get("CURLO_WORKERS", "3"))
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"could not find|unknown subckt", re.I | re.M)
 
@@ -74,6 +75,15 @@ def read_data(path, columns):
 
 
 
+def ring_level(t, ring, start=SETTLE):
+    """Crossing level of a ring node: its mean from start on, since the ring's rail floats below vreg."""
+    t, ring = np.asarray(t, dtype=float), np.asarray(ring, dtype=float)
+    keep = t >= start
+    if not keep.any() or np.ptp(ring[keep]) < 0.1:
+        raise SimulationError("the ring node does not swing")
+    return float(np.mean(ring[keep]))
+
+
 def bench_source(netlist_text):
     """The cells and the bench's bias generator as deck text."""
     return f".include {ROOT / 'benches' / 'bias.inc'}\n{netlist_text}\n"
@@ -82,7 +92,7 @@ def bench_source(netlist_text):
 def harness(band, vctrl=VCTRL, vdd="{vdd}"):
     """VCO, regulator and lvlup with the bench bias, band pins and vctrl through the filter's impedance.
 
-    Nodes: vdd, vreg, ring (out_p), out (lvlup), vctrl. The ring is started from out_p = 0 by .ic.
+    Nodes: vdd, vreg, ring (out_p), ringq (out_q), out (lvlup), vctrl. The ring is started from out_p = 0 by .ic.
     """
     band1, band0 = (band >> 1) & 1, band & 1
     return f"""vdd vdd 0 {vdd}
@@ -90,8 +100,8 @@ xbias ibias_reg ibias_cp vdd bench_bias
 * the pump's bias pin is not used here: its current goes to a quiet node
 vcp ibias_cp 0 0.6
 xreg ibias_reg vreg vdd 0 reg
-xvco vctrl band1 band0 vreg ring 0 vco
-xlvl ring vreg out vdd 0 lvlup
+xvco vctrl band1 band0 vreg ring ringq 0 vco
+xlvl ring ringq out vdd 0 lvlup
 cl out 0 {C_LVL}
 * band pins: CMOS levels through 1 kohm
 vb1 nb1 0 {{{band1}*vdd}}
@@ -122,8 +132,7 @@ wrdata {data} v(ring) v(out) v(vreg)
 
 def band_frequency(data):
     t, (ring, out, vreg) = read_data(data, 3)
-    level = float(np.mean(vreg[t >= SETTLE])) / 2
-    return measure.ring_frequency(t, ring, level, SETTLE, STOP)
+    return measure.ring_frequency(t, ring, ring_level(t, ring), SETTLE, STOP)
 
 
 def search(header_text, netlist_text, folder):
