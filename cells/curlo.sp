@@ -15,11 +15,11 @@ cw3 dn vss 10f
 cw4 dnb vss 10f
 cw5 vctrl vss 40f
 cw6 vrep vss 30f
-cw7 ring vss 5f
+cw7 vbp vss 20f
+cw8 vbn vss 20f
+cw9 vreg vss 20f
+cw10 ring vss 5f
 cw11 ringq vss 5f
-cw8 out vss 10f
-cw9 fdiv vss 10f
-cw10 vreg vss 20f
-cw11 vbp vss 20f
-cw12 vbn vss 20f
+cw12 out vss 10f
+cw13 fdiv vss 10f
 .ends curlo
