@@ -70,3 +70,52 @@ runs at the corner named.
 | Loop runs stopped with 'Timestep too small ... cause unrecorded' | Seen with trap (fast at 42 ns, typ at 4.13 µs), with `set xtrtol=7` under gear or trap (typ 1.65-2.22 µs, slow 3.29 µs, slow_cold 2.40 µs, fast 0.21-0.54 µs), and with trap and 200/500 ps bridge edges (fast, 1.81 µs). Without the modulator's XSPICE instances, gear with trtol 7 stops naming a node, ibias_reg (typ 0.70 µs, fast 0.40 µs) or rst (fast 1.61 µs). 100 fF on both bias pins did not remove them and itl4 = 100 changed nothing; gmin 1e-10, reltol 1e-3 or ideal bias sources each carried the typ case past 1.2 µs, where those short runs ended. Kit buffers driving ref and rst, under gear with trtol 1, stopped at fast at 2.86 µs. The cause is not found | Open. The loop keeps gear with trtol at 1, as in the first circuit. It runs to its end at typ, slow and slow_cold and stops at fast at 1.88 µs, so the row lock stays pending |
 | Start-up sense pump read 45 % above nominal | The sense pump's dump side sank its current from the real vrep, whose buffer drives only 3-7 µA | The sense pump dumps into a bench copy of vctrl: 0.2 % from nominal at the end, at slow |
 | Start-up settles at 5.58 µs at slow, against 5 µs | The pump current overshoots to 153 % of nominal while vreg rises, and the matching amplifier, with 10 pF on the replica node, takes about 2.5 µs to pull it back; vreg itself creeps into its 2 % band only at 3.3 µs | Open; the row stays pending |
+
+## Ring, level shifter and regulator, second circuit
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Ring rail at 0.85-0.95 V, above vreg, at slow_cold | Single wide fingers are weak in the kit's model | Fingers of at most 5 µm: rail 0.49 V at typ, 0.59 V at slow_cold |
+| Kvco spread 1.35:1 over the corners | The cap_cmim node capacitors add their ±10 % to rppd's | The ring loaded by its own devices only: 1.19:1 |
+| Kvco spread 1.74:1 | Band currents summed into the reference | The bands switch extra source legs of +12 % and +24 % |
+| df/dvreg +187 MHz/V with the first cascoded source | The floor copy drained on the source's gate line, which follows vreg, and the start-up current followed vreg | The floor sinks through the V-to-I device, the start-up lets go once running, long copies: 21-28 MHz/V at DC |
+| Rail source at the edge of triode (Vds 0.17 V against Vdsat 0.177 V) | Too small | Source twice as wide, cascode three times |
+| df/dvreg 72-90 MHz/V at 2 MHz | The source's gate lags vreg by about ωC/gm of its diode, and the cascodes' gate-to-rail capacitance pulls the cascode line | 5.4 pF from the cascode line to vreg and a 100 µA reference: 41-54 MHz/V, still over the 30 planned (`vco_dfdvreg_2mhz` in `signoff/pending`) |
+| Kvco 546 MHz/V at slow_cold | The floor copy in triode (0.10 V against Vdsat 0.146 V) | Wider V-to-I device and long copies: 269 MHz/V, a spread of 1.6:1 (`vco_kvco_spread`) |
+| Regulator at fast: -4 dB of vreg/vdd at 2 MHz | The PMOS load cascodes in triode: a gate referenced to vss cannot serve both 1.08 V and 1.32 V; a 0.30 V tap made typ worse (-3 dB) | NMOS cascodes on the input pair, gates on the 0.68 V tap, the Miller capacitance into their source (DR-14 by topology rather than bulks): -14 to -18 dB at 2 MHz (`reg_psrr_2mhz`) |
+| Regulator only -18 to -22 dB at DC at slow | vref followed vdd through the bench mirror's 1.2 MΩ output resistance | Cascoded bench mirrors for both pins; the cascode bias diode first ran at 20 times the density and sat at -1 V, and was resized |
+| 44.9° at slow with the Miller capacitance raised from 4 to 6 units | Lower second pole margin | Kept at 4 units (+1.5 dB at 2 MHz given up) |
+| reg_loop's clamp search failed at slow_cold in band 3 | It expected the ring current to rise with the clamp, and there it is flat | It takes the nearest point |
+
+## Pump and bias, second circuit
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Pump transient bench: 5.5 % gain mismatch in narrow and 4.6 % in wide at 0.3 V, 7 cycles to recover from a setting change, at typ | 5 pF on vrep and the vrep buffer's tail switched with the setting: the buffer is slow (about 200 ns) and sinks about 7 µA, so vrep drooped about 50 mV in a 5 ns lead and the tail switch kicked the bias at the change | 20 pF on vrep and a fixed tail: 0 cycles, 3.2 % |
+| 3.7 % with 60 pF on vrep | An ideal vrep gave 0.28 % and one 15 mV off gave 0.45 %: what spoils the gain is vrep's offset drifting from cycle to cycle | Each lead sits between cycles of zero lead and is taken against their mean |
+| Charge per cycle off by up to 0.3 fC | A trapezoid over the saved points is too coarse | The simulator integrates the output current on a capacitor |
+| Switch gates reach 10/90 % in 108-232 ps at slow_cold, not about 100 ps | The PFD's own edges dominate; skewed buffer sizes did not help | PFD outputs resized (PFD table below) |
+
+## PFD of 39 MOS
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Reset pulse 514-739 ps (35 MOS, up driven from the state inverter that also fed the reset gate) | up carried the latch, the reset gate and the pump's switch gates at once | uq feeds only the reset gate and the latch; up and upb come from uqb in one stage each, an inverter and a pass gate (39 MOS) |
+| Reset pulse 221-411 ps with a light load, a spread of 1.87:1 | Gate delay dominates the reset loop and spreads about 2.2:1 from slow to fast | Stronger latch pull-up, reset gate and state inverter, then the RC retuned |
+| Pump gain mismatch 5.1 % at typ and 6.6 % at slow on the pump's local gate buffers (cp_pulse) | The outputs (2 µm) were too weak for the buffers' inputs, about 25 fF, so the short pulses at leads of 0.2 ns were not fully formed | Output inverter 4/6 µm, pass gate 3/6 µm, latch stack 6 µm: 1.2 to 2.9 % on the schematic |
+| Net charge of the wrong sign at a lead of 0.05 ns at fast | The pump's switching charge, up to +3.8 fC at zero lead, outweighs the lead's 2.5 fC | The PFD bench judges the sign from 0.1 ns; the zero-lead charge is printed |
+| Extracted reset pulse 248-448 ps (rppd l = 14.5 µm) | The drawn PFD's wiring, 199 fF in all (uqb 28 fF, dqb 27 fF, clr 24 fF), adds gate delay | rppd l = 9 µm: 197-405 ps, still outside 200-400 ps |
+
+## Drawn pump, PFD, bias and filter
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Every port shorted in the first LVS | Tracks packed together were later stretched to their spines and overlapped | Spines placed before the tracks are packed |
+| DRC M1.d | Via pads 0.29 µm square (0.084 µm²) | 0.31 µm |
+| DRC MIM.e and TM1.b | The 58 µm capacitor's top plate sits 0.02 µm inside the MIM, so the tab stopped short of it | The tab overlaps the plate by 1 µm |
+| DRC NW.b and NBL.b | Facing n-taps of adjacent row pairs | A 2.2 µm gap |
+| DRC M4.b | Spines wider than the straps | The same width |
+| Script failures passed silently | `klayout -r` swallows the text of `sys.exit` | The script prints to stderr and exits 1 |
+| Endless finger search on the bias | 22.4 µm in 3 fingers is off the 10 nm grid | The search is bounded and rounds within 0.1 % |
+| Extracted loop of 456 transistors | Magic's netlist has one device per finger | The extracted netlist is merged finger by finger (`make extracted`), so the loop keeps the schematic's device count |
+| Extracted pump: cp_pulse gain mismatch 4 to 34 % | The drawn pump's switching differs from the schematic's; with the extracted PFD and the schematic pump it is 1.9 % at typ | Open (`cp:spec:cp_gain_mismatch`) |
