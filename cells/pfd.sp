@@ -12,7 +12,7 @@ xmu1n0 ua clr vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u
 xmu2n0 u2_0 ua vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmu2n1 uqb ref u2_0 vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmu2n2 uqb uq u2_0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmu2p0 uqb ua vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmu2p0 uqb ua vdd vdd sg13_lv_pmos w=14u l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
 xmu2p1 u2_1 ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu2p2 uqb uq u2_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -23,36 +23,37 @@ xmd1n0 da clr vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u
 xmd2n0 d2_0 da vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmd2n1 dqb fdiv d2_0 vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmd2n2 dqb dq d2_0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmd2p0 dqb da vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmd2p0 dqb da vdd vdd sg13_lv_pmos w=14u l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
 xmd2p1 d2_1 fdiv vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmd2p2 dqb dq d2_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reset: and-or with rst, rc delay, squarer
-xmr1n0 r1_0 uq vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmr1n1 both_b dq r1_0 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmr1n0 r1_0 uq vss vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmr1n1 both_b dq r1_0 vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmr1n2 both_b rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr1p0 r1_1 uq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr1p1 r1_1 dq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr1p2 both_b rst r1_1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* rppd and mim set a third of the delay, since their product spreads less
+* rppd and mim set half the delay or more, since their product spreads less
 * over corners than gate delay does
-xrd both_b late_b vss rppd w=1u l=9u b=0
+xrd both_b late_b vss rppd w=1u l=24.6u b=0
 xcd late_b vss cap_cmim w=3.6u l=3.6u
 * ratioed squarer: its pull-up is on for the whole delay, so clr rises only
 * when late_b has fallen near the nmos threshold; that threshold is a larger
 * share of the supply at the slow corners, which shortens the rc part where
-* the gates are slowest
-xmr2n clr late_b vss vss sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+* the gates are slowest. the pull-up is still wide, because the rise of clr is
+* gate delay, which doubles from the fast to the slow corner
+xmr2n clr late_b vss vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmr2m clr both_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr2p clr both_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmr2p clr both_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * state inverters
 * uq feeds only the reset gate and the latch, so the reset loop stays light;
 * its strong pull-up shortens the set side of that loop
 xmuan uq uqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmuap uq uqb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmuap uq uqb vdd vdd sg13_lv_pmos w=14u l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
 xmdan dq dqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmdap dq dqb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmdap dq dqb vdd vdd sg13_lv_pmos w=14u l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
 
 * outputs
 * each pair comes from uqb or dqb in one stage, an inverter for up and a pass

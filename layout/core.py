@@ -294,10 +294,17 @@ def unit_width(device):
 
 
 def pair_rows(rows):
-    """Index pairs (below, above) of the rows that share a channel; a folded array keeps its two rows together."""
+    """Index pairs (below, above) of the rows that share a channel; a folded array keeps its two rows together.
+
+    A capacitor row only sits above, over the row before it in the plan or else in a channel of its own.
+    """
     pairs = []
     for i, (kind, opens) in enumerate(rows):
         if kind == "cmim":
+            if pairs and pairs[-1][1] is None:
+                pairs[-1][1] = i
+            else:
+                pairs.append([None, i])
             continue
         if pairs and pairs[-1][1] is None and not opens:
             pairs[-1][1] = i
@@ -515,7 +522,6 @@ def draw_cell(name, plan):
         if device.kind in rails and device.nodes[3] != rails[device.kind]:
             fail(f"{name}: {device.name} has its body on {device.nodes[3]}, not {rails[device.kind]}")
     rows = build_rows(devices, plan)
-    rows.sort(key=lambda row: row[0] == "cmim")
     shorten(rows)
     core_x0 = 1.0
 
@@ -529,14 +535,8 @@ def draw_cell(name, plan):
     drawing.target = drawing.top
 
     # two rows share a channel: the lower one reaches it upwards on Metal2, the upper one is
-    # mirrored and reaches down on Metal4, so their straps never meet; capacitors only sit above
+    # mirrored and reaches down on Metal4, so their straps never meet
     groups = [[drawn[i] if i is not None else None for i in pair] for pair in pair_rows([(row[0], row[4]) for row in drawn])]
-    for row in drawn:
-        if row[0] == "cmim":
-            if groups and groups[-1][1] is None:
-                groups[-1][1] = row
-            else:
-                groups.append([None, row])
 
     where = {}
     for i, group in enumerate(groups):
@@ -642,11 +642,16 @@ PLANS = {
         [("plain", {"kind": "rppd"})],
         [("plain", {"kind": "cmim"})],
     ],
+    # a flip-flop a channel, with the reset gate and its rc between them, keeps the reset loop short
     "pfd": [
-        [("plain", {"kind": "nmos"})],
-        [("plain", {"kind": "pmos"})],
+        [("plain", ["xmu1n0", "xmu2n0", "xmu2n1", "xmu2n2", "xmuan", "xmubn", "xmutn"])],
+        [("plain", ["xmu1p0", "xmu1p1", "xmu2p0", "xmu2p1", "xmu2p2", "xmuap", "xmubp", "xmutp"])],
+        [("plain", ["xmr1n0", "xmr1n1", "xmr1n2", "xmr2n", "xmr2m"])],
+        [("plain", ["xmr1p0", "xmr1p1", "xmr1p2", "xmr2p"])],
         [("plain", {"kind": "rppd"})],
         [("plain", {"kind": "cmim"})],
+        [("plain", ["xmd1n0", "xmd2n0", "xmd2n1", "xmd2n2", "xmdan", "xmdbn", "xmdtn"])],
+        [("plain", ["xmd1p0", "xmd1p1", "xmd2p0", "xmd2p1", "xmd2p2", "xmdap", "xmdbp", "xmdtp"])],
     ],
     "lpf": [
         [("plain", {"kind": "nmos"})],
