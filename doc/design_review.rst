@@ -151,15 +151,14 @@ Review of the first whole circuit
 
 The first whole circuit was read again as netlists and benches, with its CI
 figures and failure notes, by reviewers who had no part in its blocks. Rows
-DR-13 to DR-22 are estimates from reading. Each must be shown first by the
-shortest simulation that would show it, and is entered as not reproduced where
-that run does not fail. Apart from DR-17, whose simulator settings were
-tried, none of them has been run yet, so each stands as open with the pending
-row that covers it.
+DR-13 to DR-22 were estimates from reading. Each fix below was run in the
+second circuit. Where a figure comes from a run outside CI, the run is named.
+"CI" means the rows of ``signoff run`` in ``.ci/run``, whose figures are in the
+README.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 9 32 28 26
+   :widths: 5 9 30 30 26
 
    * - DR
      - Severity
@@ -169,101 +168,117 @@ row that covers it.
    * - 12
      - serious
      - In the lean PFD each output was a NAND of its clock and its state
-       node. The divider's fdiv is high for one VCO period, so dn ended when
-       fdiv fell and a lead of fdiv became a long up pulse. vctrl ran to the
-       rail at typ, slow and slow_cold.
-     - The second stage of each flip-flop is a static latch,
-       not(state and (clock or output)), so each output holds from its clock's
-       edge until the clear. ``model/size_pfd.py`` drives fdiv with the
-       divider's 2.48 ns pulse, with leads of either input from 0.1 to 50 ns.
-     - Rows ``lock_typ`` and ``lock`` (``loop``). With the held outputs the
-       loop locks at typ in ``signoff sim signoff/curlo.toml loop --corner
-       typ``: 0.019 %, lock time 3.18 µs, 0 divide errors in 71 periods. A PFD
-       bench with rows of its own is not built yet (``pfd_bench`` in
-       ``signoff/pending``).
+       node, so dn ended when fdiv fell, one VCO period after it rose.
+     - The second stage of each flip-flop is a static latch, so each output
+       holds from its clock's edge until the clear. The PFD has 39 MOS, its
+       outputs taken from the latch nodes in one stage each.
+     - The ``pfd`` bench of ``signoff/pfd.toml`` (extracted PFD, pump and
+       bias): fdiv high for one VCO period, leads of 0 to 50 ns either way;
+       rows ``pfd_reset``, ``pfd_width_difference`` and ``pfd_charge_sign``;
+       rows ``lock_typ`` and ``lock`` (CI).
    * - 13
      - serious
-     - The ring is not starved on a 0.9 V rail, so df/dvreg is +337 MHz/V at
-       slow_cold, +60 at typ and -123 at fast, and no trim resistor holds it
-       at every corner.
-     - A ring starved from one shared, cascoded PMOS source on vreg into the
-       inverters' own rail, lvlup from two ring phases.
-     - Open. Row ``push`` in ``signoff/pending``.
+     - The ring was not starved on a 0.9 V rail, so df/dvreg was +337 MHz/V at
+       slow_cold, +60 at typ and -123 at fast.
+     - The ring runs on its own rail with a 21 pF cap_cmim, fed from vreg by
+       one cascoded PMOS source; the vctrl V-to-I sums into the source's
+       reference; the bands switch extra source legs; lvlup takes two ring
+       phases.
+     - Row ``push`` (CI). df/dvreg is 21 to 28 MHz/V at DC and 41 to 54 MHz/V
+       at 2 MHz (``vco_push``), so the 2 MHz figure misses the planned 30
+       (``vco_dfdvreg_2mhz`` in ``signoff/pending``).
    * - 14
      - serious
-     - The regulator's load cascodes have their bulks on vdd, so body effect
-       moves the Miller node with vdd.
-     - The cascodes' bulks on their own sources.
-     - Open. Row ``push``.
+     - The regulator's load cascodes had their bulks on vdd, so body effect
+       moved the Miller node with vdd.
+     - NMOS cascodes on the input pair, gates on the 0.68 V tap, with the
+       Miller capacitance into their source. PMOS cascodes with their bulks on
+       their sources went into triode at fast, where a gate referenced to vss
+       cannot serve both 1.08 and 1.32 V.
+     - Row ``push`` (CI); ``vco_push`` prints vreg/vdd at 2 MHz: -14 to -18 dB
+       against the planned -20 dB (``reg_psrr_2mhz``).
    * - 15
      - moderate
-     - ibias_reg sits at 0.90 V, leaving the SoC's source 0.18 V at 1.08 V,
-       and the bench's ideal source hides it.
-     - The ibias_reg node at most 0.7 V, both bias pins fed through kit PMOS
-       mirrors in every bench.
-     - Open. Row ``push``.
+     - ibias_reg sat at 0.90 V, and the bench's ideal source hid it.
+     - The ibias_reg node at 0.68 to 0.69 V; every bench feeds both bias pins
+       through cascoded kit PMOS mirrors from vdd (``benches/bias.inc``), whose
+       source keeps 0.387 V at 1.08 V.
+     - Row ``push`` at slow and slow_cold (CI).
    * - 16
      - moderate
-     - ``vco_push`` steps vdd by ±50 mV from the corner's supply, outside the
-       operating range at slow, slow_cold and fast.
-     - Steps inward at the ends of the range.
-     - Open. Row ``push``.
+     - ``vco_push`` stepped vdd outside the operating range.
+     - Steps inward at the ends of the range (1.08 to 1.13 V, 1.32 to
+       1.27 V), ±50 mV at typ.
+     - Row ``push`` (CI).
    * - 17
      - serious
-     - The loop takes 62 to over 95 CPU minutes a corner and the whole CI
-       95.5 minutes against a hard limit of 120.
-     - At most 300 PSP devices in the loop, trtol restored and trap where
-       the loop then runs to its end at every corner; the loop prints its CPU
-       seconds and Newton iterations.
-     - Partly. ``loop`` prints ``cpu_s`` and ``nr_iterations``: 966574
-       iterations at typ, 2130 s alone and 2297 s in the whole CI run, with
-       gear and trtol 1. The whole ``.ci/run`` took 42 minutes. Trap stopped with a time step
-       too small at typ and fast, and ``set xtrtol=7`` at every corner where it
-       was run: typ, slow, slow_cold and fast under trap, typ and fast under
-       gear (``doc/failures.md``). Neither is used. The loop deck still holds
-       354 PSP devices. ``loop_cpu`` in ``signoff/pending``.
+     - The loop took 62 to over 95 CPU minutes a corner.
+     - Pump legs 1-9 one device a position (cp 62 to 42 MOS), a PFD of 39 MOS,
+       the ring 41 to 32 MOS, the divider's reset buffer dropped, kit inverters
+       for the p pins, and the drawn blocks extracted with each device's
+       fingers joined. Trap and ``set xtrtol=7`` stopped runs with a time step
+       too small at every corner where they were tried (``doc/failures.md``)
+       and are not used.
+     - ``cpu_s`` and ``nr_iterations`` of the loop (CI). The loop deck holds
+       317 PSP devices against 300 (``loop_cpu``).
    * - 18
      - moderate
      - The VCO's starving reference is a feedback amplifier that no bench
-       probes.
-     - A loop-gain probe at every corner with a row of the project's own.
-     - Open. ``review_vco_reference`` in ``signoff/pending``.
+       probed.
+     - ``benches/vco_ref_loop.py``: Tian's probe at the searched band's
+       operating point.
+     - Row ``vco_ref_stability`` of ``signoff/curlo.toml`` at every corner
+       (CI). No other feedback amplifier was added.
    * - 19
      - serious
-     - The PFD's upb pull-down drives the shared 36 µm up switch through a
-       pass gate and is too slow at slow_cold, so the pump's gain near the lock
-       point steps with the phase.
-     - Local gate buffers inside cp for the out and dump switches, identical
-       on both sides.
-     - Open. ``pump_transient`` in ``signoff/pending``.
+     - The PFD's upb pull-down drove the shared 36 µm up switch through a
+       pass gate, too slowly at slow_cold.
+     - Local gate buffers inside cp, the same set on both sides: each PFD line
+       drives one inverter for leg 0 and one NAND or NOR for legs 1-9, in both
+       settings.
+     - ``cp_pulse`` (``signoff/cp.toml``). On the first circuit at slow_cold
+       it gave 30.4 % gain mismatch (wide, 0.3 V), shown in a run outside CI.
    * - 20
      - moderate
-     - With dn leading in wide the legs dump 50 µA into vrep, whose buffer
-       sinks at most 7 µA, so up and down gains differ by 1.6 to 1.8 % with
-       phase.
-     - A transient pump bench with PFD-shaped pulses and a row of its own.
-     - Open. ``pump_transient``.
+     - With dn leading in wide the legs dumped 50 µA into vrep, whose buffer
+       sinks about 7 µA.
+     - vrep on 20 pF with a fixed buffer tail; ``benches/cp_pulse.py`` drives
+       the pump from the PFD with leads of 0.2 to 5 ns either way at 0.3, 0.5
+       and 0.7 V in both settings.
+     - Row ``cp_gain_mismatch`` of ``signoff/cp.toml``: 1.2 to 2.9 % on the
+       schematic at the four corners in ``signoff sim`` runs outside CI, but
+       up to 34 % on the extracted pump (``cp:spec:cp_gain_mismatch`` in
+       ``signoff/pending``).
    * - 21
      - moderate
-     - Narrow to wide while locked: the parked cascode gates of legs 1 to 9
-       share charge with vbnc and vbpc and cut the pump for about three
-       reference cycles.
-     - Every leg's cascode gates tied to vbpc and vbnc for good, legs 1 to 9
-       disabled by steering.
-     - Open. ``pump_transient``.
+     - Narrow to wide while locked, the parked cascode gates of legs 1 to 9
+       cut the pump for about three reference cycles.
+     - Every cascode gate on vbpc or vbnc for good; legs 1-9 steered to the
+       dump side in narrow.
+     - Row ``cp_setting_recovery`` of ``signoff/cp.toml``: 0 cycles. The first
+       circuit never came back within 1 % in the same bench (slow_cold, run
+       outside CI).
    * - 22
      - moderate
-     - The start-up bench senses the pump with a whole cp instance, whose ten
-       sources slow vbn.
-     - One sense leg, a copy of leg 0, on the wide lines.
-     - Open. Row ``startup`` in ``signoff/pending``.
+     - The start-up bench sensed the pump with a whole cp instance.
+     - A three-device copy of leg 0's up half on vbp and vbpc, output at
+       0.5 V.
+     - Row ``startup`` (CI).
+
+The review's layout requests were followed in ``layout/core.py`` where the
+script could: common-centroid source and cascode groups with dummies, the
+vbn and vbp arrays folded into two mirrored rows, amplifier pairs interleaved
+in one dimension, switch pairs sharing a source side by side, and up/upb and
+dn/dnb on tracks with a grounded track on either side. One array across the
+pump and the bias, two-dimensional quads and sensing vctrl at the pump's out
+node are not done.
 
 Changes since the review
 ------------------------
 
-The VCO's starving reference departs from the plan. At a fixed bias this ring's
-frequency barely falls with vreg, so starving currents proportional to vreg
-(the fix of DR-4) overcompensate by +142 to +170 MHz/V in simulation. The cell
-uses a Vgs/R reference trimmed by a resistor from vreg instead. The change
-has not had an independent review yet; it stands in ``signoff/pending`` as
+The second ring follows the plan's cascoded rail source, but its reference
+current still comes from the first circuit's Vgs/R amplifier, now with a
+start-up that lets go once the ring runs, and the bands switch extra source
+legs instead of summing into the reference. Neither change has had an
+independent review; they stand in ``signoff/pending`` as
 ``review_vco_reference``.

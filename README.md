@@ -64,23 +64,41 @@ and stand in `signoff/pending` with the parts that are still missing.
 
 | Cell | Ports | Job |
 |---|---|---|
-| `pfd` | ref fdiv rst up upb dn dnb vdd vss | tri-state PFD, each output held from its clock's edge to the clear, reset pulse from an rppd and cap_cmim delay |
-| `cp` | up upb dn dnb narrow vbp vbpc vbn vbnc vrep out vdd vss | cascoded current-steering pump of ten 5 µA legs; narrow enables one |
-| `cp_bias` | ibias_cp vctrl narrow vbp vbpc vbn vbnc vrep vdd vss | pump bias, replica leg and current-matching amplifier, vrep buffer |
+| `pfd` | ref fdiv rst up upb dn dnb vdd vss | tri-state PFD of 39 MOS, each output held from its clock's edge to the clear; reset pulse from an rppd and cap_cmim delay |
+| `cp` | up upb dn dnb narrow vbp vbpc vbn vbnc vrep out vdd vss | cascoded current-steering pump of ten 5 µA legs (legs 1-9 one device of m = 9 at each position), local switch gate buffers; narrow enables leg 0 and steers legs 1-9 to vrep |
+| `cp_bias` | ibias_cp vctrl narrow vbp vbpc vbn vbnc vrep vdd vss | pump bias, replica leg and current-matching amplifier, vrep buffer on 20 pF |
 | `lpf` | vctrl narrow rst vreg vdd vss | series R and C1, shunt C2; R × 3.2 in the narrow setting; precharge to 0.5 V while rst |
-| `vco` | vctrl band1 band0 vreg out_p vss | three-stage current-starved ring on vreg, 2-bit band |
-| `lvlup` | in vreg out vdd vss | 0.9 V ring swing to 1.2 V CMOS |
-| `reg` | ibias_reg vreg vdd vss | two-stage Miller regulator, 0.9 V for the VCO |
+| `vco` | vctrl band1 band0 vreg out_p out_q vss | three-stage ring on its own decoupled rail, fed from vreg by one cascoded PMOS source whose reference sums a Vgs/R current and the vctrl V-to-I; the bands switch extra source legs |
+| `lvlup` | in_p in_q out vdd vss | cross-coupled level shifter from two ring phases to 1.2 V CMOS |
+| `reg` | ibias_reg vreg vdd vss | two-stage Miller regulator, 0.9 V for the VCO; NMOS cascodes on the input pair; ibias_reg sits at 0.68 V |
 | `div23` | fin pin modin rst fout modout vdd vss | TSPC 2/3 cell |
 | `div` | fin rst p4 p3 p2 p1 p0 fdiv vdd vss | five 2/3 cells, ratio 32 + P |
-| `curlo` | ref rst narrow band1 band0 p4 p3 p2 p1 p0 ibias_reg ibias_cp fdiv out vdd vss | the analog macro |
+| `curlo` | ref rst narrow band1 band0 p4 p3 p2 p1 p0 ibias_reg ibias_cp fdiv out vdd vss | the analog macro, with the estimated wire loads between blocks |
 | `mash111` | clk rst_n nint[5:0] frac[19:0] seed[19:0] p[4:0] | MASH 1-1-1 modulator; p changes on fdiv's falling edge |
 
-The bench supplies 10 µA into `ibias_reg` and 5 µA into `ibias_cp`, each
-scaled per corner by 260 Ω / rsh_rppd, as a bandgap-over-rppd generator would
-(`benches/bias.inc`). The band is chosen per corner by the loop bench's band
-search: the VCO and regulator run open loop at vctrl = 0.5 V in each band, and
-the band nearest 403 MHz is printed.
+The bench supplies 10 µA into `ibias_reg` and 5 µA into `ibias_cp` through
+cascoded kit PMOS mirrors from vdd, each scaled per corner by 260 Ω / rsh_rppd,
+as a bandgap-over-rppd generator would (`benches/bias.inc`). The band is chosen
+per corner by the loop bench's band search: the VCO and regulator run open loop
+at vctrl = 0.5 V in each band, and the band nearest 403 MHz is printed.
+
+## Layout
+
+`layout/core.py` draws `pfd`, `cp`, `cp_bias` and `lpf` from the kit's PCells
+into `build/gds/` (`make layout`). Source and cascode groups are
+common-centroid with a dummy at each end, the pump's vbn and vbp arrays are
+folded into two mirrored rows, amplifier pairs are interleaved, and up/upb and
+dn/dnb run between grounded tracks. Each drawn block is judged in a
+configuration of kind analog (DRC, LVS, extraction and its own rows on the
+extracted netlist). `make extracted` joins each device's fingers in Magic's
+netlist, and `signoff/curlo.toml` simulates these netlists, so every bench of
+the macro sees the drawn blocks with their wiring.
+
+![drawn core](doc/layout_core.png)
+
+| Block | Area | DRC | LVS |
+|---|---|---|---|
+{LAYOUT_ROWS}
 
 ## Simulation time
 
@@ -99,30 +117,43 @@ alone. The whole `.ci/run` took 41 minutes
 |---|---|
 | `make loop` | the main job: the whole loop on transistors at the typical corner, printing its figures |
 | `make test` | the tests: pytest, then `signoff run` on every configuration in `signoff/` |
+| `make layout`, `make extracted` | the drawn blocks, and their extracted netlists with each device's fingers joined |
+| `make picture` | `doc/layout_core.png` from the drawn blocks |
 
-`make` builds everything from source first (the gm/ID tables and the
-modulator's Verilator library for ngspice's d_cosim). `make BENCH` runs one
-bench at the typical corner, for the benches listed in `signoff/curlo.toml`.
+`make` builds everything from source first (the gm/ID tables, the
+modulator's Verilator library for ngspice's d_cosim, the layouts and their
+extracted netlists). `make BENCH` runs one bench of `signoff/curlo.toml` at the
+typical corner; the PFD and pump benches run with `signoff sim
+signoff/pfd.toml pfd` and `signoff sim signoff/cp.toml cp_pulse`.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means
 that everything that failed is on the list in `signoff/pending`, which CI
 prints.
 
+| Configuration | Kind | Judges |
+|---|---|---|
+| `signoff/curlo.toml` | models | the locked rows on the whole macro, the drawn blocks extracted; own row `vco_ref_stability` |
+| `signoff/pfd.toml` | analog | pfd, with the pump and bias as its load: DRC, LVS, rows `pfd_reset`, `pfd_width_difference`, `pfd_charge_sign` |
+| `signoff/cp.toml` | analog | cp: rows `cp_mismatch`, `cp_gain_mismatch`, `cp_setting_recovery`; two planted faults |
+| `signoff/cp_bias.toml` | analog | cp_bias and lpf: row `cp_amp_stability` |
+| `signoff/crossed/` | | the crossed corners, run by hand outside CI (`doc/crossed_corners.md`) |
+
 ## Tools
 
-ngspice 45 with the kit's OSDI models, Verilator, Icarus Verilog, Python 3 with
-numpy, scipy, control, matplotlib and pytest, and the IHP SG13G2 kit under
-`$PDK_ROOT`. `.ci/run` installs the Python packages.
+ngspice 45 with the kit's OSDI models, Verilator, Icarus Verilog, KLayout,
+Python 3 with numpy, scipy, control, matplotlib and pytest, and the IHP SG13G2
+kit under `$PDK_ROOT`. `.ci/run` installs the Python packages.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE; `div` and `curlo` are the parents |
-| `benches/` | ngspice decks and command benches of `signoff/curlo.toml` |
+| `benches/` | ngspice decks and command benches |
+| `layout/` | the KLayout script that draws the core |
 | `rtl/`, `tb/` | the modulator, its d_cosim wrapper, and its bench |
 | `model/` | gm/ID tables, sizing scripts, measurements |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
-| `tests/` | pytest |
-| `doc/` | design review, failures met on the way |
+| `signoff/` | the configurations, the copy of the locked limits, and the pending list |
+| `tests/` | pytest, and the planted faults in `tests/faults/` |
+| `doc/` | design review, failures met on the way, crossed corners, the drawn core |
