@@ -9,6 +9,10 @@ TABLES = build/tables/nmos.csv build/tables/pmos.csv
 BENCHES = cp_dc cp_loop vco_push vco_ref_loop reg_loop startup div_cosim
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# the kit's PCell library writes fixed-name files into the temp folder, so
+# runs side by side (the faults' builds) each get a folder of their own
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) $(1) $(KLAYOUT) -zz -r layout/core.py; \
+	status=$$?; rm -rf $$tmp; exit $$status
 DRAWN = cp_bias pfd cp lpf
 # the filter is extracted in the bias's configuration, whose bench loads it
 EXTRACT_lpf = cp_bias
@@ -39,7 +43,7 @@ layout: $(GDS)
 
 # the script also writes build/gds/CELL.sp, the schematic less its wire loads
 build/gds/%.gds: layout/core.py cells/%.sp
-	CELLS=$* KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/core.py
+	$(call KLAYOUT_RUN,CELLS=$*)
 
 # magic's netlist with each device's fingers joined, so the loop keeps the schematic's device count
 extracted: $(EXTRACTED)
@@ -51,7 +55,7 @@ build/gds/%.pex.spice: build/gds/%.gds
 picture: doc/layout_core.png
 
 doc/layout_core.png: layout/core.py $(GDS)
-	PICTURE=$@ KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/core.py
+	$(call KLAYOUT_RUN,PICTURE=$@)
 
 loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
