@@ -28,37 +28,43 @@ ref 10 MHz ─►┌─────┐ up,dn ┌──────┐ icp ┌─
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet. The
-table is signoff's `spec/table.md` of `signoff run signoff/curlo.toml`, run by
-`.ci/run` in a clean clone of this commit on this machine (8 cores). The lock
-times and the figures per corner are from the same run's bench output.
+The table is from `signoff run` in `.ci/run`, run in a clean clone of commit
+08c12bb on this machine (8 cores). `pfd`, `cp`, `cp_bias` and `lpf` are
+simulated from their extracted layouts; the ring, regulator, level shifter and
+divider are schematic.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lock_typ: mean frequency error from 4 µs, typical | at most 0.4 % | 0.019 % | typ | met on the schematic |
-| lock: the same at every corner | at most 0.4 % | 0.058 % over three corners | slow_cold; slow 0.016 %, typ 0.019 % | not measured at fast, where ngspice stopped at 1.88 µs |
-| power: analog power while locked | at most 2.5 mW | 1.19 mW | typ | met on the schematic |
-| lock_time_agreement: model against transistors | at most 20 % | | | model not built; lock time 3.18 µs at typ, 2.73 µs slow, 3.80 µs slow_cold |
-| cp_mismatch: up/down mismatch, 0.3-0.7 V | at most 4 % | 0.093 % | slow | met on the schematic |
-| cp_mismatch_mc: the same over 30 mismatch samples | at most 4 % | 1.97 % | typ, sample 3 | met on the schematic |
-| cp_ratio: narrow to wide current | 0.09 to 0.11 | 0.09995 | slow | met on the schematic |
-| push: supply pushing, DC to 2 MHz | at most 20 MHz/V | 92.9 MHz/V | slow_cold; 40.6 at typ | missed on the schematic |
-| reg_stability: regulator phase margin | at least 45° | 63.1° | typ | met on the schematic |
-| cp_amp_stability: matching amplifier and vrep buffer | at least 45° | 61.8° | fast | met on the schematic |
-| startup: settle from a supply ramp | at most 5 µs | 5.58 µs | slow; slow_cold 5.22, typ 4.82, fast 4.01 | missed on the schematic |
+| lock_typ: mean frequency error from 4 µs, typical | at most 0.4 % | 0.026 % | typ | met |
+| lock: the same at every corner | at most 0.4 % | 0.073 % | slow; typ 0.026 %, slow_cold 0.0012 %, fast 0.063 % | met |
+| power: analog power while locked | at most 2.5 mW | 1.58 mW | typ | met |
+| lock_time_agreement: model against transistors | at most 20 % | | | model not built; lock time 2.41 µs at typ, 3.89 µs slow, 2.12 µs slow_cold, 4.77 µs fast |
+| cp_mismatch: up/down mismatch, 0.3-0.7 V | at most 4 % | 0.079 % | slow | met, extracted pump |
+| cp_mismatch_mc: the same over 30 mismatch samples | at most 4 % | 1.82 % (sample 27) | typ | met, extracted pump |
+| cp_ratio: narrow to wide current | 0.09 to 0.11 | 0.10001 | fast | met, extracted pump |
+| push: supply pushing, DC to 2 MHz | at most 20 MHz/V | 10.23 MHz/V | slow; 6.05 to 9.41 elsewhere | met |
+| reg_stability: regulator phase margin | at least 45° | 50.4° | slow_cold | met |
+| cp_amp_stability: matching amplifier and vrep buffer | at least 45° | 65.8° | fast | met, extracted bias |
+| startup: settle from a supply ramp | at most 5 µs | 4.64 µs at slow; typ 3.47, slow_cold 4.59, fast 2.85 | | met |
 | loop_stability, jitter, spur (model) | | | | not built |
 | mash_* (modulator bench), flow_* (its flow) | | | | not built |
 
-The loop locks at typ, slow and slow_cold. At typ the VCO settles at
-402.92 MHz with vctrl near 0.53 V and a lock time of 3.18 µs, and every one of
-the 71 divider periods held exactly 32 + P VCO edges (mean ratio 40.28), so the
-modulator, the divider and the PFD work in the loop. At fast, ngspice stops
-with 'Timestep too small' at 1.88 µs while the loop is still acquiring (398
-to 401 MHz over its last 0.8 µs), so that corner has no figure and the row lock stays open.
-`doc/failures.md` keeps what was tried.
+Rows of the project's own, on the extracted PFD, pump and bias:
 
-The rows of the model, the modulator's bench and its flow are not built yet
-and stand in `signoff/pending` with the parts that are still missing.
+| Row | Configuration | Limit | Worst | Status |
+|---|---|---|---|---|
+| pfd_reset: reset pulse at every lead, 0 to 50 ns either way | `pfd.toml` | 200 to 400 ps | 224 to 381 ps (fast to slow) | met |
+| pfd_width_difference: up/dn widths at zero lead | `pfd.toml` | at most 10 ps | 3.97 ps (slow_cold) | met |
+| pfd_charge_sign: leads from 0.1 ns with the wrong charge sign | `pfd.toml` | 0 | 0 | met |
+| cp_gain_mismatch: up/down charge per unit phase, leads 0.2 to 5 ns | `cp.toml` | at most 4 % | 33.1 % (typ, narrow, 0.7 V) | missed; 1.2 to 2.9 % on the schematic |
+| cp_setting_recovery: cycles after narrow to wide | `cp.toml` | at most 1 | 0 | met |
+| vco_ref_stability: the VCO's reference amplifier | `curlo.toml` | at least 45° | 54.6° (fast) | met, schematic |
+
+Both planted faults of `signoff/cp.toml` are caught: a replica source drawn
+12 µm wide instead of 16 µm (cp_mismatch 35.2 % at slow_cold) and dummies wired
+as their neighbours (LVS). The crossed corners are in `doc/crossed_corners.md`,
+the failures met on the way in `doc/failures.md`, and what is still open in
+`signoff/pending`.
 
 ## Blocks
 
@@ -96,20 +102,24 @@ the macro sees the drawn blocks with their wiring.
 
 ![drawn core](doc/layout_core.png)
 
-| Block | Area | DRC | LVS |
-|---|---|---|---|
-{LAYOUT_ROWS}
+| Block | Area | DRC | LVS | Wiring |
+|---|---|---|---|---|
+| `pfd` | 24.0 × 116.0 µm, 2790 µm² | 0 errors | 41 devices and 9 ports match | 226 fF |
+| `cp` | 129.8 × 130.7 µm, 16964 µm² | 0 errors | 42 devices and 13 ports match | 1280 fF |
+| `cp_bias` | 127.1 × 328.9 µm, 41809 µm² | 0 errors | 36 devices and 10 ports match | 717 fF |
+| `lpf` | 88.7 × 1473.2 µm, 130690 µm² | 0 errors | 29 devices and 6 ports match | 1349 fF |
 
 ## Simulation time
 
-The loop bench simulates 354 PSP transistors, the kit's buffer cells among
-them, and the co-simulated modulator for 7.3 µs, with gear and trtol 1. In the CI run above it
-took 2297 CPU s and 966574 Newton iterations at typ, 1912 s at slow and
-2067 s at slow_cold on one thread each (`cpu_s` and `nr_iterations` in its
-output), against 45 minutes planned, and it is allowed 95 minutes. The start-up
-bench took 15 to 27 minutes a corner in `signoff sim` runs of each corner
-alone. The whole `.ci/run` took 41 minutes
-40 seconds on 8 cores, bounded by the loop corners running side by side.
+The loop deck holds 317 PSP transistors (the macro's 299, the bench's bias
+mirrors and the modulator's kit inverters) and the co-simulated modulator for
+7.3 µs, with gear and trtol 1. In the CI run above it took 3185 CPU s and
+1045956 Newton iterations at typ, 2761 s at slow, 3498 s at slow_cold and
+3843 s at fast, one thread each, against 2700 s planned. An earlier whole run
+of the same circuit on this machine took 2328 s for the same iterations at
+typ, so the machine's speed varies by about a third. The whole `.ci/run` took
+74 minutes 12 seconds on 8 cores, against 60 planned (`loop_cpu` in
+`signoff/pending`).
 
 ## Use
 

@@ -37,7 +37,7 @@ runs at the corner named.
 |---|---|---|
 | Frequency rose with vreg, +142 to +170 MHz/V, with starving currents proportional to vreg | In this ring the frequency barely falls with vreg at a fixed bias, so the proportional currents overcompensate | Starving reference Vgs/R (an amplifier holds a node at a diode's Vgs across rppd), trimmed by a resistor from vreg |
 | vreg/vdd about -3 dB at 2 MHz | Cascode gates referenced to vdd let the Miller current follow vdd | Cascode gates on the 0.45 V tap of the reference string |
-| Pushing 40.6 MHz/V at typ, 92.9 at slow_cold, 55.0 at fast (first attempt at the push row) | The resistor trim of df/dvreg holds only at typ (+60 MHz/V, but +337 at slow_cold and -123 at fast), its loop is too slow for 2 MHz, and vreg/vdd is only -12.8 dB at 2 MHz with a loop gain of about 2.5 there | Open; the row stays pending |
+| Pushing 40.6 MHz/V at typ, 92.9 at slow_cold, 55.0 at fast (first attempt at the push row) | The resistor trim of df/dvreg holds only at typ (+60 MHz/V, but +337 at slow_cold and -123 at fast), its loop is too slow for 2 MHz, and vreg/vdd is only -12.8 dB at 2 MHz with a loop gain of about 2.5 there | The start-up bench senses one copy of leg 0 on the wide lines instead of a whole cp (DR-22): 2.85 to 4.64 µs over the corners in CI |
 | Second attempt at the push row: ring on its own rail fed by a shared cascoded source | A single uncascoded rail source gave 83 MHz/V at typ; with the cascode, df/dvreg fell to +39 MHz/V at typ, but Kvco rose to 200 MHz/V and the band search stalled in the transient operating point at fast | Not merged; the candidate needs the fast-corner start and a Kvco trim before vco_push can judge it |
 
 ## PFD, lean cell
@@ -67,9 +67,9 @@ runs at the corner named.
 | The loop would have taken about 6 hours of CPU for 7.6 µs | About 700 PSP devices, about 10 µs each a Newton iteration, and steps of 20 ps forced by the transient's step argument | Pump legs 1-9 share one set of switches (208 to 62 MOS), the lean divider (298 to 143 MOS), reltol 2e-3 in the loop deck and no step limit below the reference edges; reltol 1e-2 stopped with a time step too small |
 | Start-up bench stopped with a time step too small on rst | reltol 1e-3 in the deck | The kit's header settings (gear, reltol 1e-4) |
 | No lock at typ, slow and slow_cold: the VCO ends 8.62 %, 4.78 % and 7.74 % high, with vctrl near 1.0-1.1 V | In the lean PFD each output is a NAND of its clock and its state node, so dn lasts only while fdiv is high, one VCO period, and falls before the reset. When fdiv leads, up then stays high until the next fdiv edge, so a lead raises vctrl and the loop runs to the rail. The cell was checked with clocks of 50 % duty, never with the divider's short fdiv pulse | Each flip-flop holds its output until the clear (PFD table above). The loop then locks at typ: 0.019 % from 403 MHz, lock time 3.18 µs, 1.19 mW, 2130 CPU s |
-| Loop runs stopped with 'Timestep too small ... cause unrecorded' | Seen with trap (fast at 42 ns, typ at 4.13 µs), with `set xtrtol=7` under gear or trap (typ 1.65-2.22 µs, slow 3.29 µs, slow_cold 2.40 µs, fast 0.21-0.54 µs), and with trap and 200/500 ps bridge edges (fast, 1.81 µs). Without the modulator's XSPICE instances, gear with trtol 7 stops naming a node, ibias_reg (typ 0.70 µs, fast 0.40 µs) or rst (fast 1.61 µs). 100 fF on both bias pins did not remove them and itl4 = 100 changed nothing; gmin 1e-10, reltol 1e-3 or ideal bias sources each carried the typ case past 1.2 µs, where those short runs ended. Kit buffers driving ref and rst, under gear with trtol 1, stopped at fast at 2.86 µs. The cause is not found | Open. The loop keeps gear with trtol at 1, as in the first circuit. It runs to its end at typ, slow and slow_cold and stops at fast at 1.88 µs, so the row lock stays pending |
+| Loop runs stopped with 'Timestep too small ... cause unrecorded' | Seen with trap (fast at 42 ns, typ at 4.13 µs), with `set xtrtol=7` under gear or trap (typ 1.65-2.22 µs, slow 3.29 µs, slow_cold 2.40 µs, fast 0.21-0.54 µs), and with trap and 200/500 ps bridge edges (fast, 1.81 µs). Without the modulator's XSPICE instances, gear with trtol 7 stops naming a node, ibias_reg (typ 0.70 µs, fast 0.40 µs) or rst (fast 1.61 µs). 100 fF on both bias pins did not remove them and itl4 = 100 changed nothing; gmin 1e-10, reltol 1e-3 or ideal bias sources each carried the typ case past 1.2 µs, where those short runs ended. Kit buffers driving ref and rst, under gear with trtol 1, stopped at fast at 2.86 µs. The cause is not found | The loop keeps gear with trtol at 1. The first circuit stopped at fast at 1.88 µs; the second circuit (pump, PFD, ring and regulator redesigned, drawn blocks extracted) runs to its end at every corner in CI, fast at 0.063 % |
 | Start-up sense pump read 45 % above nominal | The sense pump's dump side sank its current from the real vrep, whose buffer drives only 3-7 µA | The sense pump dumps into a bench copy of vctrl: 0.2 % from nominal at the end, at slow |
-| Start-up settles at 5.58 µs at slow, against 5 µs | The pump current overshoots to 153 % of nominal while vreg rises, and the matching amplifier, with 10 pF on the replica node, takes about 2.5 µs to pull it back; vreg itself creeps into its 2 % band only at 3.3 µs | Open; the row stays pending |
+| Start-up settles at 5.58 µs at slow, against 5 µs | The pump current overshoots to 153 % of nominal while vreg rises, and the matching amplifier, with 10 pF on the replica node, takes about 2.5 µs to pull it back; vreg itself creeps into its 2 % band only at 3.3 µs | The start-up bench senses one copy of leg 0 on the wide lines instead of a whole cp (DR-22): 2.85 to 4.64 µs over the corners in CI |
 
 ## Ring, level shifter and regulator, second circuit
 
@@ -118,4 +118,5 @@ runs at the corner named.
 | Script failures passed silently | `klayout -r` swallows the text of `sys.exit` | The script prints to stderr and exits 1 |
 | Endless finger search on the bias | 22.4 µm in 3 fingers is off the 10 nm grid | The search is bounded and rounds within 0.1 % |
 | Extracted loop of 456 transistors | Magic's netlist has one device per finger | The extracted netlist is merged finger by finger (`make extracted`), so the loop keeps the schematic's device count |
-| Extracted pump: cp_pulse gain mismatch 4 to 34 % | The drawn pump's switching differs from the schematic's; with the extracted PFD and the schematic pump it is 1.9 % at typ | Open (`cp:spec:cp_gain_mismatch`) |
+| Extracted pump: cp_pulse gain mismatch up to 34 % at typ, 22 of 24 figures over 4 % | The error lies in the 0.2-1 ns span of leads (narrow, 0.7 V, typ: up gain 4.53 µA against 6.30 µA for dn), while the 1-5 ns span agrees within about 5 %; with the extracted PFD and the schematic pump it is 1.9 % at typ, so the drawn pump is the cause | Tried and not enough: the PFD re-planned and its reset loop resized (32.8 %); leg 0's gate buffers three times stronger, against 33 fF of wiring on their outputs (32.0 %); 1.9 pF on each cascode line inside cp, since leg 0's out-switch gate couples 2.8 fF to vbnc, which the bias cell feeds through 52 kΩ and 0.15 pF (26.9 %, not kept). Open (`cp:spec:cp_gain_mismatch`) |
+| A planted fault's build failed in CI with FileNotFoundError on /tmp/rfpmosHV_code_pre.py | The kit's PCell library writes a fixed-name file into the temp folder, and two fault builds ran KLayout side by side | Every KLayout run in the Makefile gets a temp folder of its own |
