@@ -41,7 +41,6 @@ $(MASH_LIB): $(MASH_RTL)
 
 layout: $(GDS)
 
-# the script also writes build/gds/CELL.sp, the schematic less its wire loads
 build/gds/%.gds: layout/core.py cells/%.sp
 	$(call KLAYOUT_RUN,CELLS=$*)
 

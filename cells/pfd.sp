@@ -48,6 +48,8 @@ xmr2m clr both_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 xmr2p clr both_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * state inverters
+* the latch and reset-gate devices are wide so that gate delay, which doubles
+* from fast to slow, stays a small share of the reset pulse after extraction
 * uq feeds only the reset gate and the latch, so the reset loop stays light;
 * its strong pull-up shortens the set side of that loop
 xmuan uq uqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -57,7 +59,8 @@ xmdap dq dqb vdd vdd sg13_lv_pmos w=14u l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u
 
 * outputs
 * each pair comes from uqb or dqb in one stage, an inverter for up and a pass
-* gate of matching delay for upb, so the pair changes together
+* gate of matching delay for upb, so the pair changes together. both drive the
+* pump's gate buffers, about 25 fF, and must give whole pulses at 0.2 ns leads
 xmubn up uqb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmubp up uqb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmutn upb vdd uqb vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u

@@ -56,7 +56,7 @@ Rows of the project's own, on the extracted PFD, pump and bias:
 | pfd_reset: reset pulse at every lead, 0 to 50 ns either way | `pfd.toml` | 200 to 400 ps | 224 to 381 ps (fast to slow) | met |
 | pfd_width_difference: up/dn widths at zero lead | `pfd.toml` | at most 10 ps | 3.97 ps (slow_cold) | met |
 | pfd_charge_sign: leads from 0.1 ns with the wrong charge sign | `pfd.toml` | 0 | 0 | met |
-| cp_gain_mismatch: up/down charge per unit phase, leads 0.2 to 5 ns | `cp.toml` | at most 4 % | 33.1 % (typ, narrow, 0.7 V) | missed; 1.2 to 2.9 % on the schematic |
+| cp_gain_mismatch: up/down charge per unit phase, leads 0.2 to 5 ns | `cp.toml` | at most 4 % | 33.1 % (typ, narrow, 0.7 V) | missed; 1.2 to 2.9 % on the schematic in `signoff sim signoff/curlo.toml cp_pulse` runs of each corner outside CI, before the bench moved to `cp.toml` |
 | cp_setting_recovery: cycles after narrow to wide | `cp.toml` | at most 1 | 0 | met |
 | vco_ref_stability: the VCO's reference amplifier | `curlo.toml` | at least 45° | 54.6° (fast) | met, schematic |
 
@@ -102,6 +102,8 @@ the macro sees the drawn blocks with their wiring.
 
 ![drawn core](doc/layout_core.png)
 
+Areas, checks and wiring below are from the same CI run's analog configurations.
+
 | Block | Area | DRC | LVS | Wiring |
 |---|---|---|---|---|
 | `pfd` | 24.0 × 116.0 µm, 2790 µm² | 0 errors | 41 devices and 9 ports match | 226 fF |
@@ -115,8 +117,8 @@ The loop deck holds 317 PSP transistors (the macro's 299, the bench's bias
 mirrors and the modulator's kit inverters) and the co-simulated modulator for
 7.3 µs, with gear and trtol 1. In the CI run above it took 3185 CPU s and
 1045956 Newton iterations at typ, 2761 s at slow, 3498 s at slow_cold and
-3843 s at fast, one thread each, against 2700 s planned. An earlier whole run
-of the same circuit on this machine took 2328 s for the same iterations at
+3843 s at fast, one thread each, against 2700 s planned. An earlier clean `.ci/run` of the
+same circuit before the PFD re-plan (commit bc95784) took 2328 s for the same iterations at
 typ, so the machine's speed varies by about a third. The whole `.ci/run` took
 74 minutes 12 seconds on 8 cores, against 60 planned (`loop_cpu` in
 `signoff/pending`).
