@@ -75,6 +75,19 @@ wrdata {data} v(ring) v(vreg) i(vam)
 """
 
 
+def tian_sweeps(data, drive, load, start):
+    """Tian's two sweeps: voltage into vz, then current into iz, from the probe's two sides."""
+    return f"""alter vz acmag=1
+ac dec 40 {start:g} 1e9
+let vdrv = v({drive})
+let vld = v({load})
+alter vz acmag=0
+alter iz acmag=1
+ac dec 40 {start:g} 1e9
+let ip = i(vz)
+wrdata {data} ac1.vdrv ac1.vld ip"""
+
+
 def ac_deck(header, netlist, band, data, target, clamp):
     """Tian's probe at the ring's DC point. The ring rail is fed by a current source, so its DC current is
     normally the running current already; otherwise the ring node is clamped at the voltage, from a sweep of
@@ -96,15 +109,7 @@ print vmatch
 {trim}op
 let idc = i(vam)
 print idc
-alter vz acmag=1
-ac dec 40 1e3 1e9
-let vdrv = v(vpass)
-let vld = v(vreg)
-alter vz acmag=0
-alter iz acmag=1
-ac dec 40 1e3 1e9
-let ip = i(vz)
-wrdata {data} ac1.vdrv ac1.vld ip
+{tian_sweeps(data, "vpass", "vreg", 1e3)}
 .endc
 .end
 """

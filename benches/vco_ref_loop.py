@@ -16,7 +16,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parent)]
 
 import band as common  # noqa: E402
 import measure  # noqa: E402
-from reg_loop import read_ac  # noqa: E402
+from reg_loop import read_ac, tian_sweeps  # noqa: E402
 
 HEAD = re.compile(r"^\.subckt\s+vco\s+vctrl\s+band1\s+band0\s+vreg\s+out_p\s+out_q\s+vss\s*$", re.I | re.M)
 DRIVERS = ("xmb", "xmlb", "xsu")
@@ -54,15 +54,7 @@ def deck(header, netlist, band, data):
 .control
 op
 print v(gp) v(xvco.x) v(xvco.vr)
-alter vz acmag=1
-ac dec 40 1e2 1e9
-let vdrv = v(gpa)
-let vld = v(gp)
-alter vz acmag=0
-alter iz acmag=1
-ac dec 40 1e2 1e9
-let ip = i(vz)
-wrdata {data} ac1.vdrv ac1.vld ip
+{tian_sweeps(data, "gpa", "gp", 1e2)}
 .endc
 .end
 """
