@@ -26,6 +26,9 @@ SETTLED = 4e-6
 MEAN_CYCLES = 32
 SLIDING_CYCLES = 16
 LOCK_BAND = 0.002
+MAX_STEP = 40e-12
+# tanh(a sin) edges: 10-90 % in 2.197 / (a 2 pi fref)
+SHARPNESS = 440
 ITERATIONS = re.compile(r"^Transient iterations = (\d+)$", re.M)
 PROBES = ["out", "fdiv", "ref", "p4", "p3", "p2", "p1", "p0", "xdut.vctrl", "xdut.vreg"]
 
@@ -46,8 +49,11 @@ vdd vdd 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 xbias ibias_reg ibias_cp vdd bench_bias
 
-* reference through 50 ohm, first edge 50 ns after rst falls
-vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE} 100p 100p {0.5 / REFERENCE - 100e-12} {1 / REFERENCE})
+* reference through 50 ohm, first edge 50 ns after rst falls, edges of 80 ps
+* (10-90 %). a pulse source's breakpoints stopped the run at its edges with a
+* step of one rounding unit, so the square wave is shaped from a sine, held
+* low for the first 10 ns
+bref ref_source 0 v={{vdd}}*0.5*(1+tanh((time-10e-9)/1e-9))*0.5*(1+tanh({SHARPNESS}*sin({2 * np.pi * REFERENCE}*(time-{FIRST_EDGE}))))
 rref ref_source ref 50
 vrst rst_source 0 pwl(0 {{vdd}} 100p 0)
 rrst rst_source rst 50
@@ -63,13 +69,15 @@ cout out 0 20f
 
 * the loop itself holds the mean frequency and the divide check catches any
 * logic slip, so the looser tolerance costs no accuracy in what is measured.
-* trap and ngspice's xtrtol would each save a quarter or more of the newton
-* iterations, but both stopped runs with a time step too small (doc/failures.md)
+* ngspice lowers trtol to 1 for the whole circuit when it holds an xspice
+* instance, and xtrtol gives the usual 7 back. at trtol 7 the ring's steps
+* grow until it runs 1 % slow, so the step is held to {MAX_STEP * 1e12:.0f} ps
 .option reltol=2e-3
 
 .control
 save {saves}
-tran 250p {STOP}
+set xtrtol=7
+tran 250p {STOP} 0 {MAX_STEP}
 rusage traniter tranpoints
 set wr_singlescale
 set wr_vecnames
@@ -127,8 +135,9 @@ def figures(waves, vdd, vddd):
     mean = measure.mean_frequency(out, start, start + MEAN_CYCLES / REFERENCE)
     error = abs(mean / TARGET - 1) * 100
 
-    # lock time: last exit of the 16-cycle sliding mean from +-0.2 %
-    marks = reference[reference < out[-1]]
+    # lock time: last exit of the 16-cycle sliding mean from +-0.2 %, from the
+    # first reference edge that finds the ring running
+    marks = reference[(reference > out[0]) & (reference < out[-1])]
     times, sliding = measure.sliding_frequency(out, marks, SLIDING_CYCLES)
     try:
         lock = measure.lock_time(times, sliding, TARGET, LOCK_BAND)

@@ -58,6 +58,14 @@ def test_a_locked_loop_reads_right():
     assert 1.0 < values["lock_time_us"] < 2.7
 
 
+def test_a_ring_that_starts_after_the_first_reference_edge_still_gives_a_lock_time():
+    waves = synthetic_loop()
+    late = waves["time"] < loop.FIRST_EDGE + 2e-9
+    waves["v(out)"][late] = 0.0
+    values, _ = loop.figures(waves, VDD, VDD)
+    assert 1.0 < values["lock_time_us"] < 2.7
+
+
 def test_a_loop_off_frequency_reads_its_error():
     waves = synthetic_loop(switch=loop.STOP)
     values, _ = loop.figures(waves, VDD, VDD)
