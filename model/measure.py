@@ -147,6 +147,23 @@ def pulse_width(t, v, level, start, stop):
     return fall[0] - rise[0]
 
 
+def resting_levels(t, v, edges, level, settle, start):
+    """Lowest high and highest low of a dynamic node from start on, leaving out settle after each clock edge."""
+    t, v = _trace(t, v)
+    edges = _edges(edges, "clock edges")
+    if not settle > 0:
+        raise MeasureError(f"the settling time must be positive, not {settle}")
+    resting = t >= start
+    after = np.searchsorted(edges, t, side="right") - 1
+    known = after >= 0
+    resting &= ~known | (t - edges[np.maximum(after, 0)] >= settle)
+    if not np.any(resting):
+        raise MeasureError("no resting samples")
+    high = v[resting & (v >= level)]
+    low = v[resting & (v < level)]
+    return (high.min() if high.size else None), (low.max() if low.size else None)
+
+
 def cycle_frequency(t, v, level, start, stop):
     """Per-cycle frequency from rising crossings between start and stop: (mid-times, 1/period)."""
     edges = crossings(t, v, level, "rise")

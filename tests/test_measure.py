@@ -153,6 +153,39 @@ def test_bits_read_the_most_significant_first():
     assert list(measure.bits(t, levels, [0.0, 1.0], 0.6)) == [4, 5]
 
 
+def test_resting_levels_see_a_droop_and_leave_out_the_edges():
+    t = np.linspace(0, 100e-9, 10001)
+    clock = np.array([10e-9, 50e-9])
+    # high from 10 ns drooping 5 mV/ns, low from 50 ns creeping up 2 mV/ns
+    v = np.where(t < 10e-9, 0.0, np.where(t < 50e-9, 1.2 - 5e6 * (t - 10e-9), 2e6 * (t - 50e-9)))
+    high, low = measure.resting_levels(t, v, clock, 0.6, 1e-9, 0.0)
+    assert high == pytest.approx(1.0, abs=1e-3)
+    assert low == pytest.approx(0.1, abs=1e-3)
+    # a glitch within the settling time after an edge is not a level
+    glitch = v.copy()
+    glitch[(t > 50e-9) & (t < 50.5e-9)] = 0.55
+    assert measure.resting_levels(t, glitch, clock, 0.6, 1e-9, 0.0)[1] == pytest.approx(0.1, abs=1e-3)
+    assert measure.resting_levels(t, glitch, clock, 0.6, 0.2e-9, 0.0)[1] == pytest.approx(0.55)
+
+
+def test_resting_levels_of_a_node_that_never_falls():
+    t = np.linspace(0, 10e-9, 101)
+    high, low = measure.resting_levels(t, np.full(101, 1.1), [1e-9], 0.6, 1e-9, 0.0)
+    assert high == pytest.approx(1.1) and low is None
+
+
+def test_resting_levels_fail_on_garbled_input():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.resting_levels(t, np.ones(101), [5e-9, 2e-9], 0.6, 1e-9, 0.0)
+    with pytest.raises(MeasureError):
+        measure.resting_levels(t, np.ones(100), [5e-9], 0.6, 1e-9, 0.0)
+    with pytest.raises(MeasureError):
+        measure.resting_levels(t, np.ones(101), [5e-9], 0.6, 1e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.resting_levels(t, np.ones(101), [5e-9], 0.6, 0.0, 0.0)
+
+
 # power
 
 def test_mean_power_of_a_known_current():
