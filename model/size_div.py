@@ -255,25 +255,22 @@ def chain_counts(time, fin, fdiv, vdd, release):
     """fin edges from the release to the first fdiv edge, then in every whole fdiv period."""
     fin_rises = measure.crossings(time, fin, vdd / 2, "rise")
     fdiv_rises = measure.crossings(time, fdiv, vdd / 2, "rise")
-    fdiv_rises = fdiv_rises[fdiv_rises > release]
+    fdiv_rises = fdiv_rises[(fdiv_rises > release) & (fdiv_rises < fin_rises[-1])]
     if fdiv_rises.size < 3:
         sys.exit(f"only {fdiv_rises.size} fdiv edges after the release")
-    first = measure.edge_counts(fin_rises, np.array([release, fdiv_rises[0]]))[0]
+    first = np.count_nonzero((fin_rises > release) & (fin_rises <= fdiv_rises[0]))
     return int(first), measure.edge_counts(fin_rises, fdiv_rises)
 
 
-def main():
-    HERE.mkdir(parents=True, exist_ok=True)
-    spiceinit(HERE)
-    wrong = sizing()
-    failed = [f"the lengths of {', '.join(wrong)} differ from the rule"] if wrong else []
-
+def speed(failed):
     for pin in (0, 1):
         scale = highest_frequency("slow", pin)
         print(f"slow, divide by {2 + pin}: works up to {scale:.1f} x 403 MHz")
         if scale < 1.3:
             failed.append(f"slow, divide by {2 + pin}, only {scale:.1f} x 403 MHz")
 
+
+def hold(failed):
     for corner in ("slow", "fast", "fast_hot_low"):
         found, levels = rests(corner)
         print(f"{corner}, fin 5 MHz, 100 ns rests: counts {found.tolist()}")
@@ -282,6 +279,8 @@ def main():
         if not np.all(found == 3):
             failed.append(f"{corner}: counts {found.tolist()} with 100 ns rests")
 
+
+def chain(failed):
     vdd = CORNERS["typ"][1]
     time, (fin, fdiv, _), current = chain_run("typ", 40, 1e-6)
     _, counts = chain_counts(time, fin, fdiv, vdd, 0.1e-9)
@@ -293,10 +292,10 @@ def main():
     firsts = []
     for release in (40e-9, 41.3e-9):
         time, (fin, fdiv, _), _ = chain_run("typ", 45, 0.5e-6, release=release, name="reset")
-        high = fdiv[time < release - 5e-9]
+        high = fdiv[(time > 5e-9) & (time < release)]
         first, counts = chain_counts(time, fin, fdiv, vdd, release)
         firsts.append(first)
-        print(f"typ, rst released at {release * 1e9:.1f} ns: fdiv {high.max():.3f} V at most under reset, first edge after {first} fin edges, then {counts.tolist()}")
+        print(f"typ, rst released at {release * 1e9:.1f} ns: fdiv at most {high.max():.3f} V under reset, first edge after {first} fin edges, then {counts.tolist()}")
         if high.max() > vdd / 2 or not np.all(counts == 45):
             failed.append(f"reset released at {release * 1e9:.1f} ns")
     if len(set(firsts)) != 1:
@@ -317,6 +316,18 @@ def main():
         if not np.all(counts == 63):
             failed.append(f"{corner}: counts at 63")
 
+
+def main():
+    parts = {"speed": speed, "hold": hold, "chain": chain}
+    chosen = sys.argv[1:] or list(parts)
+    if unknown := [name for name in chosen if name not in parts]:
+        sys.exit(f"size_div: no part {unknown}; the parts are {list(parts)}")
+    HERE.mkdir(parents=True, exist_ok=True)
+    spiceinit(HERE)
+    wrong = sizing()
+    failed = [f"the lengths of {', '.join(wrong)} differ from the rule"] if wrong else []
+    for name in chosen:
+        parts[name](failed)
     if failed:
         sys.exit("size_div: " + "; ".join(failed))
 
