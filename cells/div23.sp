@@ -1,13 +1,13 @@
 .subckt div23 fin pin modin rst fout modout vdd vss
 
 * end-of-cycle latch, open while fin is low
-* xc and modout are ratioed: a weak load on fin pulls each up while fin is
-* low, and its pull-down outweighs the load. xc fights only in the one low
-* phase a cycle in which modout rises, so its load is the shorter one
+* xc and modout are ratioed against weak loads on fin that pull up only
+* while fin is low. xc fights its stack only in the one low phase a cycle in
+* which modout rises, so its load is the shorter one
 xmcl xc fin vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmcn1 xc modin dc vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xmcn2 dc fout vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-* modout fights in most low phases of fin: long load, about 3 uA on average
+* modout fights in most low phases of fin, so its load is long
 xmml modout fin vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmmn modout xc vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmmr modout rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -24,7 +24,7 @@ xmtn2 ts fin vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 
 * prescaler flip-flop, fout changes on the rising edge of fin
 * xa is ratioed like xc and fights while fout or sw is high, so its load is
-* the longest whose rise still fits the low phase at twice 403 MHz
+* the longest whose rise fits half the low phase at twice 403 MHz
 xmal xa fin vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xman1 xa fout vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xman2 xa sw vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
