@@ -26,6 +26,7 @@ STRAP_SPACE = 0.42
 VIA_HALF = 0.095
 PAD_HALF = 0.145
 M1_HALF = 0.155
+SPINE_CLEAR = 0.8
 SEGMENT_MAX = 20.0
 CAP_GAP = 5.0
 CAP_ROW = 140.0
@@ -252,8 +253,11 @@ def draw_cmim(drawing, device, x, y):
 
 # placement
 
-def centroid_order(counts):
-    """A one-row common-centroid sequence: each device's pairs mirrored about the middle, odd units at the middle."""
+def centroid_order(counts, inward=False):
+    """A one-row common-centroid sequence: each device's pairs mirrored about the middle, odd units at the middle.
+
+    inward puts the device with the fewest units nearest the middle rather than at the ends.
+    """
     half, middle = [], []
     pending = {name: count // 2 for name, count in counts.items()}
     while any(pending.values()):
@@ -264,6 +268,8 @@ def centroid_order(counts):
     odd = [name for name, count in counts.items() if count % 2]
     for i, name in enumerate(odd):
         (middle.insert(0, name) if i % 2 else middle.append(name))
+    if inward:
+        half = sorted(half, key=lambda name: -counts[name]) if len(set(counts.values())) > 1 else half[::-1]
     return half + middle + half[::-1]
 
 
@@ -313,74 +319,105 @@ def pair_rows(rows):
     return pairs
 
 
-def shorten(rows):
-    """Reorder the devices of rows that hold no matched group, two rows at a time, for short tracks."""
-    def order(units):
-        names = []
-        for _, device in units:
-            if device not in names:
-                names.append(device)
-        return names
+def shorten(rows, anchored=False, weights={}):
+    """Reorder the blocks of rows that hold no matched group, two rows at a time, for short tracks.
+
+    anchored counts the pins of the other rows too, so that a net which leaves the channel on a spine
+    lines up with its pins there; weights makes some nets' tracks count more than others.
+
+    A block is one device's units, or the interleaved units of a matched switch group, which move as one.
+    """
+    def blocks(units):
+        found = []
+        for unit in units:
+            if found and found[-1][0][1].block == unit[1].block:
+                found[-1].append(unit)
+            else:
+                found.append([unit])
+        return found
 
     def cost(orders):
-        spans = {}
-        for devices in orders:
+        spans = {net: (min(xs), max(xs)) for net, xs in fixed.items()}
+        for row in orders:
             x = 0.0
-            for device in devices:
-                width = unit_width(device) * device.units
-                for net in device.nodes[:3]:
+            for block in row:
+                width = sum(unit_width(device) for _, device in block)
+                for net in {net for _, device in block for net in device.nodes[:3]}:
                     low, high = spans.get(net, (x + width / 2, x + width / 2))
                     spans[net] = (min(low, x + width / 2), max(high, x + width / 2))
                 x += width
-        return sum(high - low for net, (low, high) in spans.items() if net not in ("vdd", "vss"))
+        return sum((high - low) * weights.get(net, 1) for net, (low, high) in spans.items() if net not in ("vdd", "vss"))
+
+    def pins(i):
+        found, x = {}, 0.0
+        for what, device in rows[i][1]:
+            width = unit_width(device)
+            if what == "unit":
+                for net in device.nodes[:3]:
+                    found.setdefault(net, []).append(x + width / 2)
+            x += width
+        return found
 
     for pair in pair_rows([(row[0], row[2]) for row in rows]):
         pair = [i for i in pair if i is not None and rows[i][0] in ("nmos", "pmos")]
         if any(what == "dummy" for i in pair for what, _ in rows[i][1]):
             continue
-        orders = [order(rows[i][1]) for i in pair]
+        # pins of the same nets in the other rows, which their spines reach
+        fixed = {}
+        if anchored:
+            for i in range(len(rows)):
+                if i not in pair and rows[i][0] in ("nmos", "pmos"):
+                    for net, xs in pins(i).items():
+                        fixed.setdefault(net, []).extend(xs)
+        orders = [blocks(rows[i][1]) for i in pair]
         best = cost(orders)
         better = True
         while better:
             better = False
-            for devices in orders:
-                for a in range(len(devices)):
-                    for b in range(len(devices)):
+            for row in orders:
+                for a in range(len(row)):
+                    for b in range(len(row)):
                         if a == b:
                             continue
-                        moved = devices[:a] + devices[a + 1:]
-                        moved.insert(b, devices[a])
-                        trial = [moved if other is devices else other for other in orders]
+                        moved = row[:a] + row[a + 1:]
+                        moved.insert(b, row[a])
+                        trial = [moved if other is row else other for other in orders]
                         value = cost(trial)
                         if value < best - 1e-9:
                             best, better = value, True
-                            devices[:] = moved
-        for i, devices in zip(pair, orders):
-            rows[i] = (rows[i][0], [("unit", device) for device in devices for _ in range(device.units)], rows[i][2])
+                            row[:] = moved
+        for i, row in zip(pair, orders):
+            rows[i] = (rows[i][0], [unit for block in row for unit in block], rows[i][2])
 
 
-def build_rows(devices, plan):
+def build_rows(devices, plan, rails=("vdd", "vss")):
     """Rows of (device or dummy, unit) in order, from the plan's selectors; what no row takes gets a row of its kind.
 
     Matched groups choose their devices first, so a broad selector further up the plan leaves them alone.
+    A row with an ("opens", None) entry starts a channel of its own rather than sharing the one below.
     """
+    for device in devices:
+        device.block = device.name
     taken, chosen = set(), {}
-    for stage in ("match", "fold", "pairs", "plain"):
+    for stage in ("match", "fold", "pairs", "switches", "plain"):
         for i, row in enumerate(plan):
             for j, (mode, rule) in enumerate(row):
-                if mode == stage:
+                if mode == stage or (stage == "match" and mode == "centre"):
                     chosen[i, j] = select(devices, rule, taken)
     rows = []
     for i, row in enumerate(plan):
         units, kind = [], None
+        opens = any(mode == "opens" for mode, _ in row)
         for j, (mode, _) in enumerate(row):
+            if mode == "opens":
+                continue
             group = chosen[i, j]
             if not group:
                 continue
             kind = group[0].kind
-            if mode == "match":
+            if mode in ("match", "centre"):
                 by_name = {device.name: device for device in group}
-                order = centroid_order({device.name: device.units for device in group})
+                order = centroid_order({device.name: device.units for device in group}, inward=mode == "centre")
                 units.append(("dummy", by_name[order[0]]))
                 units += [("unit", by_name[name]) for name in order]
                 units.append(("dummy", by_name[order[-1]]))
@@ -400,11 +437,26 @@ def build_rows(devices, plan):
                 for pair in sources.values():
                     by_name = {device.name: device for device in pair}
                     units += [("unit", by_name[name]) for name in centroid_order({d.name: d.units for d in pair})]
+            elif mode == "switches":
+                # the pairs that share a leg's drain node interleave and move as one block; devices on a
+                # rail (the gate buffers) stay whole, so each can sit next to the switch it drives
+                sources = {}
+                for device in group:
+                    sources.setdefault(device.source, []).append(device)
+                for source, pair in sources.items():
+                    if source in rails or len(pair) == 1:
+                        for device in pair:
+                            units += [("unit", device)] * device.units
+                        continue
+                    by_name = {device.name: device for device in pair}
+                    for device in pair:
+                        device.block = f"pair {source}"
+                    units += [("unit", by_name[name]) for name in centroid_order({d.name: d.units for d in pair})]
             else:
                 for device in group:
                     units += [("unit", device)] * device.units
         if units:
-            rows.append((kind, units, False))
+            rows.append((kind, units, opens))
     for kind in ("nmos", "pmos", "rppd", "cmim"):
         rest = select(devices, {"kind": kind}, taken)
         if rest:
@@ -486,9 +538,12 @@ def check_straps(pins, what):
             fail(f"{what}: straps at {a:.3f} and {b:.3f} um are too close")
 
 
-def place_spines(groups, where):
-    """A Metal4 spine for each net in more than one channel, near its pins and clear of the Metal4 straps it passes."""
-    blocked = [[pin.x for row in group[1:] if row for pin in row[2]] for group in groups]
+def place_spines(groups, where, quiet=(), noisy=()):
+    """A Metal4 spine for each net in more than one channel, near its pins and clear of the Metal4 straps it passes.
+
+    A spine of a quiet net keeps SPINE_CLEAR from the straps and spines of noisy nets.
+    """
+    blocked = [[(pin.x, pin.net) for row in group[1:] if row for pin in row[2]] for group in groups]
     spines, taken = {}, []
     for net in sorted((net for net in where if len(where[net]) > 1), key=lambda net: -len(where[net])):
         span = range(min(where[net]), max(where[net]) + 1)
@@ -500,15 +555,17 @@ def place_spines(groups, where):
         # where the tracks need the least extension to reach it
         centre = min((x for pair in ranges for x in pair),
                      key=lambda x: sum(max(0, low - x, x - high) for low, high in ranges))
-        obstacles = [x for i in span for x in blocked[i]] + taken
+        obstacles = [(x, STRAP_SPACE if net not in quiet or other not in noisy else SPINE_CLEAR)
+                     for i in span for x, other in blocked[i] if other != net]
+        obstacles += [(x, STRAP_SPACE if net not in quiet or other not in noisy else SPINE_CLEAR) for x, other in taken]
         for step in range(40000):
             x = round(centre + (step + 1) // 2 * 0.02 * (1 if step % 2 else -1), 3)
-            if all(abs(x - other) >= STRAP_SPACE for other in obstacles):
+            if all(abs(x - other) >= space for other, space in obstacles):
                 break
         else:
             fail(f"no room for the spine of {net}")
         spines[net] = x
-        taken.append(x)
+        taken.append((x, net))
     return spines
 
 
@@ -522,7 +579,7 @@ def draw_cell(name, plan):
         if device.kind in rails and device.nodes[3] != rails[device.kind]:
             fail(f"{name}: {device.name} has its body on {device.nodes[3]}, not {rails[device.kind]}")
     rows = build_rows(devices, plan)
-    shorten(rows)
+    shorten(rows, name in ANCHORED, WEIGHTS.get(name, {}))
     core_x0 = 1.0
 
     # each row in a cell of its own at the origin, placed once the channels below it are known
@@ -543,7 +600,9 @@ def draw_cell(name, plan):
         for row in filter(None, group):
             for pin in row[2]:
                 where.setdefault(pin.net, set()).add(i)
-    spines = place_spines(groups, where)
+    noisy = [net for group in SWITCHING.get(name, []) for net in group if net not in QUIET.get(name, [])]
+    noisy += [net for pair in SHIELDED.get(name, []) for net in pair]
+    spines = place_spines(groups, where, QUIET.get(name, ()), noisy)
 
     y, channels = 0.0, []
     for below, above in groups:
@@ -558,7 +617,23 @@ def draw_cell(name, plan):
             spans[pin.net] = (min(start, pin.x), max(stop, pin.x, start + 0.6))
         pairs = [pair for pair in SHIELDED.get(name, []) if all(net in spans for net in pair)]
         shielded = [net for pair in pairs for net in pair]
-        tracks, count = assign_tracks({net: span for net, span in spans.items() if net not in shielded})
+
+        # each class of nets packed on tracks of its own above the rest, a grounded track between
+        # classes
+        classes = [[net for net in spans if net not in shielded and not any(net in group for group in SWITCHING.get(name, []))]]
+        classes += [[net for net in group if net in spans] for group in SWITCHING.get(name, [])]
+        classes = [group for group in classes if group]
+        tracks, count = {}, 0
+        for k, group in enumerate(classes):
+            if k:
+                low = min(spines["vss"], *(spans[net][0] for net in classes[k - 1] + group)) - 0.5
+                high = max(spines["vss"], *(spans[net][1] for net in classes[k - 1] + group)) + 0.5
+                spans[f"vss~c{k}"] = (low, high)
+                tracks[f"vss~c{k}"] = count
+                count += 1
+            packed, used = assign_tracks({net: spans[net] for net in group})
+            tracks.update({net: count + track for net, track in packed.items()})
+            count += used
 
         # each pair on tracks of its own above the others, with a grounded track either side
         if pairs:
@@ -630,6 +705,21 @@ def draw_cell(name, plan):
 # complementary switch drives run between grounded tracks
 SHIELDED = {"cp": [["up", "upb"], ["dn", "dnb"]], "pfd": [["up", "upb"], ["dn", "dnb"]]}
 
+# cells whose switch rows line up with the cascodes' pins
+ANCHORED = {"cp"}
+
+# leg 0's switch nodes follow the switch gate at low output voltage, and every femtofarad on them
+# moves charge between short and long leads; their gates come next
+WEIGHTS = {"cp": {"pu0": 20, "nd0": 20, "po0": 5, "pd0": 5, "no0": 5, "nd0g": 5}}
+
+# their spines stay clear of the switch gates' straps
+QUIET = {"cp": ["pu0", "nd0"]}
+
+# leg 0's switch nodes, then the switch gates of each side, apart from each other and from the legs:
+# a few femtofarads between them move the pump's charge at short leads by more than its gain allows
+SWITCHING = {"cp": [["pu0", "nd0"], ["po0", "pd0", "pog", "pdg", "xbog_mid", "xbdg_mid"],
+                    ["no0", "nd0g", "nog", "ndgg", "xbng_mid", "xbmg_mid"]]}
+
 # device groups, bottom row first; a selector is a list of names or a set of attributes
 
 PLANS = {
@@ -659,12 +749,14 @@ PLANS = {
         [("plain", {"kind": "rppd"})],
         [("plain", {"kind": "cmim"})],
     ],
+    # the switches and their buffers share one channel, so no switch gate needs a spine
     "cp": [
         [("fold", {"kind": "nmos", "gate": "vbn"})],
         [("match", {"kind": "nmos", "gate": ["vbnc", "vbnc_wide"]})],
-        [("pairs", {"kind": "nmos"})],
-        [("pairs", {"kind": "pmos"})],
-        [("match", {"kind": "pmos", "gate": ["vbpc", "vbpc_wide"]})],
+        [("opens", None), ("switches", {"kind": "nmos"})],
+        [("switches", {"kind": "pmos"})],
+        # leg 0's cascode in the middle of the row keeps its drain, which the switches share, short
+        [("opens", None), ("centre", {"kind": "pmos", "gate": ["vbpc", "vbpc_wide"]})],
         [("fold", {"kind": "pmos", "gate": "vbp"})],
     ],
 }
