@@ -555,12 +555,13 @@ def place_spines(groups, where, quiet=(), noisy=()):
         # where the tracks need the least extension to reach it
         centre = min((x for pair in ranges for x in pair),
                      key=lambda x: sum(max(0, low - x, x - high) for low, high in ranges))
-        obstacles = [(x, STRAP_SPACE if net not in quiet or other not in noisy else SPINE_CLEAR)
-                     for i in span for x, other in blocked[i] if other != net]
-        obstacles += [(x, STRAP_SPACE if net not in quiet or other not in noisy else SPINE_CLEAR) for x, other in taken]
+        # a quiet net's spine may also lie exactly on one of its own straps
+        obstacles = [(x, STRAP_SPACE if net not in quiet or other not in noisy else SPINE_CLEAR, net in quiet and other == net)
+                     for i in span for x, other in blocked[i]]
+        obstacles += [(x, STRAP_SPACE if net not in quiet or other not in noisy else SPINE_CLEAR, False) for x, other in taken]
         for step in range(40000):
             x = round(centre + (step + 1) // 2 * 0.02 * (1 if step % 2 else -1), 3)
-            if all(abs(x - other) >= space for other, space in obstacles):
+            if all(abs(x - other) >= space or own and abs(x - other) < 1e-6 for other, space, own in obstacles):
                 break
         else:
             fail(f"no room for the spine of {net}")
