@@ -106,6 +106,8 @@ rq qint 0 1e12
 .ic v(qint)=0
 
 .control
+* wrdata's default 8 digits merge time steps closer than 10 fs near 1 us
+set numdgt=12
 save v(qint) v(vrep)
 tran 10p {stop:.6e} 0 {MAX_STEP}
 wrdata {data} v(qint) v(vrep)

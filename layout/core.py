@@ -601,7 +601,7 @@ def draw_cell(name, plan):
         for row in filter(None, group):
             for pin in row[2]:
                 where.setdefault(pin.net, set()).add(i)
-    noisy = [net for group in SWITCHING.get(name, []) for net in group if net not in QUIET.get(name, [])]
+    noisy = [net for group in SWITCHING.get(name, []) for net in group]
     noisy += [net for pair in SHIELDED.get(name, []) for net in pair]
     spines = place_spines(groups, where, QUIET.get(name, ()), noisy)
 
@@ -619,17 +619,34 @@ def draw_cell(name, plan):
         pairs = [pair for pair in SHIELDED.get(name, []) if all(net in spans for net in pair)]
         shielded = [net for pair in pairs for net in pair]
 
+        # a quiet net takes the outermost track on the side of the row it comes from, so that its
+        # strap or spine stays short, with a grounded track on the inner side
+        def shield(key, nets):
+            spans[key] = (min(spines["vss"], *(spans[net][0] for net in nets)) - 0.5,
+                          max(spines["vss"], *(spans[net][1] for net in nets)) + 0.5)
+
+        quiet = [net for net in QUIET.get(name, []) if net in spans]
+        from_above = {pin.net for pin in above[2]} if above else set()
+        top = [net for net in quiet if net in from_above and not any(pin.net == net for pin in (below[2] if below else []))]
+        bottom = [net for net in quiet if net not in top]
+
         # each class of nets packed on tracks of its own above the rest, a grounded track between
         # classes
-        classes = [[net for net in spans if net not in shielded and not any(net in group for group in SWITCHING.get(name, []))]]
+        classes = [[net for net in spans if net not in shielded and net not in quiet
+                    and not any(net in group for group in SWITCHING.get(name, []))]]
         classes += [[net for net in group if net in spans] for group in SWITCHING.get(name, [])]
         classes = [group for group in classes if group]
         tracks, count = {}, 0
+        for net in bottom:
+            tracks[net] = count
+            count += 1
+        if bottom:
+            shield("vss~b", bottom + classes[0])
+            tracks["vss~b"] = count
+            count += 1
         for k, group in enumerate(classes):
             if k:
-                low = min(spines["vss"], *(spans[net][0] for net in classes[k - 1] + group)) - 0.5
-                high = max(spines["vss"], *(spans[net][1] for net in classes[k - 1] + group)) + 0.5
-                spans[f"vss~c{k}"] = (low, high)
+                shield(f"vss~c{k}", classes[k - 1] + group)
                 tracks[f"vss~c{k}"] = count
                 count += 1
             packed, used = assign_tracks({net: spans[net] for net in group})
@@ -650,6 +667,13 @@ def draw_cell(name, plan):
                     spans[net] = (low, high)
                 tracks[net] = count
                 count += 1
+        if top and not pairs:
+            shield("vss~t", top + classes[-1])
+            tracks["vss~t"] = count
+            count += 1
+        for net in top:
+            tracks[net] = count
+            count += 1
         track_y = {net: y + 0.6 + k * TRACK_PITCH for net, k in tracks.items()}
         y += 1.2 + count * TRACK_PITCH
         if above and above[0] == "cmim":
@@ -713,13 +737,12 @@ ANCHORED = {"cp"}
 # moves charge between short and long leads; their gates come next
 WEIGHTS = {"cp": {"pu0": 20, "nd0": 20, "po0": 5, "pd0": 5, "no0": 5, "nd0g": 5}}
 
-# their spines stay clear of the switch gates' straps
+# their tracks sit at the channel's edge and their spines stay clear of the switch gates' straps
 QUIET = {"cp": ["pu0", "nd0"]}
 
-# leg 0's switch nodes, then the switch gates of each side, apart from each other and from the legs:
-# a few femtofarads between them move the pump's charge at short leads by more than its gain allows
-SWITCHING = {"cp": [["pu0", "nd0"], ["po0", "pd0", "pog", "pdg", "xbog_mid", "xbdg_mid"],
-                    ["no0", "nd0g", "nog", "ndgg", "xbng_mid", "xbmg_mid"]]}
+# the switch gates of each side, apart from each other and from the legs: a few femtofarads between
+# them move the pump's charge at short leads by more than its gain allows
+SWITCHING = {"cp": [["po0", "pd0", "pog", "pdg", "xbog_mid", "xbdg_mid"], ["no0", "nd0g", "nog", "ndgg", "xbng_mid", "xbmg_mid"]]}
 
 # device groups, bottom row first; a selector is a list of names or a set of attributes
 

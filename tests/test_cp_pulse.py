@@ -133,3 +133,11 @@ def test_static_currents_need_every_entry():
         cp_pulse.static_currents("\n".join(lines[:-1]))
     with pytest.raises(ValueError):
         cp_pulse.static_currents("\n".join(lines[:-1] + ["static wide 0.7 dn garbled"]))
+
+
+# the deck
+
+def test_the_deck_writes_time_finely_enough_for_femtosecond_steps():
+    text = cp_pulse.deck(Path("header.spice"), Path("cells.spice"), cp_pulse.LEADS, 0.5, 0.0, "run.data", 1.2)
+    control = text[text.index(".control"):]
+    assert control.index("set numdgt=12") < control.index("\nwrdata ")
