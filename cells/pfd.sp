@@ -35,8 +35,9 @@ xmr1p0 r1_1 uq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xmr1p1 r1_1 dq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr1p2 both_b rst r1_1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * rppd and mim set half the delay or more, since their product spreads less
-* over corners than gate delay does
-xrd both_b late_b vss rppd w=1u l=24.6u b=0
+* over corners than gate delay does. 23.4 um with the drawn pump, whose lighter
+* input lines let the outputs rise sooner and lengthen the pulse by 20 ps at slow
+xrd both_b late_b vss rppd w=1u l=23.4u b=0
 xcd late_b vss cap_cmim w=3.6u l=3.6u
 * ratioed squarer: its pull-up is on for the whole delay, so clr rises only
 * when late_b has fallen near the nmos threshold; that threshold is a larger
