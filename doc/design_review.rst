@@ -214,13 +214,15 @@ README.
      - serious
      - The loop took 62 to over 95 CPU minutes a corner.
      - Pump legs 1-9 one device a position (cp 62 to 42 MOS), a PFD of 39 MOS,
-       the ring 41 to 32 MOS, the divider's reset buffer dropped, kit inverters
-       for the p pins, and the drawn blocks extracted with each device's
-       fingers joined. Trap and ``set xtrtol=7`` stopped runs with a time step
-       too small at every corner where they were tried (``doc/failures.md``)
-       and are not used.
-     - ``cpu_s`` and ``nr_iterations`` of the loop (CI). The loop deck holds
-       317 PSP devices against 300 (``loop_cpu``).
+       the ring 41 to 32 MOS, a 2/3 cell of 22 MOS instead of 27, the
+       divider's reset buffer dropped, kit inverters for the p pins, and the
+       drawn blocks extracted with each device's fingers joined: 292 PSP
+       devices in the loop deck. ``set xtrtol=7`` with steps of at most 40 ps,
+       which keep the ring's frequency within 0.2 % of a 5 ps run, and a
+       reference shaped from a sine, whose pulse source had stopped the run at
+       an edge (``doc/failures.md``). Trap is not used.
+     - ``cpu_s`` and ``nr_iterations`` of the loop at every corner, and the
+       whole run time (CI).
    * - 18
      - moderate
      - The VCO's starving reference is a feedback amplifier that no bench

@@ -77,7 +77,7 @@ the failures met on the way in `doc/failures.md`, and what is still open in
 | `vco` | vctrl band1 band0 vreg out_p out_q vss | three-stage ring on its own decoupled rail, fed from vreg by one cascoded PMOS source whose reference sums a Vgs/R current and the vctrl V-to-I; the bands switch extra source legs |
 | `lvlup` | in_p in_q out vdd vss | cross-coupled level shifter from two ring phases to 1.2 V CMOS |
 | `reg` | ibias_reg vreg vdd vss | two-stage Miller regulator, 0.9 V for the VCO; NMOS cascodes on the input pair; ibias_reg sits at 0.68 V |
-| `div23` | fin pin modin rst fout modout vdd vss | TSPC 2/3 cell |
+| `div23` | fin pin modin rst fout modout vdd vss | TSPC 2/3 cell of 22 MOS; xc, modout and xa pulled up by weak loads clocked by fin |
 | `div` | fin rst p4 p3 p2 p1 p0 fdiv vdd vss | five 2/3 cells, ratio 32 + P |
 | `curlo` | ref rst narrow band1 band0 p4 p3 p2 p1 p0 ibias_reg ibias_cp fdiv out vdd vss | the analog macro, with the estimated wire loads between blocks |
 | `mash111` | clk rst_n nint[5:0] frac[19:0] seed[19:0] p[4:0] | MASH 1-1-1 modulator; p changes on fdiv's falling edge |

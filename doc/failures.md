@@ -59,6 +59,10 @@ runs at the corner named.
 | 48-bit input vector corrupted in d_cosim | ngspice's glue code sets input bits with a 32-bit shift | Two input vectors of at most 32 bits |
 | vlnggen left a library without a name | It names the library after .v sources only | The Makefile renames it |
 | Loop simulation far too slow, about 1.2 s a simulated ns for the divider alone | 58 MOS a 2/3 cell of static latches with keepers, at about 10 µs a PSP device a Newton iteration | TSPC cell of 27 MOS with the gates merged into the stacks; the co-simulated divider runs 2.8 times faster |
+| Loop deck over its budget of 300 PSP devices (317), the divider's 27 MOS a cell the largest share | Every node of the 2/3 cell had its own pull-up network | Cell of 22 MOS: xc, modout and xa ratioed against one weak PMOS load each, clocked by fin; the loop deck holds 292 |
+| Whole divider drew 95.7 µA at typ, against 12.8 µA before (22 MOS, loads of l = 0.13, 0.25 and 0.25 µm) | The loads fight their pull-downs in a quarter to a half of all low phases of fin in every cell | Loads as long as the speed allows: 48 µA at typ, 75 µA at fast (div_cosim) |
+| Divide by 3 only up to 2.0 × 403 MHz at slow with 0.5 µm loads on xc and xa (23 MOS) | xc's load is on the divide-by-3 path | xc's load is the short one, since it fights only in the one low phase a cycle in which modout rises |
+| modout's load sized for a rise within a quarter of the half period came out at l = 0.18 µm and drew the most current | The rule left nothing to the stage that samples the node | Rise within half of the half period: l = 0.5 µm, and the cell still divides by 2 up to 2.3 × and by 3 up to 2.0 × 403 MHz at slow |
 
 ## Whole loop
 
@@ -67,7 +71,10 @@ runs at the corner named.
 | The loop would have taken about 6 hours of CPU for 7.6 µs | About 700 PSP devices, about 10 µs each a Newton iteration, and steps of 20 ps forced by the transient's step argument | Pump legs 1-9 share one set of switches (208 to 62 MOS), the lean divider (298 to 143 MOS), reltol 2e-3 in the loop deck and no step limit below the reference edges; reltol 1e-2 stopped with a time step too small |
 | Start-up bench stopped with a time step too small on rst | reltol 1e-3 in the deck | The kit's header settings (gear, reltol 1e-4) |
 | No lock at typ, slow and slow_cold: the VCO ends 8.62 %, 4.78 % and 7.74 % high, with vctrl near 1.0-1.1 V | In the lean PFD each output is a NAND of its clock and its state node, so dn lasts only while fdiv is high, one VCO period, and falls before the reset. When fdiv leads, up then stays high until the next fdiv edge, so a lead raises vctrl and the loop runs to the rail. The cell was checked with clocks of 50 % duty, never with the divider's short fdiv pulse | Each flip-flop holds its output until the clear (PFD table above). The loop then locks at typ: 0.019 % from 403 MHz, lock time 3.18 µs, 1.19 mW, 2130 CPU s |
-| Loop runs stopped with 'Timestep too small ... cause unrecorded' | Seen with trap (fast at 42 ns, typ at 4.13 µs), with `set xtrtol=7` under gear or trap (typ 1.65-2.22 µs, slow 3.29 µs, slow_cold 2.40 µs, fast 0.21-0.54 µs), and with trap and 200/500 ps bridge edges (fast, 1.81 µs). Without the modulator's XSPICE instances, gear with trtol 7 stops naming a node, ibias_reg (typ 0.70 µs, fast 0.40 µs) or rst (fast 1.61 µs). 100 fF on both bias pins did not remove them and itl4 = 100 changed nothing; gmin 1e-10, reltol 1e-3 or ideal bias sources each carried the typ case past 1.2 µs, where those short runs ended. Kit buffers driving ref and rst, under gear with trtol 1, stopped at fast at 2.86 µs. The cause is not found | The loop keeps gear with trtol at 1. The first circuit stopped at fast at 1.88 µs; the second circuit (pump, PFD, ring and regulator redesigned, drawn blocks extracted) runs to its end at every corner in CI, fast at 0.063 % |
+| Loop runs stopped with 'Timestep too small ... cause unrecorded' | Seen with trap (fast at 42 ns, typ at 4.13 µs), with `set xtrtol=7` under gear or trap (typ 1.65-2.22 µs, slow 3.29 µs, slow_cold 2.40 µs, fast 0.21-0.54 µs), and with trap and 200/500 ps bridge edges (fast, 1.81 µs). Without the modulator's XSPICE instances, gear with trtol 7 stops naming a node, ibias_reg (typ 0.70 µs, fast 0.40 µs) or rst (fast 1.61 µs). 100 fF on both bias pins did not remove them and itl4 = 100 changed nothing; gmin 1e-10, reltol 1e-3 or ideal bias sources each carried the typ case past 1.2 µs, where those short runs ended. Kit buffers driving ref and rst, under gear with trtol 1, stopped at fast at 2.86 µs. The cause is not found | The loop kept gear with trtol at 1 until the rows below. The first circuit stopped at fast at 1.88 µs; the second circuit (pump, PFD, ring and regulator redesigned, drawn blocks extracted) runs to its end at every corner in CI, fast at 0.063 % |
+| With `set xtrtol=7` the ring in the loop ran 1.1 % slow: the loop locked at 0.59 V of vctrl instead of 0.57 V at typ, and the lock time moved from 2.41 to 4.15 µs | At trtol 7 the step grows to about 60 ps, about 40 points a VCO period, and gear's error then slows the ring. An open-loop ring at vctrl 0.5 V in band 1 at typ gave 393.37 MHz with 5 ps steps, 392.60 MHz at trtol 1, 388.80 MHz at trtol 7 and 392.76 MHz at trtol 7 with steps of at most 40 ps | The loop runs at trtol 7 with a 40 ps step limit |
+| With trtol 7 and the 40 ps step limit the loop stopped at 250 ns at typ, slow and slow_cold, 'Timestep too small', the step one rounding unit of the time | The reference's pulse source puts a breakpoint at each edge, and the time reached one rounding unit short of it; with the reference delayed by 0.01 ps the stop moved with it | The reference is shaped from a sine through tanh, with no breakpoints, 80 ps edges (10-90 %) |
+| The loop bench gave no lock time at fast with trtol 7 (a measure error) | The ring's first edge came 1.7 ns after the reference's first edge, and the sliding mean began at that reference edge | The sliding mean begins at the first reference edge after the ring's first edge (a test in `tests/test_loop_figures.py`) |
 | Start-up sense pump read 45 % above nominal | The sense pump's dump side sank its current from the real vrep, whose buffer drives only 3-7 µA | The sense pump dumps into a bench copy of vctrl: 0.2 % from nominal at the end, at slow |
 | Start-up settles at 5.58 µs at slow, against 5 µs | The pump current overshoots to 153 % of nominal while vreg rises, and the matching amplifier, with 10 pF on the replica node, takes about 2.5 µs to pull it back; vreg itself creeps into its 2 % band only at 3.3 µs | The start-up bench senses one copy of leg 0 on the wide lines instead of a whole cp (DR-22): 2.85 to 4.64 µs over the corners in CI |
 
@@ -118,5 +125,8 @@ runs at the corner named.
 | Script failures passed silently | `klayout -r` swallows the text of `sys.exit` | The script prints to stderr and exits 1 |
 | Endless finger search on the bias | 22.4 µm in 3 fingers is off the 10 nm grid | The search is bounded and rounds within 0.1 % |
 | Extracted loop of 456 transistors | Magic's netlist has one device per finger | The extracted netlist is merged finger by finger (`make extracted`), so the loop keeps the schematic's device count |
-| Extracted pump: cp_pulse gain mismatch up to 34 % at typ, 22 of 24 figures over 4 % | The error lies in the 0.2-1 ns span of leads (narrow, 0.7 V, typ: up gain 4.53 µA against 6.30 µA for dn), while the 1-5 ns span agrees within about 5 %; with the extracted PFD and the schematic pump it is 1.9 % at typ, so the drawn pump is the cause | Tried and not enough: the PFD re-planned and its reset loop resized (32.8 %); leg 0's gate buffers three times stronger, against 33 fF of wiring on their outputs (32.0 %); 1.9 pF on each cascode line inside cp, since leg 0's out-switch gate couples 2.8 fF to vbnc, which the bias cell feeds through 52 kΩ and 0.15 pF (26.9 %, not kept). Open (`cp:spec:cp_gain_mismatch`) |
+| Extracted pump: cp_pulse gain mismatch up to 34 % at typ, 22 of 24 figures over 4 % | The error lies in the 0.2-1 ns span of leads (narrow, 0.7 V, typ: up gain 4.53 µA against 6.30 µA for dn), while the 1-5 ns span agrees within about 5 %; with the extracted PFD and the schematic pump it is 1.9 % at typ, so the drawn pump is the cause | Tried and not enough: the PFD re-planned and its reset loop resized (32.8 %); leg 0's gate buffers three times stronger, against 33 fF of wiring on their outputs (32.0 %); 1.9 pF on each cascode line inside cp, since leg 0's out-switch gate couples 2.8 fF to vbnc, which the bias cell feeds through 52 kΩ and 0.15 pF (26.9 %, not kept). Then located by runs of the bench on copies of the extracted netlist with capacitor groups removed (below) |
+| The same, located: with the pump's wiring capacitors removed the figure is 0.22 % (narrow, 0.7 V, typ); leg 0's internal nodes alone reproduce 33.05 % | Switching nets beside the legs' cascode source nodes (the NOR inner nodes 5.7 fF each to pa0, the dump gate to na0 and nd0) kicked them at each edge, and they recovered through the cascode over about 1 ns; about 30 fF of spine on each of leg 0's gate nets and 4 fF between the up and down switch gates left the gates short of their rails within the 0.3 ns reset pulse; at low output voltage the out switch is saturated and its switch node pu0 follows the gate, so pu0's 23.4 fF emptied into out after each pulse (about 0.3 % a fF) | Switch rows of both kinds share one channel, so no switch gate needs a spine (leg 0's gate nets 9 to 11 fF); each side's switch gates on tracks of their own with grounded tracks between the classes; leg 0's cascode at the centre of its row, still common-centroid; pu0 and nd0 on the outermost tracks, shielded, 8.6 and 5.4 fF. Worst figure 5.08 % (slow, narrow, 0.3 V), 22 of 24 figures within 4 % |
+| PFD reset pulse 400.1 ps at slow after the pump change, against 400 ps | The lighter pump inputs let the reset loop run slower | Reset delay rppd 23.4 µm instead of 24.6 µm: 224.6 to 391.2 ps over the corners |
+| The pump bench's run at typ stopped on 'time must rise strictly' | wrdata's default 8 digits merged time points closer than 10 fs | The deck sets numdgt to 12 |
 | A planted fault's build failed in CI with FileNotFoundError on /tmp/rfpmosHV_code_pre.py | The kit's PCell library writes a fixed-name file into the temp folder, and two fault builds ran KLayout side by side | Every KLayout run in the Makefile gets a temp folder of its own |
