@@ -248,9 +248,10 @@ README.
        the pump from the PFD with leads of 0.2 to 5 ns either way at 0.3, 0.5
        and 0.7 V in both settings.
      - Row ``cp_gain_mismatch`` of ``signoff/cp.toml``: 1.2 to 2.9 % on the
-       schematic at the four corners in ``signoff sim`` runs outside CI, but
-       up to 34 % on the extracted pump (``cp:spec:cp_gain_mismatch`` in
-       ``signoff/pending``).
+       schematic at the four corners in ``signoff sim`` runs outside CI. On
+       the extracted pump 33.1 %, and 5.08 % (slow, narrow, 0.3 V) in CI since
+       the pump was redrawn against its wiring couplings
+       (``cp:spec:cp_gain_mismatch`` in ``signoff/pending``).
    * - 21
      - moderate
      - Narrow to wide while locked, the parked cascode gates of legs 1 to 9

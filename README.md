@@ -29,23 +29,23 @@ ref 10 MHz ─►┌─────┐ up,dn ┌──────┐ icp ┌─
 ## Results
 
 The table is from `signoff run` in `.ci/run`, run in a clean clone of commit
-08c12bb on this machine (8 cores). `pfd`, `cp`, `cp_bias` and `lpf` are
+b1dfe29 on this machine (8 cores). `pfd`, `cp`, `cp_bias` and `lpf` are
 simulated from their extracted layouts; the ring, regulator, level shifter and
 divider are schematic.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lock_typ: mean frequency error from 4 µs, typical | at most 0.4 % | 0.026 % | typ | met |
-| lock: the same at every corner | at most 0.4 % | 0.073 % | slow; typ 0.026 %, slow_cold 0.0012 %, fast 0.063 % | met |
-| power: analog power while locked | at most 2.5 mW | 1.58 mW | typ | met |
-| lock_time_agreement: model against transistors | at most 20 % | | | model not built; lock time 2.41 µs at typ, 3.89 µs slow, 2.12 µs slow_cold, 4.77 µs fast |
+| lock_typ: mean frequency error from 4 µs, typical | at most 0.4 % | 0.0042 % | typ | met |
+| lock: the same at every corner | at most 0.4 % | 0.057 % | slow; typ 0.0042 %, slow_cold 0.0030 %, fast 0.014 % | met |
+| power: analog power while locked | at most 2.5 mW | 1.62 mW | typ | met |
+| lock_time_agreement: model against transistors | at most 20 % | | | model not built; lock time 2.24 µs at typ, 3.41 µs slow, 2.12 µs slow_cold, 2.10 µs fast |
 | cp_mismatch: up/down mismatch, 0.3-0.7 V | at most 4 % | 0.079 % | slow | met, extracted pump |
-| cp_mismatch_mc: the same over 30 mismatch samples | at most 4 % | 1.82 % (sample 27) | typ | met, extracted pump |
+| cp_mismatch_mc: the same over 30 mismatch samples | at most 4 % | 1.68 % (sample 21) | typ | met, extracted pump |
 | cp_ratio: narrow to wide current | 0.09 to 0.11 | 0.10001 | fast | met, extracted pump |
 | push: supply pushing, DC to 2 MHz | at most 20 MHz/V | 10.23 MHz/V | slow; 6.05 to 9.41 elsewhere | met |
 | reg_stability: regulator phase margin | at least 45° | 50.4° | slow_cold | met |
-| cp_amp_stability: matching amplifier and vrep buffer | at least 45° | 65.8° | fast | met, extracted bias |
-| startup: settle from a supply ramp | at most 5 µs | 4.64 µs at slow; typ 3.47, slow_cold 4.59, fast 2.85 | | met |
+| cp_amp_stability: matching amplifier and vrep buffer | at least 45° | 66.0° | fast | met, extracted bias |
+| startup: settle from a supply ramp | at most 5 µs | 4.65 µs at slow; typ 3.47, slow_cold 4.60, fast 2.85 | | met |
 | loop_stability, jitter, spur (model) | | | | not built |
 | mash_* (modulator bench), flow_* (its flow) | | | | not built |
 
@@ -53,10 +53,10 @@ Rows of the project's own, on the extracted PFD, pump and bias:
 
 | Row | Configuration | Limit | Worst | Status |
 |---|---|---|---|---|
-| pfd_reset: reset pulse at every lead, 0 to 50 ns either way | `pfd.toml` | 200 to 400 ps | 224 to 381 ps (fast to slow) | met |
-| pfd_width_difference: up/dn widths at zero lead | `pfd.toml` | at most 10 ps | 3.97 ps (slow_cold) | met |
+| pfd_reset: reset pulse at every lead, 0 to 50 ns either way | `pfd.toml` | 200 to 400 ps | 224.6 to 391.2 ps (fast to slow) | met |
+| pfd_width_difference: up/dn widths at zero lead | `pfd.toml` | at most 10 ps | 5.69 ps (slow) | met |
 | pfd_charge_sign: leads from 0.1 ns with the wrong charge sign | `pfd.toml` | 0 | 0 | met |
-| cp_gain_mismatch: up/down charge per unit phase, leads 0.2 to 5 ns | `cp.toml` | at most 4 % | 33.1 % (typ, narrow, 0.7 V) | missed; 1.2 to 2.9 % on the schematic in `signoff sim signoff/curlo.toml cp_pulse` runs of each corner outside CI, before the bench moved to `cp.toml` |
+| cp_gain_mismatch: up/down charge per unit phase, leads 0.2 to 5 ns | `cp.toml` | at most 4 % | 5.08 % (slow, narrow, 0.3 V); 4.94 % in wide at the same point, the other 22 figures 0.02 to 3.55 % | missed; 1.2 to 2.9 % on the schematic in `signoff sim signoff/curlo.toml cp_pulse` runs of each corner outside CI, before the bench moved to `cp.toml` |
 | cp_setting_recovery: cycles after narrow to wide | `cp.toml` | at most 1 | 0 | met |
 | vco_ref_stability: the VCO's reference amplifier | `curlo.toml` | at least 45° | 54.6° (fast) | met, schematic |
 
@@ -106,22 +106,28 @@ Areas, checks and wiring below are from the same CI run's analog configurations.
 
 | Block | Area | DRC | LVS | Wiring |
 |---|---|---|---|---|
-| `pfd` | 24.0 × 116.0 µm, 2790 µm² | 0 errors | 41 devices and 9 ports match | 226 fF |
-| `cp` | 129.8 × 130.7 µm, 16964 µm² | 0 errors | 42 devices and 13 ports match | 1280 fF |
+| `pfd` | 24.0 × 115.4 µm, 2776 µm² | 0 errors | 41 devices and 9 ports match | 225 fF |
+| `cp` | 126.8 × 134.5 µm, 17056 µm² | 0 errors | 42 devices and 13 ports match | 1125 fF |
 | `cp_bias` | 127.1 × 328.9 µm, 41809 µm² | 0 errors | 36 devices and 10 ports match | 717 fF |
 | `lpf` | 88.7 × 1473.2 µm, 130690 µm² | 0 errors | 29 devices and 6 ports match | 1349 fF |
 
+In the pump, both kinds of switch row share one routing channel, each side's
+switch gates run on tracks of their own between grounded tracks, and leg 0's
+cascode sits at the centre of its row, with its switch nodes on the outermost
+shielded tracks.
+
 ## Simulation time
 
-The loop deck holds 317 PSP transistors (the macro's 299, the bench's bias
+The loop deck holds 292 PSP transistors (the macro's 274, the bench's bias
 mirrors and the modulator's kit inverters) and the co-simulated modulator for
-7.3 µs, with gear and trtol 1. In the CI run above it took 3185 CPU s and
-1045956 Newton iterations at typ, 2761 s at slow, 3498 s at slow_cold and
-3843 s at fast, one thread each, against 2700 s planned. An earlier clean `.ci/run` of the
-same circuit before the PFD re-plan (commit bc95784) took 2328 s for the same iterations at
-typ, so the machine's speed varies by about a third. The whole `.ci/run` took
-74 minutes 12 seconds on 8 cores, against 60 planned (`loop_cpu` in
-`signoff/pending`).
+7.3 µs, with gear, reltol 2e-3, trtol 7 (`set xtrtol=7`, since ngspice
+otherwise lowers it to 1 for any XSPICE instance) and steps of at most 40 ps.
+In the CI run above it took 1850 CPU s and 662266 Newton iterations at typ,
+1887 s at slow, 2146 s at slow_cold and 1843 s at fast, one thread each,
+against 2700 s planned. At trtol 1, without the step limit, the loop at typ
+took 1.03 million iterations with the same divider and the earlier pump layout
+(`signoff sim` outside CI). The whole `.ci/run` took 48 minutes 59 seconds on 8 cores,
+against 60 planned.
 
 ## Use
 

@@ -5,8 +5,11 @@ passives, and fast transistors with high supply, cold and fast passives. The
 specification's ranges (1.08 to 1.32 V, -20 to 85 C, each process and each
 passive corner) also allow the crossings below. Each block's shortest bench
 was run once at each of them with `signoff sim` on the configurations in
-`signoff/crossed/`, outside CI, on the circuit of the second issue (the drawn
-pfd, cp, cp_bias and lpf extracted, the rest schematic). The bias pins follow
+`signoff/crossed/`, outside CI, with the drawn pfd, cp, cp_bias and lpf
+extracted and the rest schematic. The PFD, pump, bias and divider rows are
+from commit b1dfe29 (the redrawn pump, the PFD's shorter reset resistor, the
+22-MOS divider cell); the ring, regulator and level shifter rows are from the
+earlier runs, as those blocks have not changed since. The bias pins follow
 260 Ω / rsh_rppd of each corner, as in every bench.
 
 | Corner | MOS | Supply | Temperature | rppd, MIM |
@@ -18,18 +21,19 @@ pfd, cp, cp_bias and lpf extracted, the rest schematic). The bias pins follow
 
 | Block | Bench, figure | Limit | slow_cold_high | fast_hot_low | slow_fastrc | fast_slowrc |
 |---|---|---|---|---|---|---|
-| pfd | `pfd`, reset pulse over every lead | 200-400 ps | 297-310 ps | 259-270 ps | 317-336 ps | 267-275 ps |
-| pfd | `pfd`, up/dn width difference at zero lead | at most 10 ps | 1.8 ps | 2.3 ps | 4.2 ps | 0.7 ps |
-| pfd | `pfd`, leads of the wrong charge sign | 0 | 0 | 0 | 0 | 1 (-0.1 ns) |
+| pfd | `pfd`, reset pulse over every lead | 200-400 ps | 301-309 ps | 264-274 ps | 335-350 ps | 264-270 ps |
+| pfd | `pfd`, up/dn width difference at zero lead | at most 10 ps | 3.4 ps | 4.1 ps | 5.8 ps | 2.9 ps |
+| pfd | `pfd`, leads of the wrong charge sign | 0 | 0 | 0 | 0 | 0 |
 | cp, cp_bias | `cp_dc`, up/down mismatch | at most 4 % | 0.025 % | 0.168 % | 0.069 % | 0.023 % |
 | cp, cp_bias | `cp_dc`, narrow/wide ratio | 0.09-0.11 | 0.1000 | 0.1001 | 0.1000 | 0.1000 |
-| cp, cp_bias | `cp_pulse`, gain mismatch | at most 4 % | 32.8 % | 35.2 % | not run | not run |
-| cp_bias, lpf | `cp_loop`, phase margin | at least 45° | 71.5° | 69.1° | 69.2° | 71.2° |
+| cp, cp_bias | `cp_pulse`, gain mismatch | at most 4 % | 2.08 % | 5.21 % (wide, 0.3 V) | 4.70 % (narrow, 0.3 V) | 2.92 % |
+| cp_bias, lpf | `cp_loop`, phase margin | at least 45° | 71.7° | 69.3° | 69.4° | 71.4° |
 | vco, reg, lvlup | `vco_push`, pushing | at most 20 MHz/V | 7.2 | 8.7 | 9.7 | 6.8 |
 | vco | `vco_push`, band and its frequency at vctrl 0.5 V | 403 MHz in 0.4-0.6 V | 3, 398.6 MHz | 0, 423.1 MHz | 0, 395.6 MHz | 2, 394.5 MHz |
 | reg | `reg_loop`, phase margin over the bands | at least 45° | 45.1° | 63.4° | 62.8° | 51.1° |
 | vco | `vco_ref_loop`, phase margin | at least 45° | 57.0° | 62.0° | 59.8° | 57.3° |
-| div23, div | `div_cosim`, divide errors in 28 periods at 40.3 | 0 | 0 | 0 | not run | not run |
+| div23, div | `div_cosim`, divide errors in 28 periods at 40.3 | 0 | 0 | 0 | 0 | 0 |
+| div23, div | `div_cosim`, divider current | at most 250 µA | 60.4 µA | 40.2 µA | 28.9 µA | 75.1 µA |
 
 What failed, and what stands in `signoff/pending`:
 
@@ -39,11 +43,12 @@ What failed, and what stands in `signoff/pending`:
   but outside the ring's design window (`crossed_vco_band`).
 - At slow_cold_high the regulator's phase margin is 45.1°, on the row's limit
   and 10° under the 55° design target (`crossed_reg_margin`).
-- At fast_slowrc the pump's switching charge at zero lead (+3.1 fC) moves the
-  sign change of the net charge to about -0.12 ns, a static phase offset,
-  which the PFD bench counts at the -0.1 ns lead. The row is kept at 0.1 ns.
-- The extracted pump misses the gain-mismatch row here as at the locked
-  corners (`cp:spec:cp_gain_mismatch`); those runs were stopped after two
-  corners.
+- The extracted pump misses the gain-mismatch row at fast_hot_low (5.21 %,
+  wide, 0.3 V) and slow_fastrc (4.70 %, narrow, 0.3 V), the same mechanism as
+  at slow (`cp:spec:cp_gain_mismatch`).
+- At fast_slowrc the PFD bench counted one lead of the wrong charge sign
+  (-0.1 ns) with the earlier pump, whose switching charge at zero lead was
+  +3.1 fC. With the redrawn pump it is +1.3 fC and no lead has the wrong sign.
 - The divider's dynamic nodes held at fast_hot_low, the crossing the plan
-  names for them, and the modulator's p settled within 0.11 ns of fdiv's fall.
+  names for them, and the modulator's p settled within 0.12 ns of fdiv's fall
+  at every crossing. These divider figures are from the 22-MOS cell.
