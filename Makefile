@@ -63,7 +63,7 @@ $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 mash-tb:
-	$(PYTHON) tb/mash_check.py
+	$(PYTHON) benches/mash.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

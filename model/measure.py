@@ -1,6 +1,7 @@
-"""Measurements on simulated waveforms: edges, frequency, lock time, divide ratio, pulses, charge and power."""
+"""Measurements on simulated waveforms: edges, frequency, lock time, divide ratio, pulses, charge, power and spectra."""
 
 import numpy as np
+from scipy import signal
 
 
 class MeasureError(ValueError):
@@ -228,3 +229,39 @@ def phase_margin(frequency, gain):
     x = x0 - y0 * (x1 - x0) / (y1 - y0)
     angle = phase[k - 1] + (phase[k] - phase[k - 1]) * (x - x0) / (x1 - x0)
     return 10 ** x, 180.0 + np.degrees(angle)
+
+
+def spectrum_slope(sequence, low, high, rate=1.0, per_decade=10):
+    """Rise of a sequence's power spectrum from low to high, in dB per decade, by a straight-line fit.
+
+    Welch's estimate with segments long enough for 16 bins below low; each bin is weighted so that every
+    log-spaced band of the fit counts alike, as linear bins would let the top decade swamp the bottom one."""
+    sequence = np.asarray(sequence, dtype=float)
+    if sequence.ndim != 1:
+        raise MeasureError("a spectrum needs a one-dimensional sequence")
+    if not np.all(np.isfinite(sequence)):
+        raise MeasureError("the sequence holds nan or inf")
+    if not (rate > 0 and 0 < low < high <= rate / 2):
+        raise MeasureError(f"the band {low} to {high} does not fit below half the rate {rate}")
+
+    length = 1 << int(np.ceil(np.log2(16 * rate / low)))
+    if sequence.size < 4 * length:
+        raise MeasureError(f"{sequence.size} samples are too few: the band needs at least {4 * length}")
+    frequency, power = signal.welch(sequence, fs=rate, window="hann", nperseg=length, detrend="constant")
+
+    inside = (frequency >= low) & (frequency <= high)
+    frequency, power = frequency[inside], power[inside]
+    if not np.all(power > 0):
+        raise MeasureError("the spectrum holds no power in part of the band")
+
+    # weights by band
+    decades = np.log10(frequency)
+    edges = np.linspace(np.log10(low), np.log10(high), int(np.ceil(per_decade * np.log10(high / low))) + 1)
+    band = np.clip(np.searchsorted(edges, decades, side="right") - 1, 0, edges.size - 2)
+    counts = np.bincount(band, minlength=edges.size - 1)
+    if np.any(counts == 0):
+        raise MeasureError("a band of the fit holds no bin")
+    weights = 1.0 / counts[band]
+
+    slope, _ = np.polyfit(decades, 10 * np.log10(power), 1, w=np.sqrt(weights))
+    return slope

@@ -1,11 +1,11 @@
-"""Reference model of the MASH 1-1-1 modulator, cycle by cycle as in rtl/mash111.sv."""
+"""MASH 1-1-1 modulator, cycle by cycle as rtl/mash111.sv computes it."""
 
 WIDTH = 20
 MODULUS = 1 << WIDTH
 
 
 def mash111(nint, frac, seed, count):
-    """Divider offsets P: the value held at reset, then one after each falling edge."""
+    """Divider offsets P: the value held during reset, then one after each falling edge of fdiv."""
     acc1, acc2, acc3 = seed, 0, 0
     c2_last = c3_last = c3_before = 0
     offsets = [nint - 32]
@@ -22,9 +22,15 @@ def mash111(nint, frac, seed, count):
     return offsets
 
 
-def window_sum_error(offsets, nint, window=1024):
+def ratios(nint, frac, seed, count):
+    """Division ratios 32 + P after reset, count of them."""
+    return [32 + p for p in mash111(nint, frac, seed, count)[1:]]
+
+
+def window_sum_error(ratios, nint, window=1024):
     """Largest distance of any window's ratio sum from window * nint."""
-    ratios = [32 + p for p in offsets]
+    if len(ratios) < window:
+        raise ValueError(f"{len(ratios)} ratios are fewer than one window of {window}")
     total = sum(ratios[:window])
     worst = abs(total - window * nint)
     for k in range(window, len(ratios)):
