@@ -1,5 +1,4 @@
-"""Modulator bench: rtl/mash111.sv under Verilator against model/mash.py, a reset test under Icarus,
-and the slope of the model's ratio spectrum at fraction 0.3."""
+"""Modulator bench: the RTL against model/modulator.py, its reset under Icarus, and the model's noise slope."""
 
 import os
 import random
@@ -13,10 +12,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "model")]
 
-import mash  # noqa: E402
+import modulator  # noqa: E402
 import measure  # noqa: E402
 
-FULL = (1 << mash.WIDTH) - 1
+FULL = (1 << modulator.WIDTH) - 1
 SEEDS = [1, 524288, 0x5a5a5, 0xfffff, 0x12345, 0xc0ffe, 0x80001, 0x3c3c3]
 WINDOW = 1024
 SLOPE_NINT, SLOPE_FRAC, SLOPE_SEED = 40, 314573, 524288    # 40.3, as in the loop
@@ -84,7 +83,7 @@ def word_value(word):
 def mismatches(cases, observed):
     errors = 0
     for (nint, frac, seed, count), words in zip(cases, observed):
-        model = [p % 32 for p in mash.mash111(nint, frac, seed, count)]
+        model = [p % 32 for p in modulator.mash111(nint, frac, seed, count)]
         errors += sum(word_value(word) != p for word, p in zip(words, model))
     return errors
 
@@ -100,7 +99,7 @@ def spread(cases, observed):
         offsets = [r - nint for r in ratios]
         low = min(offsets) if low is None else min(low, min(offsets))
         high = max(offsets) if high is None else max(high, max(offsets))
-        window = max(window, mash.window_sum_error(ratios, nint, WINDOW))
+        window = max(window, modulator.window_sum_error(ratios, nint, WINDOW))
     return low, high, window
 
 
@@ -132,7 +131,7 @@ def main():
     unknown = icarus(work)
 
     # model spectrum
-    ratios = np.array(mash.ratios(SLOPE_NINT, SLOPE_FRAC, SLOPE_SEED, SLOPE_COUNT), dtype=float)
+    ratios = np.array(modulator.ratios(SLOPE_NINT, SLOPE_FRAC, SLOPE_SEED, SLOPE_COUNT), dtype=float)
     slope = measure.spectrum_slope(ratios, *SLOPE_BAND)
 
     print(f"model_mismatches = {errors}")

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-import mash  # noqa: E402
+import modulator  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -63,26 +63,26 @@ def test_a_band_out_of_order_or_beyond_half_the_rate_fails(band):
 # model
 
 def test_a_dyadic_fraction_averages_exactly():
-    ratios = mash.ratios(40, 1 << 18, 0, 1 << 12)
+    ratios = modulator.ratios(40, 1 << 18, 0, 1 << 12)
     assert sum(ratios) == (40 * 4 + 1) * (1 << 10)
     assert min(ratios) >= 37 and max(ratios) <= 44
 
 
 def test_the_model_holds_nint_less_32_in_reset():
-    assert mash.mash111(47, 12345, 678, 3)[0] == 15
+    assert modulator.mash111(47, 12345, 678, 3)[0] == 15
 
 
 def test_window_sum_error_finds_the_worst_window():
     ratios = [40] * 2048
     ratios[1500] = 43
-    assert mash.window_sum_error(ratios, 40) == 3
+    assert modulator.window_sum_error(ratios, 40) == 3
     ratios[1501] = 38
-    assert mash.window_sum_error(ratios, 40) == 3
+    assert modulator.window_sum_error(ratios, 40) == 3
     ratios[600] = 36
-    assert mash.window_sum_error(ratios, 40) == 4
-    assert mash.window_sum_error([80 - r for r in ratios], 40) == 4
+    assert modulator.window_sum_error(ratios, 40) == 4
+    assert modulator.window_sum_error([80 - r for r in ratios], 40) == 4
 
 
 def test_window_sum_error_needs_a_whole_window():
     with pytest.raises(ValueError):
-        mash.window_sum_error([40] * 1000, 40)
+        modulator.window_sum_error([40] * 1000, 40)
