@@ -135,6 +135,7 @@ against 60 planned.
 |---|---|
 | `make loop` | the main job: the whole loop on transistors at the typical corner, printing its figures |
 | `make test` | the tests: pytest, then `signoff run` on every configuration in `signoff/` |
+| `make mash-tb` | the modulator's bench (`benches/mash.py`): Verilator against the model, the Icarus reset test, the model's noise slope |
 | `make layout`, `make extracted` | the drawn blocks, and their extracted netlists with each device's fingers joined |
 | `make picture` | `doc/layout_core.png` from the drawn blocks |
 
@@ -170,8 +171,8 @@ kit under `$PDK_ROOT`. `.ci/run` installs the Python packages.
 | `cells/` | one block a file, hand-written SPICE; `div` and `curlo` are the parents |
 | `benches/` | ngspice decks and command benches |
 | `layout/` | the KLayout script that draws the core |
-| `rtl/`, `tb/` | the modulator, its d_cosim wrapper, and its bench |
-| `model/` | gm/ID tables, sizing scripts, measurements |
+| `rtl/`, `tb/` | the modulator and its d_cosim wrapper; its Verilator and Icarus testbenches |
+| `model/` | gm/ID tables, sizing scripts, measurements, the modulator's Python model |
 | `signoff/` | the configurations, the copy of the locked limits, and the pending list |
 | `tests/` | pytest, and the planted faults in `tests/faults/` |
 | `doc/` | design review, failures met on the way, crossed corners, the drawn core |
