@@ -29,7 +29,8 @@ ref 10 MHz ─►┌─────┐ up,dn ┌──────┐ icp ┌─
 ## Results
 
 The table is from `signoff run` in `.ci/run`, run in a clean clone of commit
-b1dfe29 on this machine (8 cores). `pfd`, `cp`, `cp_bias` and `lpf` are
+50ec09b on this machine (8 cores); the analog figures are the same as in the
+clean run of b1dfe29 before the modulator's bench was added. `pfd`, `cp`, `cp_bias` and `lpf` are
 simulated from their extracted layouts; the ring, regulator, level shifter and
 divider are schematic.
 
@@ -47,7 +48,12 @@ divider are schematic.
 | cp_amp_stability: matching amplifier and vrep buffer | at least 45° | 66.0° | fast | met, extracted bias |
 | startup: settle from a supply ramp | at most 5 µs | 4.65 µs at slow; typ 3.47, slow_cold 4.60, fast 2.85 | | met |
 | loop_stability, jitter, spur (model) | | | | not built |
-| mash_* (modulator bench), flow_* (its flow) | | | | not built |
+| mash_model_match: RTL ratios against the model | 0 | 0 | 38 cases | met |
+| mash_range_low, mash_range_high: ratio less N, fraction zero | -3 to +4 | -3 to +3 | 24 seeded cases | met |
+| mash_window_sum: any 1024 ratios against 1024 N | at most 3 | 3 | | met |
+| mash_reset: unknown outputs after reset (Icarus) | 0 | 0 | | met |
+| mash_slope_low, mash_slope_high: model's ratio spectrum at 0.3, fref/1000 to fref/20 | 57 to 63 dB a decade | 59.83 dB | | met |
+| flow_* (the modulator's flow) | | | | not built |
 
 Rows of the project's own, on the extracted PFD, pump and bias:
 
@@ -122,11 +128,11 @@ The loop deck holds 292 PSP transistors (the macro's 274, the bench's bias
 mirrors and the modulator's kit inverters) and the co-simulated modulator for
 7.3 µs, with gear, reltol 2e-3, trtol 7 (`set xtrtol=7`, since ngspice
 otherwise lowers it to 1 for any XSPICE instance) and steps of at most 40 ps.
-In the CI run above it took 1850 CPU s and 662266 Newton iterations at typ,
-1887 s at slow, 2146 s at slow_cold and 1843 s at fast, one thread each,
+In the CI run above it took 1764 CPU s and 662266 Newton iterations at typ,
+1784 s at slow, 2095 s at slow_cold and 1860 s at fast, one thread each,
 against 2700 s planned. At trtol 1, without the step limit, the loop at typ
 took 1.03 million iterations with the same divider and the earlier pump layout
-(`signoff sim` outside CI). The whole `.ci/run` took 48 minutes 59 seconds on 8 cores,
+(`signoff sim` outside CI). The whole `.ci/run` took 48 minutes 24 seconds on 8 cores,
 against 60 planned.
 
 ## Use
