@@ -19,14 +19,22 @@ EXTRACT_lpf = cp_bias
 GDS = $(DRAWN:%=build/gds/%.gds)
 EXTRACTED = $(DRAWN:%=build/gds/%.pex.spice)
 
-.PHONY: all tables mash layout extracted picture loop test pytest signoff mash-tb clean $(BENCHES)
+.PHONY: setup all tables mash layout extracted picture loop test pytest signoff mash-tb clean $(BENCHES)
 
-all: tables mash layout extracted
+all: setup tables mash layout extracted
+
+# tools and packages that the build and the benches use; apt only where a tool is missing
+PACKAGES = numpy scipy control matplotlib pytest
+setup:
+	@if ! command -v iverilog >/dev/null || ! command -v verilator >/dev/null || ! command -v g++ >/dev/null; then \
+		apt-get update -qq && apt-get install -y -qq iverilog verilator g++; \
+	fi
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 tables: $(TABLES)
 
-$(TABLES): model/gmid.py
-	$(PYTHON) model/gmid.py
+$(TABLES): sizing/gmid.py
+	$(PYTHON) sizing/gmid.py
 
 mash: $(MASH_LIB)
 
@@ -62,10 +70,10 @@ loop: all
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-mash-tb:
+mash-tb: setup
 	$(PYTHON) benches/mash.py
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
-import band as common  # noqa: E402
+import vco_harness  # noqa: E402
 import measure  # noqa: E402
 
 PERIOD = 100e-9
@@ -243,7 +243,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     work = folder / "pulse"
-    common.spiceinit(work)
+    vco_harness.spiceinit(work)
 
     # decks
     decks = {}
@@ -264,7 +264,7 @@ def main():
     paths.append(dc_path)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    logs = common.run_all(paths, WORKERS)
+    logs = vco_harness.run_all(paths, WORKERS)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     static = static_currents(logs[-1])
@@ -272,7 +272,7 @@ def main():
     # gains
     for name in SETTINGS:
         for level in LEVELS:
-            t, (qint, *_) = common.read_data(work / f"{name}_{level}.data", 2)
+            t, (qint, *_) = vco_harness.read_data(work / f"{name}_{level}.data", 2)
             charges = cycle_charges(t, qint * CHARGE_SCALE, bases(len(LEADS)), PERIOD)[WARM:]
             spans, up, down = side_gains(LEADS[WARM:], charges)
             mismatch = gain_mismatch(up, down)
@@ -290,7 +290,7 @@ def main():
             print(f"gain_mismatch_pct = {mismatch:.4f}")
 
     # setting change
-    t, (qint, *_) = common.read_data(work / "change.data", 2)
+    t, (qint, *_) = vco_harness.read_data(work / "change.data", 2)
     charges = cycle_charges(t, qint * CHARGE_SCALE, bases(len(CHANGE_LEADS)), PERIOD)
     print("charge per cycle across the change, fC: " + " ".join(f"{q * 1e15:.2f}" for q in charges))
     print(f"recovery_cycles = {recovery_cycles(charges, CHANGE, RECOVERY_BAND)}")
@@ -300,5 +300,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (common.SimulationError, measure.MeasureError, ValueError) as error:
+    except (vco_harness.SimulationError, measure.MeasureError, ValueError) as error:
         sys.exit(f"cp_pulse: {error}")

@@ -14,6 +14,7 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
 import band as band_search  # noqa: E402
 import measure  # noqa: E402
+import vco_harness  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 REFERENCE = 10e6
@@ -93,7 +94,7 @@ def run(path, log):
         done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = Path(log).read_text(errors="replace")
-    if done.returncode or band_search.ERRORS.search(text):
+    if done.returncode or vco_harness.ERRORS.search(text):
         sys.exit(f"ngspice failed on {path.name}, see {log}: " + "; ".join(problems(text)[:3]))
     try:
         count = iterations(text)
@@ -104,7 +105,7 @@ def run(path, log):
 
 def problems(log):
     """The log lines that make a run fail."""
-    return [line.strip() for line in log.splitlines() if band_search.ERRORS.search(line)]
+    return [line.strip() for line in log.splitlines() if vco_harness.ERRORS.search(line)]
 
 
 def iterations(log):

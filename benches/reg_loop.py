@@ -13,9 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path[:0] = [str(Path(__file__).resolve().parent)]
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "model")]
 
-import band as common  # noqa: E402
+import vco_harness  # noqa: E402
 import measure  # noqa: E402
 
 MATCH = 0.10
@@ -47,7 +47,7 @@ def probe_netlist(netlist):
 
 
 def harness(band, probe, clamp=False):
-    text = common.harness(band)
+    text = vco_harness.harness(band)
     text = text.replace("xreg ibias_reg vreg vdd 0 reg", "xreg ibias_reg vreg vdd 0 vpass reg\nvam vreg vregv 0"
                         if probe else "xreg ibias_reg vreg vdd 0 reg\nvam vreg vregv 0")
     text = text.replace("xvco vctrl band1 band0 vreg ring ringq 0 vco", "xvco vctrl band1 band0 vregv ring ringq 0 vco")
@@ -64,11 +64,11 @@ def harness(band, probe, clamp=False):
 def running_deck(header, netlist, band, data):
     return f"""* reg_loop: running current, band {band}
 {header}
-{common.bench_source(netlist)}
+{vco_harness.bench_source(netlist)}
 {harness(band, probe=False)}
 .control
 save v(ring) v(vreg) i(vam)
-tran 5p {common.STOP} 0 40p
+tran 5p {vco_harness.STOP} 0 40p
 wrdata {data} v(ring) v(vreg) i(vam)
 .endc
 .end
@@ -103,7 +103,7 @@ print vmatch
         trim = ""
     return f"""* reg_loop: Tian's probe, band {band}{", ring clamped" if clamp else ""}
 {header}
-{common.bench_source(netlist)}
+{vco_harness.bench_source(netlist)}
 {harness(band, True, clamp)}
 .control
 {trim}op
@@ -118,11 +118,11 @@ print idc
 def read_ac(path):
     path = Path(path)
     if not path.exists():
-        raise common.SimulationError(f"no data in {path}")
+        raise vco_harness.SimulationError(f"no data in {path}")
     data = np.loadtxt(path, ndmin=2)
     # wrdata of complex vectors: frequency, real, imag for each vector
     if data.shape[1] != 9:
-        raise common.SimulationError(f"{path} holds {data.shape[1]} columns, expected 9")
+        raise vco_harness.SimulationError(f"{path} holds {data.shape[1]} columns, expected 9")
     freq = data[:, 0]
     vectors = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(3)]
     return freq, vectors
@@ -135,18 +135,18 @@ def main():
     probed = probe_netlist(netlist)
 
     work = folder / "reg_loop"
-    common.spiceinit(work)
+    vco_harness.spiceinit(work)
     paths = []
     for band in range(4):
         path = work / f"run{band}.sp"
         path.write_text(running_deck(header, netlist, band, f"run{band}.data"))
         paths.append(path)
-    common.run_all(paths)
+    vco_harness.run_all(paths)
     running = {}
     for band in range(4):
-        t, (ring, vreg, iam) = common.read_data(work / f"run{band}.data", 3)
-        keep = t >= common.SETTLE
-        measure.ring_frequency(t, ring, common.ring_level(t, ring), common.SETTLE, common.STOP)
+        t, (ring, vreg, iam) = vco_harness.read_data(work / f"run{band}.data", 3)
+        keep = t >= vco_harness.SETTLE
+        measure.ring_frequency(t, ring, vco_harness.ring_level(t, ring), vco_harness.SETTLE, vco_harness.STOP)
         running[band] = float(np.mean(iam[keep]))
     clamped = {}
     for attempt in (False, True):
@@ -159,11 +159,11 @@ def main():
             paths.append(path)
         if not paths:
             break
-        common.run_all(paths)
+        vco_harness.run_all(paths)
         for band in range(4):
             found = re.search(r"^idc\s*=\s*(\S+)", (work / f"ac{band}.log").read_text(), re.M)
             if not found:
-                raise common.SimulationError(f"no DC current in ac{band}.log")
+                raise vco_harness.SimulationError(f"no DC current in ac{band}.log")
             if not attempt:
                 clamped[band] = abs(float(found.group(1)) / running[band] - 1) > MATCH
 
@@ -174,10 +174,10 @@ def main():
         log = (work / f"ac{band}.log").read_text()
         trim = re.search(r"^vmatch\s*=\s*(\S+)", log, re.M)
         if clamped[band] and not trim:
-            raise common.SimulationError(f"band {band}: no clamp voltage in 0-0.45 V gives the running current")
+            raise vco_harness.SimulationError(f"band {band}: no clamp voltage in 0-0.45 V gives the running current")
         found = re.search(r"^idc\s*=\s*(\S+)", log, re.M)
         if not found:
-            raise common.SimulationError(f"no DC current in ac{band}.log")
+            raise vco_harness.SimulationError(f"no DC current in ac{band}.log")
         i_dc = float(found.group(1))
         match = (i_dc - i_run) / i_run
         freq, (vdrv, vld, ip) = read_ac(work / f"ac{band}.data")
@@ -203,5 +203,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (common.SimulationError, measure.MeasureError, LoopError) as error:
+    except (vco_harness.SimulationError, measure.MeasureError, LoopError) as error:
         sys.exit(f"reg_loop: {error}")

@@ -11,9 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path[:0] = [str(Path(__file__).resolve().parent)]
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "model")]
 
-import band as common  # noqa: E402
+import band  # noqa: E402
+import vco_harness  # noqa: E402
 import measure  # noqa: E402
 
 STEP = 0.05
@@ -47,11 +48,11 @@ def ripple_centre(vdd, low=SUPPLY[0], high=SUPPLY[1]):
 
 def system_deck(header, netlist, band, source, stop, data, options=""):
     """VCO, regulator and lvlup with vdd from the given source line (node vdd)."""
-    harness = common.harness(band).replace("vdd vdd 0 {vdd}\n", source + "\n")
+    harness = vco_harness.harness(band).replace("vdd vdd 0 {vdd}\n", source + "\n")
     return f"""* vco_push: band {band}
 {header}
 {options}
-{common.bench_source(netlist)}
+{vco_harness.bench_source(netlist)}
 {harness}
 .control
 save v(ring) v(vreg) v(vdd)
@@ -73,14 +74,14 @@ vdd vdd 0 {{vdd}}
 {source}
 xvco vctrl band1 band0 vreg ring ringq 0 vco
 xlvl ring ringq out vdd 0 lvlup
-cl out 0 {common.C_LVL}
+cl out 0 {vco_harness.C_LVL}
 vb1 nb1 0 {{{band1}*vdd}}
 rb1 nb1 band1 1k
 vb0 nb0 0 {{{band0}*vdd}}
 rb0 nb0 band0 1k
-vhold hold 0 {common.VCTRL}
-rhold hold vctrl {common.R_FILTER}
-cc2 vctrl 0 {common.C2}
+vhold hold 0 {vco_harness.VCTRL}
+rhold hold vctrl {vco_harness.R_FILTER}
+cc2 vctrl 0 {vco_harness.C2}
 .ic v(ring)=0
 .control
 save v(ring) v(vreg)
@@ -93,7 +94,7 @@ wrdata {data} v(ring) v(vreg)
 
 def level_means(t, ring, stops):
     """Mean frequency over the last DC_WINDOW before each stop."""
-    level = common.ring_level(t, ring)
+    level = vco_harness.ring_level(t, ring)
     return [measure.ring_frequency(t, ring, level, stop - DC_WINDOW, stop) for stop in stops]
 
 
@@ -109,12 +110,12 @@ def main():
     levels = supply_levels(vdd)
     centre = ripple_centre(vdd)
 
-    band, found = common.search(header, netlist, folder / "band")
+    band, found = band.search(header, netlist, folder / "band")
     print(f"band = {band}")
     print(f"f_band_mhz = {found[band] / 1e6:.3f}")
 
     work = folder / "push"
-    common.spiceinit(work)
+    vco_harness.spiceinit(work)
     decks = {}
 
     # dc steps inward from the corner's supply
@@ -154,10 +155,10 @@ def main():
     rpath = work / "vreg_2mhz.sp"
     rpath.write_text(vco_deck(header, netlist, band, "vreg_2mhz.data", ripple, START + 2 / fmod, OPTIONS))
     paths.append(rpath)
-    common.run_all(paths)
+    vco_harness.run_all(paths)
 
     results = {}
-    t, (ring, vreg, _) = common.read_data(work / "dc.data", 3)
+    t, (ring, vreg, _) = vco_harness.read_data(work / "dc.data", 3)
     freqs = level_means(t, ring, stops)
     regs = [float(np.mean(vreg[(t >= stop - DC_WINDOW) & (t <= stop)])) for stop in stops]
     rejection_dc = 0.0
@@ -171,8 +172,8 @@ def main():
         fmod = RIPPLES[name][0]
         times, freqs = [], []
         for key, offset in parts:
-            t, (ring, vreg, supply) = common.read_data(work / f"{key}.data", 3)
-            level = common.ring_level(t, ring)
+            t, (ring, vreg, supply) = vco_harness.read_data(work / f"{key}.data", 3)
+            level = vco_harness.ring_level(t, ring)
             mid, f = measure.cycle_frequency(t, ring, level, START, t[-1])
             times.append(mid - START + offset)
             freqs.append(f)
@@ -182,11 +183,11 @@ def main():
                                   / measure.fm_amplitude(t[keep], supply[keep], fmod))
         results[f"push_{name}_mhz_per_v"] = measure.fm_amplitude(np.concatenate(times), np.concatenate(freqs), fmod) / RIPPLE / 1e6
 
-    t, (ring, vreg) = common.read_data(work / "vreg.data", 2)
+    t, (ring, vreg) = vco_harness.read_data(work / "vreg.data", 2)
     g0, gup, gdn = level_means(t, ring, vreg_stops)
     dfdvreg = (gup - gdn) / (2 * VREG_STEP) / 1e6
-    t, (ring, vreg) = common.read_data(work / "vreg_2mhz.data", 2)
-    mid, f = measure.cycle_frequency(t, ring, common.ring_level(t, ring), START, t[-1])
+    t, (ring, vreg) = vco_harness.read_data(work / "vreg_2mhz.data", 2)
+    mid, f = measure.cycle_frequency(t, ring, vco_harness.ring_level(t, ring), START, t[-1])
     fmod = RIPPLES["2mhz"][0]
     dfdvreg_2mhz = measure.fm_amplitude(mid, f, fmod) / VREG_STEP / 1e6
 
@@ -206,5 +207,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (common.SimulationError, measure.MeasureError) as error:
+    except (vco_harness.SimulationError, measure.MeasureError) as error:
         sys.exit(f"vco_push: {error}")

@@ -12,9 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path[:0] = [str(Path(__file__).resolve().parent)]
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "model")]
 
-import band as common  # noqa: E402
+import band  # noqa: E402
+import vco_harness  # noqa: E402
 import measure  # noqa: E402
 from reg_loop import read_ac, tian_sweeps  # noqa: E402
 
@@ -42,14 +43,14 @@ def probe_netlist(netlist):
 
 
 def deck(header, netlist, band, data):
-    text = common.harness(band).replace(
+    text = vco_harness.harness(band).replace(
         "xvco vctrl band1 band0 vreg ring ringq 0 vco",
         "xvco vctrl band1 band0 vreg ring ringq 0 gpa gp vco\nvz gpa gp dc 0 ac 0\niz 0 gp dc 0 ac 0")
     if "vz gpa gp" not in text:
         raise LoopError("the bench harness changed: cannot place the probe")
     return f"""* vco_ref_loop: Tian's probe at gp, band {band}
 {header}
-{common.bench_source(netlist)}
+{vco_harness.bench_source(netlist)}
 {text}
 .control
 op
@@ -66,14 +67,14 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     probed = probe_netlist(netlist)
 
-    band, found = common.search(header, netlist, folder / "band")
+    band, found = band.search(header, netlist, folder / "band")
     print(f"band = {band}")
 
     work = folder / "vco_ref_loop"
-    common.spiceinit(work)
+    vco_harness.spiceinit(work)
     path = work / "probe.sp"
     path.write_text(deck(header, probed, band, "probe.data"))
-    common.run(path)
+    vco_harness.run(path)
     freq, (vdrv, vld, ip) = read_ac(work / "probe.data")
     gain = measure.tian_loop_gain(vdrv, vld, ip)
     ugf, pm = measure.phase_margin(freq, gain)
@@ -85,5 +86,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (common.SimulationError, measure.MeasureError, LoopError) as error:
+    except (vco_harness.SimulationError, measure.MeasureError, LoopError) as error:
         sys.exit(f"vco_ref_loop: {error}")

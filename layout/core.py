@@ -123,15 +123,6 @@ def read_cell(name):
     return ports, list(expand(name, "", {port: port for port in ports}))
 
 
-def write_schematic(name):
-    """The cell without its estimated wire loads, which the extraction replaces."""
-    kept = [line for line in open(os.path.join(ROOT, "cells", f"{name}.sp"))
-            if not re.match(r"\s*c\w*\s", line, re.I) and not re.match(r"\s*\*\s*wire loads", line, re.I)]
-    with open(os.path.join(OUT, f"{name}.sp"), "w") as file:
-        file.write("* written by layout/core.py from cells/%s.sp, wire loads dropped\n" % name)
-        file.writelines(kept)
-
-
 # drawing
 
 class Drawing:
@@ -874,6 +865,5 @@ if __name__ == "__main__":
     for name in os.environ.get("CELLS", "cp_bias pfd cp").split():
         drawing = draw_cell(name, PLANS[name])
         drawing.layout.write(os.path.join(OUT, f"{name}.gds"))
-        write_schematic(name)
         box = drawing.top.bbox()
         print(f"{name}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / "sizing"), str(ROOT / "model")]
 import size_div  # noqa: E402
 from measure import MeasureError  # noqa: E402
 

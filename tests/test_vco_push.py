@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
-import band  # noqa: E402
+import vco_harness  # noqa: E402
 import vco_push  # noqa: E402
 
 
@@ -37,12 +37,12 @@ def test_ripple_stays_inside_the_range():
 def test_ring_level_is_the_mean_of_a_floating_swing():
     t = np.linspace(0, 200e-9, 20001)
     ring = 0.25 + 0.25 * np.sin(2 * np.pi * 400e6 * t)
-    assert band.ring_level(t, ring) == pytest.approx(0.25, abs=2e-3)
+    assert vco_harness.ring_level(t, ring) == pytest.approx(0.25, abs=2e-3)
 
 
 def test_ring_level_fails_on_a_stopped_ring():
     t = np.linspace(0, 200e-9, 2001)
-    with pytest.raises(band.SimulationError):
-        band.ring_level(t, np.full_like(t, 0.45))
-    with pytest.raises(band.SimulationError):
-        band.ring_level(t[:10], np.zeros(10))
+    with pytest.raises(vco_harness.SimulationError):
+        vco_harness.ring_level(t, np.full_like(t, 0.45))
+    with pytest.raises(vco_harness.SimulationError):
+        vco_harness.ring_level(t[:10], np.zeros(10))

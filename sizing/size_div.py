@@ -8,9 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-import measure
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import measure  # noqa: E402
 HERE = ROOT / "build" / "div_sizing"
 CELL = ROOT / "cells" / "div23.sp"
 PARENT = ROOT / "cells" / "div.sp"

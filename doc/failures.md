@@ -47,7 +47,7 @@ runs at the corner named.
 | Reset pulse 474 ps at typ, 671 ps at slow, with TSPC flip-flops | The uq inverter drove both the reset gate and the upb inverter and was too slow | uq inverter and the state-clearing nmos enlarged |
 | Pulse spread 2.2:1 from slow to fast with a shorter RC | Gate delay dominated the pulse | Output stages fall faster than they rise, and the RC lengthened again: 224-370 ps over the corners |
 | up/dn mismatch up to 67 ps | The dn skew kept from the previous cell | Removed: up and dn within 7 ps |
-| dn ended when fdiv fell, one VCO period after it rose, and the loop ran to the rail | Each output was a NAND of its clock and its state node, and the cell was checked only with clocks of 50 % duty | The second stage of each flip-flop is a static latch, not(state and (clock or output)), so each output holds from its clock's edge until the clear (43 MOS). `model/size_pfd.py` now drives fdiv with the divider's 2.48 ns pulse: reset pulse 229-382 ps over the four corners, up and dn within 6 ps, and the net charge has the sign of the lead at every corner for leads from 0.5 to 50 ns of either input. At zero phase the pump gives -6 to -13 fC, a static phase offset of 0.1 to 0.26 ns that the loop takes up |
+| dn ended when fdiv fell, one VCO period after it rose, and the loop ran to the rail | Each output was a NAND of its clock and its state node, and the cell was checked only with clocks of 50 % duty | The second stage of each flip-flop is a static latch, not(state and (clock or output)), so each output holds from its clock's edge until the clear (43 MOS). `sizing/size_pfd.py` now drives fdiv with the divider's 2.48 ns pulse: reset pulse 229-382 ps over the four corners, up and dn within 6 ps, and the net charge has the sign of the lead at every corner for leads from 0.5 to 50 ns of either input. At zero phase the pump gives -6 to -13 fC, a static phase offset of 0.1 to 0.26 ns that the loop takes up |
 
 ## Divider and modulator
 
