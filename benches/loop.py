@@ -31,7 +31,7 @@ MAX_STEP = 40e-12
 # tanh(a sin) edges: 10-90 % in 2.197 / (a 2 pi fref)
 SHARPNESS = 440
 ITERATIONS = re.compile(r"^Transient iterations = (\d+)$", re.M)
-PROBES = ["out", "fdiv", "ref", "p4", "p3", "p2", "p1", "p0", "xdut.vctrl", "xdut.vreg"]
+PROBES = ["out", "fdiv", "ref", "p4", "p3", "p2", "p1", "p0", "xdut.vctrl", "xdut.xlpf.nc1", "xdut.vreg"]
 
 
 def deck(header, netlist, band, data):
