@@ -1,4 +1,5 @@
-"""Whole loop on transistors: band search, then lock from 0.5 V at ratio 40.3 in the wide setting."""
+"""Whole loop on transistors: band search, then lock from 0.5 V at ratio 40.3 in the wide setting; then the
+behavioural loop from the transistor run's state at its first fdiv edge, for the lock time's agreement."""
 
 import os
 import re
@@ -14,6 +15,9 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
 import band as band_search  # noqa: E402
 import measure  # noqa: E402
+import model_inputs  # noqa: E402
+import modulator  # noqa: E402
+import timeloop  # noqa: E402
 import vco_harness  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -21,6 +25,8 @@ REFERENCE = 10e6
 TARGET = 403e6
 NINT = 40
 FRAC = 314573
+# the first accumulator's reset value in benches/mash_cosim.inc
+SEED = 524288
 FIRST_EDGE = 50e-9
 STOP = 7.3e-6
 SETTLED = 4e-6
@@ -125,6 +131,14 @@ def read(data):
     return {name: values[:, k] for k, name in enumerate(names)}
 
 
+def lock_time(out, reference):
+    """Last exit of the 16-cycle sliding mean from +-0.2 %, from the first reference edge that finds the ring
+    running; with the sliding mean itself."""
+    marks = reference[(reference > out[0]) & (reference < out[-1])]
+    times, sliding = measure.sliding_frequency(out, marks, SLIDING_CYCLES)
+    return measure.lock_time(times, sliding, TARGET, LOCK_BAND), (times, sliding)
+
+
 def figures(waves, vdd, vddd):
     t = waves["time"]
     out = measure.crossings(t, waves["v(out)"], vdd / 2, "rise")
@@ -136,12 +150,8 @@ def figures(waves, vdd, vddd):
     mean = measure.mean_frequency(out, start, start + MEAN_CYCLES / REFERENCE)
     error = abs(mean / TARGET - 1) * 100
 
-    # lock time: last exit of the 16-cycle sliding mean from +-0.2 %, from the
-    # first reference edge that finds the ring running
-    marks = reference[(reference > out[0]) & (reference < out[-1])]
-    times, sliding = measure.sliding_frequency(out, marks, SLIDING_CYCLES)
     try:
-        lock = measure.lock_time(times, sliding, TARGET, LOCK_BAND)
+        lock, _ = lock_time(out, reference)
     except measure.MeasureError as problem:
         print(f"loop: no lock time, {problem}", file=sys.stderr)
         lock = None
@@ -171,6 +181,46 @@ def figures(waves, vdd, vddd):
     return values, wrong
 
 
+def model_start(waves, vdd, vddd):
+    """The transistor run's state at its first fdiv edge: time, vctrl, C1's voltage, the PFD's state after the
+    edge, the reference's edges, and the ratios that the p pins held at each fdiv edge from there on."""
+    t = waves["time"]
+    fdiv = measure.crossings(t, waves["v(fdiv)"], vdd / 2, "rise")
+    reference = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    if fdiv.size < 2:
+        raise measure.MeasureError("the divider gives fewer than two edges")
+    first = fdiv[0]
+    vctrl = float(np.interp(first, t, waves["v(xdut.vctrl)"]))
+    vc1 = float(np.interp(first, t, waves["v(xdut.xlpf.nc1)"]))
+    # a reference edge before the first fdiv edge set up, which that edge clears
+    state = 0 if np.any(reference < first) else -1
+    p = [waves[f"v(p{k})"] for k in (4, 3, 2, 1, 0)]
+    ratios = 32 + measure.bits(t, p, fdiv, vddd / 2)
+    return first, vctrl, vc1, state, reference, ratios
+
+
+def model_ratios(logged):
+    """The modulator model's ratios from the first fdiv edge on; they must be the ones the p pins held."""
+    # the first period after reset holds the reset value, offset 0 of the model
+    ratios = 32 + np.array(modulator.mash111(NINT, FRAC, SEED, 4 * len(logged) + 64))
+    differ = np.nonzero(ratios[:len(logged)] != logged)[0]
+    if differ.size:
+        raise measure.MeasureError(f"the modulator model's ratios differ from the loop's p pins at {differ.size} "
+                                   f"fdiv edges, the first at edge {differ[0]}")
+    return ratios
+
+
+def model_lock(waves, vdd, vddd, curve, pump, loop_filter):
+    """The behavioural loop from the transistor run's state; its lock time by the same code, and its trace."""
+    first, vctrl, vc1, state, reference, logged = model_start(waves, vdd, vddd)
+    vco = timeloop.Table(*curve, "the VCO's f(vctrl)")
+    volts, up, down = pump
+    up, down = timeloop.Table(volts, up, "the pump's up current"), timeloop.Table(volts, down, "the pump's down current")
+    out, _ = timeloop.run(vco, up, down, timeloop.Filter(*loop_filter), model_ratios(logged), reference, first,
+                          vctrl, vc1, state, STOP)
+    return lock_time(out, reference)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -182,6 +232,16 @@ def main():
         print(f"f_band{code}_mhz = {frequency / 1e6:.3f}")
     print(f"band = {band}")
 
+    # the behavioural loop's parameters at this corner
+    curve = model_inputs.vco_curve(header.read_text(), netlist.read_text(), band, folder / "model_vco")
+    pump = model_inputs.pump_currents(header.read_text(), netlist.read_text(), folder / "model_pump")
+    loop_filter = model_inputs.filter_values(header.read_text(), netlist.read_text(), folder / "model_filter")
+    r, c1, c2 = loop_filter
+    print(f"model_r_kohm = {r / 1e3:.4g}")
+    print(f"model_c1_pf = {c1 * 1e12:.4g}")
+    print(f"model_c2_pf = {c2 * 1e12:.4g}")
+    print(f"model_icp_ua = {np.interp(0.5, pump[0], pump[1]) * 1e6:.4g}")
+
     data = folder / "loop.data"
     path = folder / "loop.sp"
     path.write_text(deck(header, netlist, band, data))
@@ -189,9 +249,18 @@ def main():
     print(f"cpu_s = {cpu:.0f}")
     print(f"nr_iterations = {count}")
 
-    values, wrong = figures(read(data), vdd, float(os.environ["SIGNOFF_VDDD"]))
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    waves = read(data)
+    values, wrong = figures(waves, vdd, vddd)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+
+    model, (times, sliding) = model_lock(waves, vdd, vddd, curve, pump, loop_filter)
+    np.savetxt(folder / "model_lock.csv", np.column_stack([times, sliding]), delimiter=",",
+               header="time_s,frequency_hz", comments="")
+    print(f"model_lock_time_us = {model * 1e6:.6g}")
+    if "lock_time_us" in values:
+        print(f"lock_time_error_pct = {abs(model * 1e6 / values['lock_time_us'] - 1) * 100:.4g}")
     if len(wrong):
         sys.exit(f"{len(wrong)} divider periods held other than 32 + P VCO edges, the first at period {wrong[0]}")
 
