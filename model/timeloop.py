@@ -61,7 +61,7 @@ def run(vco, up, down, loop_filter, ratios, reference_edges, start, vctrl, vc1, 
 
     vco(v) in Hz, up(v) and down(v) in A (both positive), ratios the divider's ratio for each period from
     start on, reference_edges the reference's rising edges, state the PFD's (+1 up, -1 down, 0 idle) just
-    after start, which is an fdiv edge. Returns the VCO's edge times and the (time, vctrl) trace."""
+    after start, which is an fdiv edge. Returns the VCO's edge times and the (time, vctrl, C1's voltage) trace."""
     if state not in (-1, 0, 1):
         raise ModelError(f"the PFD state is -1, 0 or 1, not {state}")
     if not stop > start:
@@ -71,7 +71,7 @@ def run(vco, up, down, loop_filter, ratios, reference_edges, start, vctrl, vc1, 
 
     t, phase, target = start, 0.0, float(ratios[0])
     period, next_reference = 0, 0
-    times, phases, controls = [t], [0.0], [vctrl]
+    times, phases, controls, holds = [t], [0.0], [vctrl], [vc1]
     frequency = vco(vctrl)
     while t < stop:
         dt = min(step, stop - t)
@@ -105,7 +105,8 @@ def run(vco, up, down, loop_filter, ratios, reference_edges, start, vctrl, vc1, 
         times.append(t)
         phases.append(phase)
         controls.append(vctrl)
+        holds.append(vc1)
 
     times, phases = np.array(times), np.array(phases)
     edges = np.interp(np.arange(1, math.floor(phases[-1]) + 1), phases, times)
-    return edges, (times, np.array(controls))
+    return edges, (times, np.array(controls), np.array(holds))

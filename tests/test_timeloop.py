@@ -42,7 +42,7 @@ def linear_loop(start_vctrl, ratio=40, stop=8e-6, first_reference=50e-9):
 
 
 def test_a_linear_loop_locks_to_n_times_the_reference():
-    edges, (times, vctrl) = linear_loop(0.45)
+    edges, (times, vctrl, _) = linear_loop(0.45)
     late = edges[edges > 6e-6]
     assert (late.size - 1) / (late[-1] - late[0]) == pytest.approx(400e6, rel=2e-4)
     assert vctrl[-1] == pytest.approx(0.5 - 3e6 / 170e6, abs=5e-3)
@@ -51,8 +51,8 @@ def test_a_linear_loop_locks_to_n_times_the_reference():
 def test_the_loop_pulls_the_right_way_from_either_side():
     # 400 MHz wants 0.482 V. with the reference's edge a period after the fdiv edge at 0, the ring at 0.4 V
     # is late and pumps up, at 0.6 V early and pumps down
-    _, (_, low) = linear_loop(0.40, stop=0.3e-6, first_reference=100e-9)
-    _, (_, high) = linear_loop(0.60, stop=0.3e-6, first_reference=100e-9)
+    _, (_, low, _) = linear_loop(0.40, stop=0.3e-6, first_reference=100e-9)
+    _, (_, high, _) = linear_loop(0.60, stop=0.3e-6, first_reference=100e-9)
     assert low[-1] > 0.40 and high[-1] < 0.60
 
 
