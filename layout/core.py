@@ -167,8 +167,12 @@ class Pin:
 
 # units: one finger of a MOS, one segmented resistor, one capacitor
 
-def draw_mos(drawing, kind, width, length, nets, x, y):
-    """One finger at (x, y); nets are drain, gate, source. Returns the pins and the right edge."""
+def draw_mos(drawing, kind, width, length, nets, x, y, strap_left=False):
+    """One finger at (x, y); nets are drain, gate, source. Returns the pins and the right edge.
+
+    A short finger's gate strap lies right of its drain, or left of its source with strap_left."""
+    shift = 0.5 + PAD_HALF if strap_left and length < 0.5 else 0.0
+    x += shift
     cell = drawing.place(kind, {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": "1"}, x, y)
     strips = drawing.shapes(cell, "m1")
     left, right = strips[0], strips[-1]
@@ -188,7 +192,10 @@ def draw_mos(drawing, kind, width, length, nets, x, y):
     if length < 0.3:
         drawing.box("poly", gate_x - 0.15, contact_y - 0.15, gate_x + 0.15, contact_y + 0.15)
     drawing.square("cont", gate_x, contact_y, 0.08)
-    if length < 0.5:
+    if length < 0.5 and shift:
+        strap_x = source_x - 0.5
+        drawing.box("m1", strap_x - PAD_HALF, contact_y - PAD_HALF, gate_x + PAD_HALF, contact_y + PAD_HALF)
+    elif length < 0.5:
         strap_x = drain_x + 0.5
         drawing.box("m1", gate_x - PAD_HALF, contact_y - PAD_HALF, strap_x + PAD_HALF, contact_y + PAD_HALF)
     else:
@@ -196,7 +203,7 @@ def draw_mos(drawing, kind, width, length, nets, x, y):
         drawing.square("m1", gate_x, contact_y, M1_HALF)
     drawing.square("via1", strap_x, contact_y, VIA_HALF)
     pins.append(Pin(nets[1], strap_x, contact_y))
-    edge = x + (right[2] + 0.07) + (0.5 + PAD_HALF if length < 0.5 else 0)
+    edge = x + (right[2] + 0.07) + (0.5 + PAD_HALF if length < 0.5 and not shift else 0)
     return pins, edge
 
 
@@ -455,7 +462,7 @@ def build_rows(devices, plan, rails=("vdd", "vss")):
     return rows
 
 
-def draw_row(drawing, kind, units, x0, y0, rails):
+def draw_row(drawing, kind, units, x0, y0, rails, left_straps=()):
     """Units left to right from x0 with the row's body tap below them; returns pins and the row's top."""
     pins, x = [], x0
     if kind in ("nmos", "pmos"):
@@ -466,7 +473,8 @@ def draw_row(drawing, kind, units, x0, y0, rails):
         # tops aligned on the channel side, so that short fingers get short straps
         for what, device in units:
             nets = [rails[kind]] * 3 if what == "dummy" else device.nodes[:3]
-            found, edge = draw_mos(drawing, kind, device.finger, device.l, nets, x, units_y + max(heights) - device.finger)
+            found, edge = draw_mos(drawing, kind, device.finger, device.l, nets, x, units_y + max(heights) - device.finger,
+                                   what != "dummy" and device.name in left_straps)
             pins += found
             x = edge + 0.7
         tap_length = x - tap_x0
@@ -578,7 +586,7 @@ def draw_cell(name, plan):
     drawn = []
     for i, (kind, units, opens) in enumerate(rows):
         drawing.target = drawing.layout.create_cell(f"{name}_row{i}")
-        pins, height, edge = draw_row(drawing, kind, units, core_x0, 0.0, rails)
+        pins, height, edge = draw_row(drawing, kind, units, core_x0, 0.0, rails, LEFT_STRAPS.get(name, ()))
         check_straps(pins, f"{name} row {i}")
         drawn.append((kind, drawing.target, pins, height, opens))
     drawing.target = drawing.top
@@ -734,6 +742,10 @@ QUIET = {"cp": ["pu0", "nd0"]}
 # the switch gates of each side, apart from each other and from the legs: a few femtofarads between
 # them move the pump's charge at short leads by more than its gain allows
 SWITCHING = {"cp": [["po0", "pd0", "pog", "pdg", "xbog_mid", "xbdg_mid"], ["no0", "nd0g", "nog", "ndgg", "xbng_mid", "xbmg_mid"]]}
+
+# out switches whose gate strap lies beside the source, since beside the drain it coupled the gate
+# to out and the short up pulses carried too much charge
+LEFT_STRAPS = {"cp": {"xmpo_0", "xmno_0"}}
 
 # device groups, bottom row first; a selector is a list of names or a set of attributes
 
