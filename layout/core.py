@@ -743,8 +743,9 @@ QUIET = {"cp": ["pu0", "nd0"]}
 # them move the pump's charge at short leads by more than its gain allows
 SWITCHING = {"cp": [["po0", "pd0", "pog", "pdg", "xbog_mid", "xbdg_mid"], ["no0", "nd0g", "nog", "ndgg", "xbng_mid", "xbmg_mid"]]}
 
-# out switches whose gate strap lies beside the source, since beside the drain it coupled the gate
-# to out and the short up pulses carried too much charge
+# leg 0's out switches have their gate strap beside the source, since beside the drain it coupled the
+# gate to out. legs 1-9 keep theirs beside the drain: beside the source their shared gate coupled
+# about 20 fF to pug, and the wide setting's gain mismatch doubled
 LEFT_STRAPS = {"cp": {"xmpo_0", "xmno_0"}}
 
 # device groups, bottom row first; a selector is a list of names or a set of attributes
