@@ -18,8 +18,10 @@ DRAWN = cp_bias pfd cp lpf
 EXTRACT_lpf = cp_bias
 GDS = $(DRAWN:%=build/gds/%.gds)
 EXTRACTED = $(DRAWN:%=build/gds/%.pex.spice)
+FLOW_GDS = build/mash_flow/flow/results/ihp-sg13g2/mash111/base/6_final.gds
+FLOW_SOURCES = rtl/mash111.sv benches/mash_flow.py $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
 
-.PHONY: setup all tables mash layout extracted picture loop test pytest signoff mash-tb clean $(BENCHES)
+.PHONY: setup all tables mash layout extracted picture flow flow-picture loop test pytest signoff mash-tb clean $(BENCHES)
 
 all: setup tables mash layout extracted
 
@@ -63,6 +65,18 @@ picture: doc/layout_core.png
 
 doc/layout_core.png: layout/core.py $(GDS)
 	$(call KLAYOUT_RUN,PICTURE=$@)
+
+# the kit's openroad flow on the modulator, in build/mash_flow
+flow:
+	$(PYTHON) benches/mash_flow.py
+
+$(FLOW_GDS): $(FLOW_SOURCES)
+	$(PYTHON) benches/mash_flow.py
+
+flow-picture: doc/mash_flow.png
+
+doc/mash_flow.png: flow/picture.py $(FLOW_GDS)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd gds=$(FLOW_GDS) -rd png=$@ -r flow/picture.py
 
 loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
