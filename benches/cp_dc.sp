@@ -61,5 +61,6 @@ echo "idn_wide_ua = $&idnw_mid"
 echo "iup_narrow_ua = $&iupn_mid"
 echo "idn_narrow_ua = $&idnn_mid"
 print mmw mmn iupw idnw
+wrdata cp_dc.data iupw idnw iupn idnn
 .endc
 .end
