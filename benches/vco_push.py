@@ -191,6 +191,14 @@ def main():
     fmod = RIPPLES["2mhz"][0]
     dfdvreg_2mhz = measure.fm_amplitude(mid, f, fmod) / VREG_STEP / 1e6
 
+    # pushing by ripple frequency, the dc steps at 0 hz
+    rows = ["step,ripple_hz,push_mhz_per_v"]
+    for key, value in results.items():
+        step = key.removeprefix("push_").removesuffix("_mhz_per_v")
+        ripple = RIPPLES[step][0] if step in RIPPLES else 0.0
+        rows.append(f"{step},{ripple:g},{value:.4f}")
+    (folder / "push.csv").write_text("\n".join(rows) + "\n")
+
     print(f"supply_levels_v = {' '.join(f'{level:.3f}' for level in levels)}")
     print(f"ripple_centre_v = {centre:.3f}")
     for name, value in results.items():
