@@ -21,7 +21,7 @@ EXTRACTED = $(DRAWN:%=build/gds/%.pex.spice)
 FLOW_GDS = build/mash_flow/flow/results/ihp-sg13g2/mash111/base/6_final.gds
 FLOW_SOURCES = rtl/mash111.sv benches/mash_flow.py $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
 
-.PHONY: setup all tables mash layout extracted picture flow flow-picture loop test pytest signoff mash-tb clean $(BENCHES)
+.PHONY: setup all tables mash layout extracted picture flow flow-picture datasheet-plots loop test pytest signoff mash-tb clean $(BENCHES)
 
 all: setup tables mash layout extracted
 
@@ -77,6 +77,11 @@ flow-picture: doc/mash_flow.png
 
 doc/mash_flow.png: flow/picture.py $(FLOW_GDS)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd gds=$(FLOW_GDS) -rd png=$@ -r flow/picture.py
+
+# from the run folders of a signoff run, by default the last whole run
+RUNS ?= build/signoff/curlo
+datasheet-plots: setup
+	$(PYTHON) model/plots.py --runs $(RUNS) --corner $(CORNER)
 
 loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
