@@ -6,12 +6,13 @@ import shutil
 import subprocess
 import sys
 import time
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("slow", "fast")
 DELAYS = {"max": "setup", "min": "hold"}
-# the flow takes about 3.5 minutes on two threads; signoff allows 10
+# the flow takes about 4 minutes on two threads; signoff allows 10
 TIMEOUT = 540
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
@@ -79,6 +80,35 @@ def route_counts(log, drc):
     return violations, int(nets[-1]) + int(pins[-1])
 
 
+def klayout_counts(text, count):
+    """Violations of the kit's klayout deck: rules of shape, and rules of density over a chip area."""
+    try:
+        database = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise ReportError(f"the klayout report is not read: {error}") from None
+    rules = {category.findtext("name"): category.findtext("description") or ""
+             for category in database.iter("category")}
+    items = database.find("items")
+    if not rules or items is None:
+        raise ReportError("the klayout report has no rules or no item list")
+    shape, density = 0, 0
+    for item in items.findall("item"):
+        name = (item.findtext("category") or "").strip("'")
+        if name not in rules:
+            raise ReportError(f"the klayout report lists a violation of an unknown rule {name!r}")
+        if re.search(r"density|coverage", rules[name], re.I):
+            density += 1
+        else:
+            shape += 1
+    try:
+        listed = int(count.strip())
+    except ValueError:
+        raise ReportError(f"unread klayout count {count.strip()!r}") from None
+    if listed != shape + density:
+        raise ReportError(f"the klayout count is {listed}, its report lists {shape + density}")
+    return shape, density
+
+
 def design_area(text):
     return float(single(rf"^Design area {NUMBER} um\^2", text, "the design area"))
 
@@ -125,6 +155,7 @@ def main():
         check_setup(slacks, setup)
         drc, antenna = route_counts(read(logs / "5_2_route.log"), read(reports / "5_route_drc.rpt"))
         area = design_area(read(logs / "6_report.log"))
+        shape, density = klayout_counts(read(reports / "6_drc.lyrdb"), read(reports / "6_drc_count.rpt"))
     except ReportError as error:
         sys.exit(f"mash_flow: {error}")
 
@@ -133,13 +164,15 @@ def main():
             print(f"{name}_slack_{corner}_ns = {slacks[corner, delay]:.4f}")
     print(f"drc_violations = {drc}")
     print(f"antenna_violations = {antenna}")
+    print(f"klayout_rule_violations = {shape}")
+    print(f"klayout_density_violations = {density}")
     for name, count in electrical.items():
         print(f"max_{name}_violations = {count}")
     print(f"cell_area_um2 = {area:.0f}")
     print(f"flow_minutes = {seconds / 60:.1f}")
     print(f"setup_slack_ns = {worst(slacks, 'max'):.4f}")
     print(f"hold_slack_ns = {worst(slacks, 'min'):.4f}")
-    print(f"route_violations = {drc + antenna + sum(electrical.values())}")
+    print(f"route_violations = {drc + antenna + shape + sum(electrical.values())}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# the kit's openroad flow on the modulator, from rtl to the final layout, in
-# the folder given; nothing is written into the flow's own tree
+# the kit's openroad flow on the modulator, from rtl to the final layout and
+# its klayout check, in the folder given; nothing is written into the flow's
+# own tree
 set -euo pipefail
 
 work=$(realpath -m "${1:?usage: flow/run.sh WORK_FOLDER}")
@@ -11,5 +12,5 @@ cd "$work"
 make -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$flow/config.mk" \
     WORK_HOME="$work" \
-    NUM_CORES=2 \
-    finish
+    NUM_CORES="${NUM_CORES:-2}" \
+    finish drc

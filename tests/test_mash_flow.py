@@ -92,3 +92,25 @@ def test_design_area():
 def test_a_missing_report_fails(tmp_path):
     with pytest.raises(mash_flow.ReportError):
         mash_flow.read(tmp_path / "6_corners.rpt")
+
+
+def test_klayout_rules_of_shape_apart_from_density():
+    assert mash_flow.klayout_counts(case("flow_drc.lyrdb"), "3\n") == (1, 2)
+
+
+def test_a_klayout_count_that_disagrees_fails():
+    with pytest.raises(mash_flow.ReportError):
+        mash_flow.klayout_counts(case("flow_drc.lyrdb"), "2\n")
+    with pytest.raises(mash_flow.ReportError):
+        mash_flow.klayout_counts(case("flow_drc.lyrdb"), "\n")
+
+
+def test_a_garbled_klayout_report_fails():
+    with pytest.raises(mash_flow.ReportError):
+        mash_flow.klayout_counts(case("flow_drc_garbled.lyrdb"), "3\n")
+
+
+def test_a_violation_of_an_unknown_rule_fails():
+    text = case("flow_drc.lyrdb").replace("<category>'M1.b'</category>", "<category>'M9.z'</category>")
+    with pytest.raises(mash_flow.ReportError):
+        mash_flow.klayout_counts(text, "3\n")
