@@ -6,6 +6,7 @@ PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/mash111.sv
 export SDC_FILE = $(FLOW_DIR)/mash111.sdc
+export MASH_SDC = $(FLOW_DIR)/mash111.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # timing at both ends of the library, repaired at both
@@ -29,4 +30,8 @@ export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 # decap cells break the rules when placed after routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# metal fill to the kit's density rules after routing
+export USE_FILL = 1
+
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/clock.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl

@@ -1,13 +1,14 @@
 set clk_period 79.404
 
-# fdiv at ratio 32 from 403 MHz, high for one fin period
-create_clock -name fdiv -period $clk_period -waveform {0 2.481} [get_ports clk]
+# fdiv at ratio 32 from 403 MHz, high for 2.2 ns as div_cosim measures it
+create_clock -name fdiv -period $clk_period -waveform {0 2.2} [get_ports clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # p leaves the falling-edge registers and must be settled before the
-# divider's earliest sample of it, 75.7 ns after fdiv falls (div_cosim's
-# p_window_ns at 403 MHz), so the capture is the next fall less that window
+# divider's earliest sample of it, 75.7 ns after fdiv falls at 403 MHz
+# (div_cosim's p_window_ns at typ, 75.75 ns, net of the kit inverters that
+# drive the p pins), so the capture is the next fall less that window
 set p_window 75.7
 set_output_delay -clock fdiv -clock_fall -max [expr {$clk_period - $p_window}] [get_ports p*]
 set_output_delay -clock fdiv -clock_fall -min 0 [get_ports p*]
