@@ -2,8 +2,9 @@ import os
 
 import pya
 
-# the power grid's two top metals would cover the routing below them
-HIDDEN = {"TopMetal1", "TopMetal2", "TopVia1", "TopVia2"}
+# the power grid's two top metals and the density fill would cover the
+# routing below them
+HIDDEN = ("TopMetal1", "TopMetal2", "TopVia1", "TopVia2")
 
 view = pya.LayoutView()
 view.load_layout(gds, "sg13g2", True)
@@ -13,7 +14,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 for layer in view.each_layer():
-    if any(layer.name.startswith(name) for name in HIDDEN):
+    if layer.name.startswith(HIDDEN) or layer.name.endswith(".filler"):
         layer.visible = False
 view.zoom_fit()
-view.save_image(png, 900, 900)
+view.save_image(png, 800, 800)
