@@ -13,7 +13,6 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET = 403e6
-REFERENCE = 10e6
 SLIDING_CYCLES = 16
 LOCK_BAND = 0.002
 PUSH_LIMIT = 20.0
@@ -254,6 +253,7 @@ def main():
         for bench, (data, _, _) in PLOTS.items():
             need(folders[bench] / data)
         for bench, (_, name, plot) in PLOTS.items():
+            print(f"{bench} from {folders[bench]}")
             plot(folders[bench], Path(options.out) / name, options.corner)
     except PlotError as error:
         sys.exit(f"plots: {error}")
