@@ -6,6 +6,7 @@ PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/mash111.sv
 export SDC_FILE = $(FLOW_DIR)/mash111.sdc
+# the later stages unset SDC_FILE, so clock.tcl finds the constraints here
 export MASH_SDC = $(FLOW_DIR)/mash111.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -30,7 +31,7 @@ export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 # decap cells break the rules when placed after routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# metal fill to the kit's density rules after routing
+# metal density fill after routing
 export USE_FILL = 1
 
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/clock.tcl
