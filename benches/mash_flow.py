@@ -14,6 +14,7 @@ CORNERS = ("slow", "fast")
 DELAYS = {"max": "setup", "min": "hold"}
 # the flow takes about 4 minutes on two threads; signoff allows 10
 TIMEOUT = 540
+UNCONSTRAINED = 1e6
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
 
@@ -41,6 +42,9 @@ def corner_slacks(text):
             value = float(parts[2])
         except ValueError:
             raise ReportError(f"unread slack in the corners report: {line!r}") from None
+        # openroad gives a slack of 1e30 where no path is constrained
+        if abs(value) >= UNCONSTRAINED:
+            raise ReportError(f"no constrained path at {parts[0]} {parts[1]}: {line!r}")
         key = (parts[0], parts[1])
         if key in slacks:
             raise ReportError(f"the corners report gives {parts[0]} {parts[1]} twice")

@@ -114,3 +114,9 @@ def test_a_violation_of_an_unknown_rule_fails():
     text = case("flow_drc.lyrdb").replace("<category>'M1.b'</category>", "<category>'M9.z'</category>")
     with pytest.raises(mash_flow.ReportError):
         mash_flow.klayout_counts(text, "3\n")
+
+
+def test_a_corner_without_a_constrained_path_fails():
+    text = "slow max 3.0\nslow min 0.25\nfast max 1000000000000000019884624838656.0000\nfast min 0.1\n"
+    with pytest.raises(mash_flow.ReportError):
+        mash_flow.corner_slacks(text)
