@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "model")]
 
-import band  # noqa: E402
+import band as band_search  # noqa: E402
 import vco_harness  # noqa: E402
 import measure  # noqa: E402
 
@@ -110,7 +110,7 @@ def main():
     levels = supply_levels(vdd)
     centre = ripple_centre(vdd)
 
-    band, found = band.search(header, netlist, folder / "band")
+    band, found = band_search.search(header, netlist, folder / "band")
     print(f"band = {band}")
     print(f"f_band_mhz = {found[band] / 1e6:.3f}")
 
@@ -190,6 +190,14 @@ def main():
     mid, f = measure.cycle_frequency(t, ring, vco_harness.ring_level(t, ring), START, t[-1])
     fmod = RIPPLES["2mhz"][0]
     dfdvreg_2mhz = measure.fm_amplitude(mid, f, fmod) / VREG_STEP / 1e6
+
+    # pushing by ripple frequency, the dc steps at 0 hz
+    rows = ["step,ripple_hz,push_mhz_per_v"]
+    for key, value in results.items():
+        step = key.removeprefix("push_").removesuffix("_mhz_per_v")
+        ripple = RIPPLES[step][0] if step in RIPPLES else 0.0
+        rows.append(f"{step},{ripple:g},{value:.4f}")
+    (folder / "push.csv").write_text("\n".join(rows) + "\n")
 
     print(f"supply_levels_v = {' '.join(f'{level:.3f}' for level in levels)}")
     print(f"ripple_centre_v = {centre:.3f}")
