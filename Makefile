@@ -21,7 +21,7 @@ EXTRACTED = $(DRAWN:%=build/gds/%.pex.spice)
 FLOW_GDS = build/mash_flow/flow/results/ihp-sg13g2/mash111/base/6_final.gds
 FLOW_SOURCES = rtl/mash111.sv benches/mash_flow.py $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
 
-.PHONY: setup all tables mash layout extracted picture flow flow-picture datasheet-plots loop test pytest signoff mash-tb clean $(BENCHES)
+.PHONY: setup all tables mash layout extracted picture flow flow-picture datasheet datasheet-plots loop test pytest signoff mash-tb clean $(BENCHES)
 
 all: setup tables mash layout extracted
 
@@ -82,6 +82,13 @@ doc/mash_flow.png: flow/picture.py $(FLOW_GDS)
 RUNS ?= build/signoff/curlo
 datasheet-plots: setup
 	$(PYTHON) model/plots.py --runs $(RUNS) --corner $(CORNER)
+
+# the characteristics table of doc/datasheet.md from a whole run's folders, then
+# the plots; RUN names that run in the line under the table
+DATASHEET_RUNS ?= build/signoff/curlo build/signoff/cp build/signoff/cp_bias build/signoff/pfd
+datasheet: setup
+	$(PYTHON) model/datasheet.py --run "$(RUN)" $(DATASHEET_RUNS)
+	$(MAKE) datasheet-plots
 
 loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
