@@ -43,7 +43,6 @@ echo "headroom_reg_v = $&headroom_reg_v"
 echo "headroom_cp_v = $&headroom_cp_v"
 echo "ibias_reg_ua = $&ibias_reg_ua"
 echo "ibias_cp_ua = $&ibias_cp_ua"
-echo "vreg_v = $&vreg_v"
 echo "drift_reg_mv = $&drift_reg_mv"
 echo "drift_cp_mv = $&drift_cp_mv"
 .endc
