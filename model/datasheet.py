@@ -186,7 +186,7 @@ def characteristics(folders):
             if len(entry["netlist"]) != 1:
                 raise DatasheetError(f"{folder}: row {name} comes from netlists {sorted(entry['netlist'])}")
             parameter, condition = split_about(spec.get("about", name))
-            if entry["samples"]:
+            if entry["samples"] and "samples" not in spec.get("about", ""):
                 condition = f"{condition}, worst of {spec.get('samples', 'the')} samples".lstrip(", ")
             where = source(entry["netlist"].pop(), spec, config)
             if config_path.stem != "curlo":

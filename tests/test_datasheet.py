@@ -41,9 +41,10 @@ def test_known_table(tmp_path):
 
 def test_samples_are_named_in_the_condition(tmp_path):
     table = lines_by_parameter(tmp_path)
-    found = [key for key in table if key[1].endswith("worst of 30 samples")]
+    found = [key for key in table if "30 fixed-seed mismatch samples" in key[0]]
     assert len(found) == 1
     assert table[found[0]][1] == {"typ": "1.9"}
+    assert not any("worst of" in key[1] for key in table)
 
 
 def test_a_band_takes_the_value_nearer_either_limit():

@@ -1,0 +1,230 @@
+# CURLO datasheet
+
+CURLO is a fractional-N clock synthesizer macro on IHP SG13G2 for the radio of
+a wearable patient monitor. It locks a three-stage current-starved ring VCO near
+403 MHz to a 10 MHz reference in steps of fref/2^20 (9.537 Hz). A MASH 1-1-1
+modulator, clocked by the divided output, sets the modulus of a chain of five
+2/3 cells every reference cycle. The VCO runs from its own 0.9 V regulator so
+that the noisy digital core beside it reaches the frequency only weakly. The
+`narrow` pin chooses between a wide loop for fast channel hops and a narrow one
+for clean receive.
+
+```
+ref 10 MHz ─►┌─────┐ up,dn ┌──────┐ icp ┌──────┐ vctrl ┌─────────────┐ 0.9 V ┌───────┐ out 403 MHz
+             │ PFD ├──────►│  CP  ├────►│ LPF  ├──────►│ VCO 3-stage ├──────►│ LVLUP ├──┬──────►
+         ┌──►│     │       │10 legs│    │R×3.2 │       │ band[1:0]   │       └───────┘  │ 1.2 V
+         │   └─────┘       └──▲───┘     └──────┘       └──────▲──────┘                  │
+         │            ┌───────┴──┐                       ┌────┴──────┐                  │
+         │            │ CP_BIAS  │◄── ibias_cp           │    REG    │◄── ibias_reg     │
+         │            └──────────┘                       └───────────┘                  │
+         │ fdiv ┌───────────────────────────────┐                                       │
+         └──────┤ DIV: five 2/3 cells, 32..63   │◄──────────────────────────────────────┘
+                └──────────────▲────────────────┘
+                               │ p[4:0], changed on fdiv's falling edge
+                ┌──────────────┴────────────────┐
+  nint, frac ──►│ MASH 1-1-1, 3 × 20-bit accum. │◄── clk = fdiv, rst_n, seed
+                └───────────────────────────────┘
+```
+
+The analog macro is the SPICE cell `curlo`. The modulator `mash111`
+(rtl/mash111.sv) is a logic block of its own on the SoC's 1.2 V digital
+supply, routed by the kit's OpenROAD flow. Its p outputs reach the macro
+through buffers on that supply, so the macro's analog power excludes it.
+
+## Use
+
+The output frequency is
+
+    f_out = fref × (nint + frac / 2^20)
+
+with nint an integer from 35 to 59 and frac a 20-bit fraction. The modulator
+adds -3 to +4 to nint each cycle, so the divider's ratio 32 + P stays within 32
+to 63. Ratio 40.3 (nint 40, frac 314573) gives 403 MHz and is the ratio at
+which the loop is characterized.
+
+The SoC supplies two bias currents from a bandgap voltage over a kit rppd
+resistor, so that each current follows 260 Ω / rsh_rppd of the part. It then
+runs a band search. The VCO and the regulator run open loop with vctrl at
+0.5 V in each of the four band codes, and the code nearest 403 MHz is kept on
+band1 and band0 for that part. From power-up `rst` is held high until the
+regulator has settled (row startup). It precharges vctrl to 0.5 V from a tap of
+the regulator's output and holds the divider and the PFD in reset. The loop
+locks once `rst` is released with the reference applied. The modulator is reset
+with `rst_n` low, which loads `seed` into its first accumulator.
+
+A channel is changed by writing nint and frac. The wide setting serves channel
+hops and the narrow one receive. Raising `narrow` scales the pump current by 0.1
+and the filter's zero resistor by about 3.2, which keeps the phase margin while
+lowering the loop bandwidth. The pin may change while the loop runs, and the
+pump recovers within one reference cycle of a change from narrow to wide (row
+cp_setting_recovery of signoff/cp.toml).
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| `ref` | input | 1.2 V CMOS | 10 MHz reference |
+| `rst` | input | 1.2 V CMOS | high: vctrl precharged to 0.5 V, divider and PFD held in reset |
+| `narrow` | input | 1.2 V CMOS | high: narrow loop setting (pump current × 0.1, zero resistor × 3.2); low: wide |
+| `band1`, `band0` | input | 1.2 V CMOS | VCO band code from the band search |
+| `p4` to `p0` | input | 1.2 V CMOS | divider modulus P from the modulator; ratio 32 + P |
+| `ibias_reg` | input | current, 10 µA × 260 Ω / rsh_rppd into the pin | regulator reference, through an rppd string to vss |
+| `ibias_cp` | input | current, 5 µA × 260 Ω / rsh_rppd into the pin | pump bias, into the NMOS bias diode's rppd |
+| `fdiv` | output | 1.2 V CMOS | divided output, a short high pulse each division cycle; clocks the modulator |
+| `out` | output | 1.2 V CMOS | synthesized clock, near 403 MHz |
+| `vdd` | supply | 1.08 to 1.32 V | analog supply |
+| `vss` | supply | 0 V | ground |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply `vdd` | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | °C |
+| Reference `ref` | | 10 | | MHz |
+| Integer part nint | 35 | | 59 | |
+| Fraction frac | 0 | | 2^20 - 1 | |
+| Divider ratio 32 + P | 32 | | 63 | |
+| `ibias_reg` current | | 10 × 260 Ω / rsh_rppd | | µA |
+| `ibias_cp` current | | 5 × 260 Ω / rsh_rppd | | µA |
+
+The corners at which CURLO is characterized are these.
+
+| Corner | Process | `vdd` | Temperature | rppd and MIM |
+|---|---|---|---|---|
+| typ | tt | 1.2 V | 27 °C | typical |
+| slow | ss | 1.08 V | 85 °C | wcs |
+| slow_cold | ss | 1.08 V | -20 °C | wcs |
+| fast | ff | 1.32 V | -20 °C | bcs |
+
+## Bias-pin compliance
+
+Each bias pin's voltage is set inside the macro, and the SoC's current source
+must stay saturated across what is left of the supply. The table
+gives each pin's voltage with the bench's bandgap-over-rppd generator
+(benches/bias.inc, cascoded kit PMOS mirrors from vdd) delivering its nominal
+current, and the headroom left to that source, vdd less the pin. The figures are
+from `signoff sim signoff/curlo.toml bias_pins --corner typ,slow,slow_cold,fast`,
+the regulator as schematic and the pump bias with the pump as its load
+extracted, read after a 16 µs start from a supply ramp.
+
+| Corner | `vdd` | `ibias_reg` current | `ibias_reg` pin | Headroom | `ibias_cp` current | `ibias_cp` pin | Headroom |
+|---|---|---|---|---|---|---|---|
+| typ | 1.2 V | 9.93 µA | 0.690 V | 0.510 V | 4.94 µA | 0.442 V | 0.758 V |
+| slow | 1.08 V | 8.96 µA | 0.693 V | 0.387 V | 4.46 µA | 0.445 V | 0.635 V |
+| slow_cold | 1.08 V | 8.99 µA | 0.682 V | 0.398 V | 4.47 µA | 0.483 V | 0.597 V |
+| fast | 1.32 V | 11.08 µA | 0.689 V | 0.631 V | 5.51 µA | 0.434 V | 0.886 V |
+
+At 1.08 V the source has at least 0.387 V on `ibias_reg` and at least 0.597 V
+on `ibias_cp`. The regulator's pin is the tighter one, and leaves a cascoded
+PMOS source about 0.09 V beyond the 0.3 V that it commonly needs. The bench's
+mirrors run in weak inversion with a cascode eight times shorter than the
+mirror device, so that both stay saturated with 0.38 V across them. A source
+that needs more than 0.387 V across it does not fit at 1.08 V.
+
+## Electrical characteristics
+
+Each figure below is the worst value of its row at each corner, nearest to its
+limit, from the run named under the table. The source column says whether the
+figure comes from the model, the schematic or an extracted layout. Where the
+macro is simulated whole, the PFD, pump, pump bias and filter are their
+extracted layouts and the ring, regulator, level shifter and divider are
+schematic. The VCO's phase noise and jitter are estimates from `.noise`
+densities, since ngspice has no periodic noise analysis.
+
+<!-- characteristics: generated by model/datasheet.py from the run's spec/values.csv -->
+| Parameter | Condition | Unit | typ | slow | slow_cold | fast | Limit | Source |
+|---|---|---|---|---|---|---|---|---|
+| Up/down current mismatch | both settings, output 0.3 to 0.7 V | % | 0.032593 |  |  |  | at most 4 % | extracted |
+| Up/down current mismatch over 30 fixed-seed mismatch samples at the typical corner | both settings, output 0.3 to 0.7 V, worst of 30 samples | % | 1.859 |  |  |  | at most 4 % | extracted |
+| Narrow-to-wide pump current ratio | output 0.3 to 0.7 V |  | 0.10001 |  |  |  | 0.09 to 0.11 | extracted |
+| VCO frequency pushing by the supply through the regulator | DC to 2 MHz | MHz/V | 6.76 |  |  |  | at most 20 MHz/V | schematic |
+| Current-matching amplifier loop phase margin | both settings, output 0.3 to 0.7 V | deg | 70.671 |  |  |  | at least 45 deg | extracted |
+| Current-matching amplifier and vrep buffer loop phase margin | both settings, output 0.3 to 0.7 V | deg | 70.478 | 74.024 | 72.392 | 65.781 | at least 45 deg | extracted (`cp_bias.toml`) |
+
+Figures from x.
+<!-- end of characteristics -->
+
+## Modulator
+
+`mash111` holds three 20-bit accumulators, each integrating the residue of the
+one before. Their carries c1, c2 and c3 are combined into
+y = c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3, from -3 to +4, and the modulus is
+P = nint - 32 + y.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `clk` | input | 1 | `fdiv` from the macro |
+| `rst_n` | input | 1 | low: every register cleared, `seed` loaded into the first accumulator on the first cycle after release |
+| `nint` | input | 6 | integer part, 35 to 59 |
+| `frac` | input | 20 | fraction, in units of 2^-20 |
+| `seed` | input | 20 | start value of the first accumulator |
+| `p` | output | 5 | divider modulus P, to `p4` to `p0` |
+
+Every register changes on the falling edge of `fdiv`. The divider's first 2/3
+cell samples `p0` on the VCO edge that ends the `fdiv` pulse, and the last cell
+reloads `p4` some 25 VCO periods later, so `p` has nearly a whole reference
+period to settle after `fdiv` falls. The flow constrains it to settle within
+75.7 ns of that edge, net of the buffers that drive the pins
+(flow/mash111.sdc). The inputs nint, frac, seed and rst_n are expected from
+registers on the same falling edge, with half a period for their wiring.
+
+The modulator goes through the kit's OpenROAD flow (benches/mash_flow.py, flow/)
+at the slow and fast libraries with a 5 % derate. Its slack and violations are
+the rows flow_setup_slack, flow_hold_slack and flow_violations of the table
+above, when the run holds them.
+
+## Layout
+
+The PFD, the pump, the pump bias and the filter are drawn from the kit's PCells
+by layout/core.py. Source and cascode groups are common-centroid with a dummy
+at each end, the pump's arrays are folded into two mirrored rows, amplifier
+pairs are interleaved, and the switch lines run between grounded tracks. The
+regulator, the ring, the level shifter and the divider are not drawn yet.
+
+| Block | Size | Area |
+|---|---|---|
+| `pfd` | 24.0 × 115.4 µm | 2776 µm² |
+| `cp` | 126.8 × 134.5 µm | 17056 µm² |
+| `cp_bias` | 127.1 × 328.9 µm | 41809 µm² |
+| `lpf` | 88.7 × 1473.2 µm | 130690 µm² |
+
+The sizes are those that `make layout` prints, and the areas are the
+bounding boxes of the drawn cells in build/gds. `signoff run
+signoff/cp_bias.toml` gives the same areas for `cp`, `cp_bias` and `lpf`, all
+three with no DRC error and matching LVS.
+
+![drawn core](layout_core.png)
+
+The drawn core, with the filter's capacitor array taking most of its area.
+
+![routed modulator](mash_flow.png)
+
+The modulator as routed by the kit's OpenROAD flow, without the density fill and
+the top metals.
+
+## Plots
+
+The first four plots are made by `make datasheet-plots` from the run folders of
+the same run as the table.
+
+![charge pump current](cp_current.png)
+
+The extracted pump's up and down currents in both settings against the output
+voltage from 0.3 to 0.7 V, and their difference in per cent of their mean.
+
+![supply pushing](push.png)
+
+The VCO's frequency pushing by the supply through the regulator, schematic,
+at each ripple frequency up to 2 MHz and for each DC step, against the limit.
+
+![lock](lock.png)
+
+The VCO's frequency during lock from vctrl at 0.5 V, wide setting, ratio 40.3,
+on transistors, over each reference cycle and over a 16-cycle mean, with the
+model's lock where the run holds it.
+
+![phase noise](phase_noise.png)
+
+The synthesized clock's phase noise by source from the model, an estimate from
+`.noise` densities.
