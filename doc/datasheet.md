@@ -136,13 +136,24 @@ densities, since ngspice has no periodic noise analysis.
 | Parameter | Condition | Unit | typ | slow | slow_cold | fast | Limit | Source |
 |---|---|---|---|---|---|---|---|---|
 | Up/down current mismatch | both settings, output 0.3 to 0.7 V | % | 0.032593 |  |  |  | at most 4 % | extracted |
-| Up/down current mismatch over 30 fixed-seed mismatch samples at the typical corner | both settings, output 0.3 to 0.7 V, worst of 30 samples | % | 1.859 |  |  |  | at most 4 % | extracted |
+| Up/down current mismatch over 30 fixed-seed mismatch samples at the typical corner | both settings, output 0.3 to 0.7 V | % | 1.859 |  |  |  | at most 4 % | extracted |
 | Narrow-to-wide pump current ratio | output 0.3 to 0.7 V |  | 0.10001 |  |  |  | 0.09 to 0.11 | extracted |
 | VCO frequency pushing by the supply through the regulator | DC to 2 MHz | MHz/V | 6.76 |  |  |  | at most 20 MHz/V | schematic |
 | Current-matching amplifier loop phase margin | both settings, output 0.3 to 0.7 V | deg | 70.671 |  |  |  | at least 45 deg | extracted |
+| Regulator loop phase margin with the VCO as its load | every band | deg | 55.6 |  |  |  | at least 45 deg | schematic |
+| Ratios that differ from the model's for dyadic fractions |  |  | 0 |  |  |  | at most 0 | RTL against model |
+| Lowest ratio less N | fraction zero, random seed in the first accumulator |  | -3 |  |  |  | at least -3 | RTL |
+| Highest ratio less N | fraction zero, random seed in the first accumulator |  | 3 |  |  |  | at most 4 | RTL |
+| Largest distance of any 1024 consecutive ratios' sum from 1024 N | fraction zero, random seed |  | 3 |  |  |  | at most 3 | RTL |
+| Outputs unknown after reset |  |  | 0 |  |  |  | at most 0 | Icarus |
+| Rise of the model's ratio spectrum at fraction 0.3 | fref/1000 to fref/20, per decade | dB | 59.83 |  |  |  | at least 57 dB | model |
+| Rise of the model's ratio spectrum at fraction 0.3 | fref/1000 to fref/20, per decade | dB | 59.83 |  |  |  | at most 63 dB | model |
+| Worst setup slack of the routed modulator at the slow and fast libraries | 5% derate | ns | 30.527 |  |  |  | at least 0 ns | flow |
+| Worst hold slack of the routed modulator at the slow and fast libraries | 5% derate | ns | 0.1252 |  |  |  | at least 0 ns | flow |
+| Routing and design-rule violations left by the flow |  |  | 0 |  |  |  | at most 0 | flow |
 | Current-matching amplifier and vrep buffer loop phase margin | both settings, output 0.3 to 0.7 V | deg | 70.478 | 74.024 | 72.392 | 65.781 | at least 45 deg | extracted (`cp_bias.toml`) |
 
-Figures from x.
+Figures from short runs outside CI on the cells of commit bc6b761: `signoff sim signoff/curlo.toml BENCH --corner typ` for cp_dc, vco_push, cp_loop, reg_loop, mash and mash_flow (curlo.toml rows at typ only), and a whole `signoff run signoff/cp_bias.toml` (all four corners); pfd.toml, cp.toml, loop, startup, model_noise and the other corners of curlo.toml were not run for this table.
 <!-- end of characteristics -->
 
 ## Modulator
@@ -170,9 +181,13 @@ period to settle after `fdiv` falls. The flow constrains it to settle within
 registers on the same falling edge, with half a period for their wiring.
 
 The modulator goes through the kit's OpenROAD flow (benches/mash_flow.py, flow/)
-at the slow and fast libraries with a 5 % derate. Its slack and violations are
-the rows flow_setup_slack, flow_hold_slack and flow_violations of the table
-above, when the run holds them.
+and is timed at the slow and fast libraries with a 5 % derate. Its worst slack
+and its routing violations are rows of the table above. In
+`signoff sim signoff/curlo.toml mash_flow`, the setup slack is 30.53 ns at the
+slow library and 35.39 ns at the fast one, and the hold slack 0.317 ns at slow
+and 0.125 ns at fast. The routed block's cells take 13183 µm². The kit's
+KLayout deck finds no shape-rule error on the final GDS, but its density rules
+report 11 violations, which the flow_violations row does not count.
 
 ## Layout
 
@@ -200,8 +215,8 @@ The drawn core, with the filter's capacitor array taking most of its area.
 
 ![routed modulator](mash_flow.png)
 
-The modulator as routed by the kit's OpenROAD flow, without the density fill and
-the top metals.
+The modulator as routed by the kit's OpenROAD flow, drawn without the density
+fill and the top metals.
 
 ## Plots
 
