@@ -211,7 +211,9 @@ three with no DRC error and matching LVS.
 
 ![drawn core](layout_core.png)
 
-The drawn core, with the filter's capacitor array taking most of its area.
+The pump bias, the PFD and the pump as drawn, left to right. The six squares
+at the top of the bias are its MIM capacitors on the replica node and on vrep.
+The filter, 1473 µm tall, is left out of the picture.
 
 ![routed modulator](mash_flow.png)
 
