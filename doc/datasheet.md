@@ -174,10 +174,10 @@ P = nint - 32 + y.
 
 Every register changes on the falling edge of `fdiv`. The divider's first 2/3
 cell samples `p0` on the VCO edge that ends the `fdiv` pulse, and the last cell
-reloads `p4` some 25 VCO periods later, so `p` has nearly a whole reference
-period to settle after `fdiv` falls. The flow constrains it to settle within
-75.7 ns of that edge, net of the buffers that drive the pins
-(flow/mash111.sdc). The inputs nint, frac, seed and rst_n are expected from
+reloads `p4` late in the cycle, so `p` has most of a reference period to settle
+after `fdiv` falls. The flow constrains it to settle within 75.7 ns of that
+edge, net of the buffers that drive the pins (flow/mash111.sdc, a window taken
+from div_cosim at typ). The inputs nint, frac, seed and rst_n are expected from
 registers on the same falling edge, with half a period for their wiring.
 
 The modulator goes through the kit's OpenROAD flow (benches/mash_flow.py, flow/)
