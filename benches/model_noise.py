@@ -50,7 +50,7 @@ SPUR_SEED = 524288
 SPUR_SETTLE = 1 << 14
 SPUR_RECORD = 1 << 16
 
-SOURCES = ("mash", "pump", "filter", "regulator", "vco")
+SOURCES = ("mash", "pump", "filter", "regulator", "bias_pin", "vco")
 
 
 class NoiseFileError(ValueError):
@@ -152,20 +152,30 @@ wrdata {data} v(ring)
 """
 
 
-def regulator_deck(header, netlist, band, vctrl, data):
-    """.noise at vreg with the VCO at its DC point as the load, its rail current-fed as when running."""
+def regulator_deck(header, netlist, band, vctrl, data, pin_current=None):
+    """.noise at vreg with the VCO at its DC point as the load, its rail current-fed as when running.
+
+    With pin_current the bench's bias mirror gives way to a noiseless source of that current into ibias_reg,
+    which leaves the regulator's own noise; otherwise the mirror's current is read."""
     text = ammeter(vco_harness.harness(band, vctrl))
     text = text.replace("vdd vdd 0 {vdd}\n", "vdd vdd 0 {vdd} ac 1\n").replace(".ic v(ring)=0\n", "")
-    if "ac 1" not in text:
-        raise vco_harness.SimulationError("the harness changed: cannot give vdd its ac input")
+    if pin_current is None:
+        bias = "xbias ibias_pin ibias_cp vdd bench_bias\nvpin ibias_pin ibias_reg 0\n"
+    else:
+        bias = f"xbias ibias_pin ibias_cp vdd bench_bias\nvpin ibias_pin 0 0.68\nipin vdd ibias_reg dc {pin_current:.6e}\n"
+    replaced = text.replace("xbias ibias_reg ibias_cp vdd bench_bias\n", bias)
+    if "ac 1" not in replaced or replaced == text:
+        raise vco_harness.SimulationError("the harness changed: cannot give vdd its ac input or move the bias pin")
     return f"""* model_noise: regulator noise, band {band}, vctrl {vctrl:.4f} V
 {header}
 {vco_harness.bench_source(netlist)}
-{text}
+{replaced}
 .control
 op
 let load = i(vam)
+let pin = i(vpin)
 echo "load_a $&load"
+echo "pin_a $&pin"
 noise v(vreg) vdd {NOISE_SWEEP}
 setplot previous
 wrdata {data} onoise_spectrum
@@ -359,9 +369,13 @@ def main():
     running = (i_low + i_high) / 2
     centre = (vreg_low + vreg_high) / 2
 
-    path = work / "vreg.sp"
-    path.write_text(vreg_deck(header, netlist, band, vlock, centre, "vreg.data"))
-    vco_harness.run(path)
+    pin = re.search(r"^pin_a\s+(\S+)", logs["regulator"], re.M)
+    if not pin:
+        raise vco_harness.SimulationError("the regulator deck gives no bias pin current")
+    paths = [work / "vreg.sp", work / "regulator_quiet.sp"]
+    paths[0].write_text(vreg_deck(header, netlist, band, vlock, centre, "vreg.data"))
+    paths[1].write_text(regulator_deck(header, netlist, band, vlock, "regulator_quiet.data", abs(float(pin.group(1)))))
+    vco_harness.run_all(paths)
     t, (ring,) = vco_harness.read_data(work / "vreg.data", 1)
     level = vco_harness.ring_level(t, ring)
     below = measure.ring_frequency(t, ring, level, HOLD - MEAN, HOLD)
@@ -391,6 +405,11 @@ def main():
         fits[setting] = fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 3])
     f_filter, filter_noise = read_spectrum(work / "filter_noise.data")
     f_reg, reg_noise = read_spectrum(work / "regulator.data")
+    f_quiet, quiet_noise = read_spectrum(work / "regulator_quiet.data")
+    reg_all = on_grid(f_reg, reg_noise, OFFSETS)
+    reg_own = on_grid(f_quiet, quiet_noise, OFFSETS)
+    # the bias pin's share is what the bench's mirror adds
+    pin_noise = np.sqrt(np.maximum(reg_all ** 2 - reg_own ** 2, 0))
     load = re.search(r"^load_a\s+(\S+)", logs["regulator"], re.M)
     if not load:
         raise vco_harness.SimulationError("the regulator deck gives no load current")
@@ -413,8 +432,8 @@ def main():
         "mash": loop.mash_divider_l(OFFSETS, FREF, RATIO) * np.abs(narrow.from_divider(OFFSETS)) ** 2,
         "pump": loop.current_to_l(pump_density, narrow.from_pump(OFFSETS)),
         "filter": loop.current_to_l(on_grid(f_filter, filter_noise, OFFSETS), narrow.from_vctrl(OFFSETS)),
-        "regulator": loop.fm_to_l(on_grid(f_reg, reg_noise, OFFSETS), dfdvreg, OFFSETS)
-        * np.abs(narrow.from_vco(OFFSETS)) ** 2,
+        "regulator": loop.fm_to_l(reg_own, dfdvreg, OFFSETS) * np.abs(narrow.from_vco(OFFSETS)) ** 2,
+        "bias_pin": loop.fm_to_l(pin_noise, dfdvreg, OFFSETS) * np.abs(narrow.from_vco(OFFSETS)) ** 2,
         "vco": vco_l * np.abs(narrow.from_vco(OFFSETS)) ** 2,
     }
     total = sum(shares.values())
