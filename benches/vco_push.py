@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "model")]
 
-import band  # noqa: E402
+import band as band_search  # noqa: E402
 import vco_harness  # noqa: E402
 import measure  # noqa: E402
 
@@ -110,7 +110,7 @@ def main():
     levels = supply_levels(vdd)
     centre = ripple_centre(vdd)
 
-    band, found = band.search(header, netlist, folder / "band")
+    band, found = band_search.search(header, netlist, folder / "band")
     print(f"band = {band}")
     print(f"f_band_mhz = {found[band] / 1e6:.3f}")
 

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "model")]
 
-import band  # noqa: E402
+import band as band_search  # noqa: E402
 import vco_harness  # noqa: E402
 import measure  # noqa: E402
 from reg_loop import read_ac, tian_sweeps  # noqa: E402
@@ -67,7 +67,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     probed = probe_netlist(netlist)
 
-    band, found = band.search(header, netlist, folder / "band")
+    band, found = band_search.search(header, netlist, folder / "band")
     print(f"band = {band}")
 
     work = folder / "vco_ref_loop"
