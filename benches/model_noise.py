@@ -15,9 +15,10 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
 import band as band_search  # noqa: E402
 import cp_pulse  # noqa: E402
-import loop  # noqa: E402
+import linear_loop  # noqa: E402
 import measure  # noqa: E402
 import modulator  # noqa: E402
+import phase_noise  # noqa: E402
 import spur  # noqa: E402
 import vco_harness  # noqa: E402
 import vco_noise  # noqa: E402
@@ -96,13 +97,13 @@ def fit_filter(f, z):
     c2 = y[-1].imag / w[-1]
     c1 = total - c2
     if not (c1 > 0 and c2 > 0):
-        raise loop.LoopError(f"the impedance gives C1 {c1:g} F and C2 {c2:g} F")
+        raise linear_loop.LoopError(f"the impedance gives C1 {c1:g} F and C2 {c2:g} F")
     branch = y - 1j * w * c2
     # sC1 / branch = 1 + sRC1
     estimates = ((1j * w * c1 / branch - 1) / (1j * w * c1)).real
     middle = (f > 1e4) & (f < 1e7)
     r = float(np.median(estimates[middle]))
-    model = loop.Loop(1, r, c1, c2, 1, 1, 1).impedance(f)
+    model = linear_loop.Loop(1, r, c1, c2, 1, 1, 1).impedance(f)
     miss = float(np.max(np.abs(model[middle] / z[middle] - 1)))
     return r, c1, c2, miss
 
@@ -420,29 +421,31 @@ def main():
     for setting in ("wide", "narrow"):
         r, c1, c2, miss = fits[setting]
         if miss > 0.1:
-            raise loop.LoopError(f"the {setting} filter's fit misses its impedance by {miss * 100:.0f} %")
-        loops[setting] = loop.Loop(icp[setting], r, c1, c2, kvco, RATIO, FREF)
+            raise linear_loop.LoopError(f"the {setting} filter's fit misses its impedance by {miss * 100:.0f} %")
+        loops[setting] = linear_loop.Loop(icp[setting], r, c1, c2, kvco, RATIO, FREF)
     margins = {setting: model.margin() for setting, model in loops.items()}
     narrow = loops["narrow"]
 
     # output phase of each source, narrow
     vco_offsets = np.asarray(vco["offsets_hz"], dtype=float)
-    vco_l = on_grid(vco_offsets, loop.from_dbc(vco["l_dbc"]), OFFSETS)
+    vco_l = on_grid(vco_offsets, linear_loop.from_dbc(vco["l_dbc"]), OFFSETS)
     shares = {
-        "mash": loop.mash_divider_l(OFFSETS, FREF, RATIO) * np.abs(narrow.from_divider(OFFSETS)) ** 2,
-        "pump": loop.current_to_l(pump_density, narrow.from_pump(OFFSETS)),
-        "filter": loop.current_to_l(on_grid(f_filter, filter_noise, OFFSETS), narrow.from_vctrl(OFFSETS)),
-        "regulator": loop.fm_to_l(reg_own, dfdvreg, OFFSETS) * np.abs(narrow.from_vco(OFFSETS)) ** 2,
-        "bias_pin": loop.fm_to_l(pin_noise, dfdvreg, OFFSETS) * np.abs(narrow.from_vco(OFFSETS)) ** 2,
+        "mash": linear_loop.mash_divider_l(OFFSETS, FREF, RATIO) * np.abs(narrow.from_divider(OFFSETS)) ** 2,
+        "pump": linear_loop.current_to_l(pump_density, narrow.from_pump(OFFSETS)),
+        "filter": linear_loop.current_to_l(on_grid(f_filter, filter_noise, OFFSETS), narrow.from_vctrl(OFFSETS)),
+        "regulator": linear_loop.from_dbc(phase_noise.fm_phase_noise(OFFSETS, reg_own, dfdvreg))
+        * np.abs(narrow.from_vco(OFFSETS)) ** 2,
+        "bias_pin": linear_loop.from_dbc(phase_noise.fm_phase_noise(OFFSETS, pin_noise, dfdvreg))
+        * np.abs(narrow.from_vco(OFFSETS)) ** 2,
         "vco": vco_l * np.abs(narrow.from_vco(OFFSETS)) ** 2,
     }
     total = sum(shares.values())
-    jitter = {name: loop.rms_jitter(OFFSETS, l, TARGET, LOW, HIGH) for name, l in shares.items()}
-    jitter_total = loop.rms_jitter(OFFSETS, total, TARGET, LOW, HIGH)
+    jitter = {name: linear_loop.rms_jitter(OFFSETS, l, TARGET, LOW, HIGH) for name, l in shares.items()}
+    jitter_total = linear_loop.rms_jitter(OFFSETS, total, TARGET, LOW, HIGH)
 
     # spectra for the datasheet
     names = ["total"] + list(shares)
-    rows = np.column_stack([OFFSETS] + [loop.dbc(total)] + [loop.dbc(shares[name]) for name in shares])
+    rows = np.column_stack([OFFSETS] + [linear_loop.dbc(total)] + [linear_loop.dbc(shares[name]) for name in shares])
     np.savetxt(folder / "model_noise_spectra.csv", rows, delimiter=",", fmt="%.6g",
                header="offset_hz," + ",".join(f"{name}_dbc" for name in names), comments="")
 
@@ -480,8 +483,8 @@ def main():
     for name in SOURCES:
         print(f"jitter_{name}_ps = {jitter[name] * 1e12:.3f}")
     print(f"jitter_ps = {jitter_total * 1e12:.3f}")
-    print(f"l_out_100k_dbc = {float(loop.dbc(np.interp(1e5, OFFSETS, total))):.2f}")
-    print(f"l_out_1m_dbc = {float(loop.dbc(np.interp(1e6, OFFSETS, total))):.2f}")
+    print(f"l_out_100k_dbc = {float(linear_loop.dbc(np.interp(1e5, OFFSETS, total))):.2f}")
+    print(f"l_out_1m_dbc = {float(linear_loop.dbc(np.interp(1e6, OFFSETS, total))):.2f}")
     print(f"spur_offset_khz = {spur_offset / 1e3:.3f}")
     print(f"spur_dbc = {spur_dbc:.2f}")
     print(f"cpu_s = {(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime):.1f}")
@@ -490,6 +493,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (vco_harness.SimulationError, measure.MeasureError, NoiseFileError, loop.LoopError, spur.SpurError,
-            ValueError, KeyError) as error:
+    except (vco_harness.SimulationError, measure.MeasureError, NoiseFileError, linear_loop.LoopError, spur.SpurError,
+            vco_noise.NoiseError, ValueError, KeyError) as error:
         sys.exit(f"model_noise: {error}")

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
-import loop  # noqa: E402
+import linear_loop  # noqa: E402
 import spur  # noqa: E402
 
 CARRIER = 403e6
@@ -18,7 +18,7 @@ def test_flat_phase_noise_integrates_over_both_sidebands():
     f = np.geomspace(1e3, 1e8, 51)
     level = 1e-10
     expected = np.sqrt(2 * level * (10e6 - 10e3)) / (2 * np.pi * CARRIER)
-    assert loop.rms_jitter(f, np.full_like(f, level), CARRIER) == pytest.approx(expected, rel=1e-4)
+    assert linear_loop.rms_jitter(f, np.full_like(f, level), CARRIER) == pytest.approx(expected, rel=1e-4)
     assert expected == pytest.approx(17.65e-12, rel=1e-3)
 
 
@@ -26,59 +26,53 @@ def test_falling_phase_noise_integrates_as_one_over_f():
     f = np.geomspace(1e4, 1e7, 7)
     scale = 100.0
     expected = np.sqrt(2 * scale * (1 / 10e3 - 1 / 10e6)) / (2 * np.pi * CARRIER)
-    assert loop.rms_jitter(f, scale / f ** 2, CARRIER) == pytest.approx(expected, rel=1e-4)
+    assert linear_loop.rms_jitter(f, scale / f ** 2, CARRIER) == pytest.approx(expected, rel=1e-4)
     assert expected == pytest.approx(55.8e-12, rel=1e-3)
 
 
 def test_jitter_needs_offsets_that_span_the_band():
     f = np.geomspace(2e4, 1e7, 20)
-    with pytest.raises(loop.LoopError):
-        loop.rms_jitter(f, np.full_like(f, 1e-10), CARRIER)
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.rms_jitter(f, np.full_like(f, 1e-10), CARRIER)
 
 
 def test_jitter_fails_on_a_garbled_record():
     f = np.geomspace(1e3, 1e8, 20)
     level = np.full_like(f, 1e-10)
     level[3] = np.nan
-    with pytest.raises(loop.LoopError):
-        loop.rms_jitter(f, level, CARRIER)
-    with pytest.raises(loop.LoopError):
-        loop.rms_jitter(f[::-1], np.full_like(f, 1e-10), CARRIER)
-    with pytest.raises(loop.LoopError):
-        loop.rms_jitter(f, level[:-1], CARRIER)
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.rms_jitter(f, level, CARRIER)
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.rms_jitter(f[::-1], np.full_like(f, 1e-10), CARRIER)
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.rms_jitter(f, level[:-1], CARRIER)
 
 
 # quantization
 
 def test_mash_level_at_one_megahertz():
     # (2 pi)^2 / (12 * 10 MHz) * (2 sin(0.1 pi))^4 = 3.2899e-7 * 0.14590
-    assert loop.mash_output_l(1e6, 10e6) == pytest.approx(4.800e-8, rel=1e-3)
-    assert loop.dbc(loop.mash_output_l(1e6, 10e6)) == pytest.approx(-73.19, abs=0.01)
+    assert linear_loop.mash_output_l(1e6, 10e6) == pytest.approx(4.800e-8, rel=1e-3)
+    assert linear_loop.dbc(linear_loop.mash_output_l(1e6, 10e6)) == pytest.approx(-73.19, abs=0.01)
 
 
 def test_mash_at_the_divider_is_the_output_over_n_squared():
     f = np.array([1e5, 1e6])
-    assert loop.mash_divider_l(f, 10e6, 40.3) * 40.3 ** 2 == pytest.approx(loop.mash_output_l(f, 10e6))
+    assert linear_loop.mash_divider_l(f, 10e6, 40.3) * 40.3 ** 2 == pytest.approx(linear_loop.mash_output_l(f, 10e6))
 
 
 def test_mash_through_a_fast_loop_keeps_its_level_in_band():
-    fast = loop.Loop(icp=1e-3, r=1e3, c1=1e-9, c2=1e-11, kvco=1e9, n=40.3, fref=10e6, delay=0)
+    fast = linear_loop.Loop(icp=1e-3, r=1e3, c1=1e-9, c2=1e-11, kvco=1e9, n=40.3, fref=10e6, delay=0)
     f = 1e3
-    out = loop.mash_divider_l(f, 10e6, 40.3) * np.abs(fast.from_divider(f)) ** 2
-    assert out == pytest.approx(loop.mash_output_l(f, 10e6), rel=1e-3)
+    out = linear_loop.mash_divider_l(f, 10e6, 40.3) * np.abs(fast.from_divider(f)) ** 2
+    assert out == pytest.approx(linear_loop.mash_output_l(f, 10e6), rel=1e-3)
 
 
 # conversions
 
-def test_fm_noise_falls_with_offset_squared():
-    # 1 Hz/rtHz of frequency noise at 1 kHz: phase 1e-3 rad/rtHz single-sided, L half its square
-    assert loop.fm_to_l(1e-6, 1e6, 1e3) == pytest.approx(5e-7)
-    assert loop.fm_to_l(1e-6, 1e6, 2e3) == pytest.approx(5e-7 / 4)
-
-
 def test_a_negative_density_fails():
-    with pytest.raises(loop.LoopError):
-        loop.current_to_l(np.array([1e-12, -1e-12]), 1.0)
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.current_to_l(np.array([1e-12, -1e-12]), 1.0)
 
 
 # margins
@@ -94,7 +88,7 @@ def optimal_loop(delay):
     icp = n * (c1 + c2) * wc ** 2 / (kvco * lift)
     b = 1 + c1 / c2
     pm = np.degrees(np.arctan(np.sqrt(b)) - np.arctan(1 / np.sqrt(b)))
-    return loop.Loop(icp, r, c1, c2, kvco, n, 10e6, delay=delay), wc / (2 * np.pi), pm
+    return linear_loop.Loop(icp, r, c1, c2, kvco, n, 10e6, delay=delay), wc / (2 * np.pi), pm
 
 
 def test_margin_of_a_loop_with_a_closed_form():
@@ -128,8 +122,8 @@ def test_noise_transfers_at_their_limits():
 
 
 def test_a_loop_needs_positive_parts():
-    with pytest.raises(loop.LoopError):
-        loop.Loop(5e-6, -1, 1e-10, 1e-11, 1e8, 40, 1e7)
+    with pytest.raises(linear_loop.LoopError):
+        linear_loop.Loop(5e-6, -1, 1e-10, 1e-11, 1e8, 40, 1e7)
 
 
 # spur

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
-import loop  # noqa: E402
+import linear_loop  # noqa: E402
 import measure  # noqa: E402
 import model_noise  # noqa: E402
 
@@ -53,7 +53,7 @@ def test_a_density_is_interpolated_in_log_log():
 
 def test_filter_fit_recovers_its_parts():
     f = np.geomspace(1e3, 1e8, 101)
-    z = loop.Loop(1, 43.2e3, 130e-12, 8.1e-12, 1, 1, 1).impedance(f)
+    z = linear_loop.Loop(1, 43.2e3, 130e-12, 8.1e-12, 1, 1, 1).impedance(f)
     r, c1, c2, miss = model_noise.fit_filter(f, z)
     assert r == pytest.approx(43.2e3, rel=2e-3)
     assert c1 == pytest.approx(130e-12, rel=2e-3)

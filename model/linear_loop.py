@@ -110,14 +110,6 @@ def current_to_l(density, transfer):
     return np.abs(transfer) ** 2 * density ** 2 / 2
 
 
-def fm_to_l(density, hz_per_unit, f):
-    """L(f) of a free-running oscillator's phase from a noise density on an input of gain hz_per_unit: FM."""
-    f = np.asarray(f, dtype=float)
-    if np.any(f <= 0):
-        raise LoopError("offsets must be positive")
-    return current_to_l(density, hz_per_unit / f)
-
-
 def rms_jitter(f, l_rad2, carrier, low=10e3, high=10e6, points=4000):
     """RMS jitter in seconds from L(f) over both sidebands: sqrt(2 ∫ L df) / (2π f0).
 
