@@ -35,8 +35,8 @@ SEARCH = (0.45, 0.55)
 WINDOW = (0.35, 0.75)
 KVCO_STEP = 0.01
 VREG_STEP = 0.005
-HOLD = 250e-9
-MEAN = 120e-9
+HOLD = 200e-9
+MEAN = 90e-9
 MATCH = 0.10
 
 # the vco's gate load on vctrl, measured on the landed vco (0.49 pF); the rest of C2 is in lpf
@@ -44,7 +44,7 @@ C_VCO_INPUT = "w=17.5u l=17.5u"
 NOISE_SWEEP = "dec 20 1k 100meg"
 
 # spur: leads in steps under 1 ns near zero, each between two cycles of zero lead
-SPUR_SIZES = (0.1e-9, 0.25e-9, 0.5e-9, 0.75e-9, 1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9, 5e-9)
+SPUR_SIZES = (0.1e-9, 0.25e-9, 0.5e-9, 1e-9, 2e-9, 3.5e-9, 5e-9)
 SPUR_LEADS = (0.0, 0.0) + tuple(lead for size in SPUR_SIZES for lead in (size, 0.0, -size, 0.0))
 SPUR_FRAC = 1024
 SPUR_SEED = 524288
@@ -111,10 +111,11 @@ def fit_filter(f, z):
 # decks
 
 def ammeter(text):
-    replaced = text.replace("xvco vctrl band1 band0 vreg ", "vam vreg vregv 0\nxvco vctrl band1 band0 vregv ")
-    if "vam vreg vregv 0" not in replaced:
+    """The harness with an ammeter vam between vreg and the vco's vreg pin."""
+    line = re.compile(r"^(xvco\s.*?\s)vreg(\s.*\svco)$", re.M)
+    if len(line.findall(text)) != 1:
         raise vco_harness.SimulationError("the harness changed: cannot place the vco's ammeter")
-    return replaced
+    return line.sub(r"vam vreg vregv 0\n\1vregv\2", text)
 
 
 def vctrl_deck(header, netlist, band, vctrl, data):
@@ -479,7 +480,8 @@ def main():
     print(f"vco_pn_1m_dbc = {vco['l_1m_dbc']:.2f}")
     print(f"vco_rail_noise_1m_pa = {vco['rail_noise_1m'] * 1e12:.2f}")
     for name, l in vco["shares"].items():
-        print(f"vco_pn_1m_{name}_dbc = {float(np.interp(np.log(1e6), np.log(vco_offsets), l)):.2f}")
+        label = re.sub(r"\W", "_", name)
+        print(f"vco_pn_1m_{label}_dbc = {float(np.interp(np.log(1e6), np.log(vco_offsets), l)):.2f}")
     for name in SOURCES:
         print(f"jitter_{name}_ps = {jitter[name] * 1e12:.3f}")
     print(f"jitter_ps = {jitter_total * 1e12:.3f}")

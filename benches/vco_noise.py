@@ -278,10 +278,13 @@ def estimate(header_text, netlist_text, band, vctrl, folder):
     for name in ("node", "rail"):
         t_kick, (kicked, _, _) = vco_harness.read_data(folder / f"{name}.data", 3)
         edges_kicked = measure.crossings(t_kick, kicked, level, "rise")
-        if edges.size != edges_kicked.size:
+        # the lasting shift can move the run's last edge past its end, so a surplus edge there is dropped;
+        # any other loss or gain still fails in edge_shifts
+        count = min(edges.size, edges_kicked.size)
+        if abs(edges.size - edges_kicked.size) > 1:
             raise NoiseError(f"{edges.size} edges undisturbed against {edges_kicked.size} with charge into {name}")
-        shifts[name] = phase_noise.edge_shifts(edges, edges_kicked, injections, SETTLE_PERIODS * period,
-                                               WINDOW_PERIODS * period)
+        shifts[name] = phase_noise.edge_shifts(edges[:count], edges_kicked[:count], injections,
+                                               SETTLE_PERIODS * period, WINDOW_PERIODS * period)
     shifts = {"xn": shifts["node"], "xp": shifts["node"] - shifts["rail"], "rail": shifts["rail"]}
     gains = {name: phase_noise.isf_gains(phases, value, CHARGE, point["frequency"]) for name, value in shifts.items()}
 
