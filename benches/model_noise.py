@@ -31,13 +31,14 @@ LOW, HIGH = 10e3, 10e6
 OFFSETS = np.geomspace(LOW, HIGH, 301)
 
 # vctrl search and Kvco
-SEARCH = (0.45, 0.55)
+NOMINAL_KVCO = 170e6
+GUESS_MISS = 0.015
 WINDOW = (0.35, 0.75)
 KVCO_STEP = 0.01
 VREG_STEP = 0.005
 HOLD = 200e-9
 MEAN = 90e-9
-MATCH = 0.10
+R_CLAMP = 100.0
 
 # the vco's gate load on vctrl, measured on the landed vco (0.49 pF); the rest of C2 is in lpf
 C_VCO_INPUT = "w=17.5u l=17.5u"
@@ -154,25 +155,31 @@ wrdata {data} v(ring)
 """
 
 
-def regulator_deck(header, netlist, band, vctrl, data, pin_current=None):
-    """.noise at vreg with the VCO at its DC point as the load, its rail current-fed as when running.
+def regulator_deck(header, netlist, band, vctrl, running, data, pin_current=None):
+    """.noise at vreg with the VCO as the load at its running current: its ring node is clamped through
+    R_CLAMP at the voltage, from a sweep, whose DC current lies nearest running.
 
     With pin_current the bench's bias mirror gives way to a noiseless source of that current into ibias_reg,
     which leaves the regulator's own noise; otherwise the mirror's current is read."""
     text = ammeter(vco_harness.harness(band, vctrl))
-    text = text.replace("vdd vdd 0 {vdd}\n", "vdd vdd 0 {vdd} ac 1\n").replace(".ic v(ring)=0\n", "")
+    text = text.replace("vdd vdd 0 {vdd}\n", "vdd vdd 0 {vdd} ac 1\n")
+    text = text.replace(".ic v(ring)=0\n", f"rclamp ring nclamp {R_CLAMP}\nvclamp nclamp 0 0\n")
     if pin_current is None:
         bias = "xbias ibias_pin ibias_cp vdd bench_bias\nvpin ibias_pin ibias_reg 0\n"
     else:
         bias = f"xbias ibias_pin ibias_cp vdd bench_bias\nvpin ibias_pin 0 0.68\nipin vdd ibias_reg dc {pin_current:.6e}\n"
     replaced = text.replace("xbias ibias_reg ibias_cp vdd bench_bias\n", bias)
-    if "ac 1" not in replaced or replaced == text:
-        raise vco_harness.SimulationError("the harness changed: cannot give vdd its ac input or move the bias pin")
+    if "ac 1" not in replaced or "vclamp" not in replaced or replaced == text:
+        raise vco_harness.SimulationError("the harness changed: cannot set up the regulator's noise run")
     return f"""* model_noise: regulator noise, band {band}, vctrl {vctrl:.4f} V
 {header}
 {vco_harness.bench_source(netlist)}
 {replaced}
 .control
+dc vclamp 0 0.45 0.0025
+let err = abs(i(vam) - {running:.6e})
+meas dc vmatch min_at err
+alter vclamp $&vmatch
 op
 let load = i(vam)
 let pin = i(vpin)
@@ -305,14 +312,14 @@ def ring_run(path):
 
 
 def lock_vctrl(points):
-    """The vctrl at which a quadratic through (vctrl, f) points meets the target, and the slope there."""
+    """The vctrl at which a quadratic through (vctrl, f) points meets the target, the root nearest the points."""
     v, f = (np.array(x, dtype=float) for x in zip(*sorted(points)))
     coefficients = np.polyfit(v, f - TARGET, min(2, v.size - 1))
     roots = [root.real for root in np.roots(coefficients) if abs(root.imag) < 1e-12]
     inside = [root for root in roots if WINDOW[0] <= root <= WINDOW[1]]
-    if len(inside) != 1:
-        raise measure.MeasureError(f"{TARGET / 1e6:.1f} MHz is met at vctrl {roots}, not once in {WINDOW} V")
-    return inside[0]
+    if not inside:
+        raise measure.MeasureError(f"{TARGET / 1e6:.1f} MHz is met at vctrl {roots}, not in {WINDOW} V")
+    return min(inside, key=lambda root: abs(root - v.mean()))
 
 
 def pfd_on_time(t, up, dn, vdd, leads):
@@ -325,6 +332,11 @@ def pfd_on_time(t, up, dn, vdd, leads):
     return float(np.mean(widths))
 
 
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_path = Path(os.environ["SIGNOFF_HEADER"])
@@ -333,51 +345,64 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     work = folder / "model"
     vco_harness.spiceinit(work)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = cpu_seconds()
 
     # band and lock vctrl
     band, found = band_search.search(header, netlist, folder / "band")
     print(f"band = {band}")
-    paths = []
-    for vctrl in SEARCH:
-        path = work / f"search_{vctrl:.3f}.sp"
-        path.write_text(vctrl_deck(header, netlist, band, vctrl, path.with_suffix(".data").name))
-        paths.append(path)
-    vco_harness.run_all(paths)
-    points = [(vco_harness.VCTRL, found[band])] + [(v, ring_run(p.with_suffix(".data"))[0]) for v, p in zip(SEARCH, paths)]
-    vlock = lock_vctrl(points)
+    cpu = {"band search": cpu_seconds()}
+
+    # a pair of runs KVCO_STEP either side of the guessed lock vctrl; again about the found one if it
+    # lies farther than GUESS_MISS from the guess
+    points = [(vco_harness.VCTRL, found[band], None, None)]
+    guess = min(max(vco_harness.VCTRL + (TARGET - found[band]) / NOMINAL_KVCO, WINDOW[0]), WINDOW[1])
+    for attempt in range(2):
+        paths = []
+        for side, vctrl in (("low", guess - KVCO_STEP), ("high", guess + KVCO_STEP)):
+            path = work / f"kvco_{side}_{attempt}.sp"
+            path.write_text(vctrl_deck(header, netlist, band, vctrl, path.with_suffix(".data").name))
+            paths.append((vctrl, path))
+        vco_harness.run_all([path for _, path in paths])
+        pair = [(vctrl, *ring_run(path.with_suffix(".data"))) for vctrl, path in paths]
+        points += pair
+        vlock = lock_vctrl([point[:2] for point in points[-3:]])
+        if abs(vlock - guess) <= GUESS_MISS:
+            break
+        guess = vlock
+    (v_low, f_low, vreg_low, i_low), (v_high, f_high, vreg_high, i_high) = pair
+    kvco = (f_high - f_low) / (v_high - v_low)
+    centre = (vreg_low + vreg_high) / 2
+    estimate = (i_low + i_high) / 2
     print(f"vctrl_lock_v = {vlock:.4f}")
+    print(f"kvco_at_v = {guess:.4f}")
+    cpu["vctrl search"] = cpu_seconds()
 
     # the VCO's phase noise
     vco = vco_noise.estimate(header, netlist, band, vlock, folder / "vco_noise")
+    cpu["vco_noise"] = cpu_seconds()
 
     # block runs at the lock vctrl
     decks = {
-        "kvco_low": vctrl_deck(header, netlist, band, vlock - KVCO_STEP, "kvco_low.data"),
-        "kvco_high": vctrl_deck(header, netlist, band, vlock + KVCO_STEP, "kvco_high.data"),
         "pulse": spur_deck(header_path, netlist_path, vlock, vdd, "pulse.data"),
+        "vreg": vreg_deck(header, netlist, band, vlock, centre, "vreg.data"),
         "pump": pump_deck(header, netlist, vlock, vdd, "pump_on.data", "pump_off.data"),
         "filter": filter_deck(header, netlist, vlock, vdd, "filter"),
-        "regulator": regulator_deck(header, netlist, band, vlock, "regulator.data"),
+        "regulator": regulator_deck(header, netlist, band, vlock, estimate, "regulator.data"),
     }
     paths = {}
     for name, text in decks.items():
         paths[name] = work / f"{name}.sp"
         paths[name].write_text(text)
     logs = dict(zip(paths, vco_harness.run_all(list(paths.values()))))
-    f_low, vreg_low, i_low = ring_run(work / "kvco_low.data")
-    f_high, vreg_high, i_high = ring_run(work / "kvco_high.data")
-    kvco = (f_high - f_low) / (2 * KVCO_STEP)
-    running = (i_low + i_high) / 2
-    centre = (vreg_low + vreg_high) / 2
 
     pin = re.search(r"^pin_a\s+(\S+)", logs["regulator"], re.M)
     if not pin:
         raise vco_harness.SimulationError("the regulator deck gives no bias pin current")
-    paths = [work / "vreg.sp", work / "regulator_quiet.sp"]
-    paths[0].write_text(vreg_deck(header, netlist, band, vlock, centre, "vreg.data"))
-    paths[1].write_text(regulator_deck(header, netlist, band, vlock, "regulator_quiet.data", abs(float(pin.group(1)))))
-    vco_harness.run_all(paths)
+    path = work / "regulator_quiet.sp"
+    path.write_text(regulator_deck(header, netlist, band, vlock, estimate, "regulator_quiet.data",
+                                   abs(float(pin.group(1)))))
+    vco_harness.run(path)
+    cpu["block runs"] = cpu_seconds()
     t, (ring,) = vco_harness.read_data(work / "vreg.data", 1)
     level = vco_harness.ring_level(t, ring)
     below = measure.ring_frequency(t, ring, level, HOLD - MEAN, HOLD)
@@ -415,7 +440,7 @@ def main():
     load = re.search(r"^load_a\s+(\S+)", logs["regulator"], re.M)
     if not load:
         raise vco_harness.SimulationError("the regulator deck gives no load current")
-    load_match = float(load.group(1)) / running - 1
+    load_match = float(load.group(1)) / estimate - 1
 
     # the loops
     loops = {}
@@ -457,7 +482,6 @@ def main():
     spur_dbc, spur_offset = spur.largest_spur(phase[SPUR_SETTLE:], FREF)
     gain = np.gradient(table[1], table[0])
     near = np.abs(table[0]) <= 1e-9
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     for setting in ("wide", "narrow"):
         r, c1, c2, miss = fits[setting]
@@ -469,7 +493,7 @@ def main():
     print(f"loop_pm_deg = {min(pm for _, pm in margins.values()):.2f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"dfdvreg_mhz_per_v = {dfdvreg / 1e6:.2f}")
-    print(f"vco_current_ma = {running * 1e3:.3f}")
+    print(f"vco_current_ma = {estimate * 1e3:.3f}")
     print(f"regulator_load_match_pct = {load_match * 100:.1f}")
     print(f"pfd_on_time_ps = {on_time * 1e12:.1f}")
     print(f"static_lead_ps = {static_lead * 1e12:.1f}")
@@ -489,7 +513,9 @@ def main():
     print(f"l_out_1m_dbc = {float(linear_loop.dbc(np.interp(1e6, OFFSETS, total))):.2f}")
     print(f"spur_offset_khz = {spur_offset / 1e3:.3f}")
     print(f"spur_dbc = {spur_dbc:.2f}")
-    print(f"cpu_s = {(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime):.1f}")
+    stages = [before] + list(cpu.values())
+    print("cpu by stage, s: " + ", ".join(f"{name} {stages[k + 1] - stages[k]:.0f}" for k, name in enumerate(cpu)))
+    print(f"cpu_s = {cpu_seconds() - before:.1f}")
 
 
 if __name__ == "__main__":
