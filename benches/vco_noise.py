@@ -15,7 +15,7 @@ import measure  # noqa: E402
 import phase_noise  # noqa: E402
 import vco_harness  # noqa: E402
 
-HEAD = re.compile(r"^\.subckt\s+vco\s+vctrl\s+band1\s+band0\s+vreg\s+out_p\s+out_q\s+vss\s*$", re.I | re.M)
+HEAD = re.compile(r"^\.subckt\s+vco\s+vctrl\s+band1\s+band0\s+rst\s+vreg\s+out_p\s+out_q\s+vss\s*$", re.I | re.M)
 RING = ("xn0", "xp0", "xn1", "xp1", "xn2", "xp2")
 # charge goes into out_q, the first stage's drain node, and into the rail: a pmos's noise flows between the
 # two, so its sensitivity is their difference, while an nmos's flows from out_q to ground
@@ -41,10 +41,20 @@ class NoiseError(RuntimeError):
     pass
 
 
+def run_all(paths):
+    """Run decks as vco_harness does, and fail on an operating point that fell back to a transient one, since
+    the filtered gate of the rail source would then sit wherever the pseudo-transient left it."""
+    logs = vco_harness.run_all(paths)
+    for path, log in zip(paths, logs):
+        if re.search(r"source stepping failed|transient op started", log, re.I):
+            raise NoiseError(f"{Path(path).name}: the operating point did not converge")
+    return logs
+
+
 def vco_block(netlist):
     """Start and end of the vco subcircuit's text, and the text itself."""
     if len(HEAD.findall(netlist)) != 1:
-        raise NoiseError("the netlist has no single '.subckt vco vctrl band1 band0 vreg out_p out_q vss'")
+        raise NoiseError("the netlist has no single '.subckt vco vctrl band1 band0 rst vreg out_p out_q vss'")
     start = HEAD.search(netlist).start()
     end = netlist.lower().index(".ends", start)
     return start, end, netlist[start:end]
@@ -75,16 +85,23 @@ def ammeter_netlist(netlist):
 def source_netlist(netlist):
     """The netlist and a copy of vco without the ring's devices, its rail a port (vco_source ... rail)."""
     start, end, block = vco_block(netlist)
+    nodes = set()
     for name in RING:
-        block = block.replace(device_line(block, name) + "\n", "")
-    block = HEAD.sub(".subckt vco_source vctrl band1 band0 vreg out_p out_q vss rail", block, count=1)
+        line = device_line(block, name)
+        nodes.update(line.split()[1:5])
+        block = block.replace(line + "\n", "")
+
+    # the ring's nodes, left with capacitors alone, are held so that the operating point converges
+    for node in sorted(nodes - {"rail", "vss"}):
+        block += f"rhold_{node} {node} vss 1meg\n"
+    block = HEAD.sub(".subckt vco_source vctrl band1 band0 rst vreg out_p out_q vss rail", block, count=1)
     return f"{netlist}\n{block}.ends vco_source\n"
 
 
 def rail_netlist(netlist):
     """The netlist and a copy of vco whose rail is a port (vco_rail ... rail)."""
     _, _, block = vco_block(netlist)
-    block = HEAD.sub(".subckt vco_rail vctrl band1 band0 vreg out_p out_q vss rail", block, count=1)
+    block = HEAD.sub(".subckt vco_rail vctrl band1 band0 rst vreg out_p out_q vss rail", block, count=1)
     return f"{netlist}\n{block}.ends vco_rail\n"
 
 
@@ -116,7 +133,7 @@ vdd vdd 0 {{vdd}}
 vreg vreg 0 {vreg:.6f}
 vctrl vctrl 0 dc {vctrl} ac 1
 {band_pins(band)}
-xvco vctrl band1 band0 vreg ring ringq 0 rail vco_source
+xvco vctrl band1 band0 0 vreg ring ringq 0 rail vco_source
 vrail nrail 0 {rail:.6f}
 vsense rail nrail 0
 hsense nout 0 vsense 1
@@ -149,7 +166,7 @@ vdd vdd 0 {{vdd}}
 vreg vreg 0 {vreg:.6f}
 vctrl vctrl 0 {vctrl}
 {band_pins(band)}
-xvco vctrl band1 band0 vreg ring ringq 0 rail vco_rail
+xvco vctrl band1 band0 0 vreg ring ringq 0 rail vco_rail
 xlvl ring ringq out vdd 0 lvlup
 cl out 0 {vco_harness.C_LVL}
 iring 0 ringq pwl({' '.join(points) if node == "ringq" else zero})
@@ -237,7 +254,7 @@ def estimate(header_text, netlist_text, band, vctrl, folder):
         path = folder / f"{name}.sp"
         path.write_text(running_deck(header_text, metered, band, level, f"{name}.data"))
         paths.append(path)
-    vco_harness.run_all(paths)
+    run_all(paths)
     point = running_point(folder / "run.data")
     stepped = running_point(folder / "step.data")
     if not abs(stepped["current"] - point["current"]) > 1e-3 * abs(point["current"]):
@@ -259,7 +276,7 @@ def estimate(header_text, netlist_text, band, vctrl, folder):
         path.write_text(isf_deck(header_text, railed, band, vctrl, point["vreg"], point["rail"],
                                  injections, node, level, f"{name}.data"))
         decks.append(path)
-    vco_harness.run_all(decks)
+    run_all(decks)
 
     vectors = phase_noise.read_raw(folder / "source.raw")
     offsets = vectors["frequency"]
@@ -290,7 +307,7 @@ def estimate(header_text, netlist_text, band, vctrl, folder):
               for at in injections]
     devices = folder / "devices.sp"
     devices.write_text(device_deck(header_text, block, biases, "devices.raw"))
-    vco_harness.run(devices)
+    run_all([devices])
     spectra = phase_noise.read_raw(folder / "devices.raw")
     if not np.allclose(spectra["frequency"], offsets):
         raise NoiseError("the device and rail noise runs have different offsets")
