@@ -7,7 +7,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 import linear_loop  # noqa: E402
+import modulator  # noqa: E402
 import spur  # noqa: E402
+import timeloop  # noqa: E402
 
 CARRIER = 403e6
 
@@ -182,3 +184,20 @@ def test_a_pump_offset_settles_at_the_lead_that_cancels_it():
     phase = spur.output_phase(ratios, points, values, 43.2e3, 130e-12, 8.1e-12, 170e6, 10e6)
     lead = -phase[-1] / (2 * np.pi) / (40 * 10e6)
     assert lead == pytest.approx(0.2e-9, rel=1e-3)
+
+
+def test_cycle_model_follows_the_time_stepped_loop():
+    fref, period = 10e6, 1e-7
+    r, c1, c2, kvco, icp = 43.2e3, 130e-12, 8.1e-12, 170e6, 5e-6
+    count = 400
+    ratios = np.array(modulator.ratios(40, 1024, 524288, count), dtype=float)
+    carrier = ratios.mean() * fref
+    edges, _ = timeloop.run(lambda v: carrier + kvco * (v - 0.5), lambda v: icp, lambda v: icp,
+                            timeloop.Filter(r, c1, c2), ratios, period * np.arange(1, count + 2), 0.0, 0.5, 0.5, 0,
+                            (count - 5) * period)
+    times = period * np.arange(1, count - 10)
+    stepped = 2 * np.pi * (np.interp(times, edges, np.arange(1, edges.size + 1)) - carrier * times)
+    points = np.array([-5e-9, 0.0, 5e-9])
+    cycled = spur.output_phase(ratios, points, icp * points, r, c1, c2, kvco, fref)[:times.size]
+    assert np.std(stepped) > 0.5
+    assert np.std(stepped - cycled) < 0.01 * np.std(stepped)
