@@ -40,7 +40,7 @@ HOLD = 200e-9
 MEAN = 90e-9
 R_CLAMP = 100.0
 
-# the vco's gate load on vctrl, measured on the landed vco (0.49 pF); the rest of C2 is in lpf
+# the vco's gate load on vctrl, 0.49 pF as reviewed on the corners landing's vco; the rest of C2 is in lpf
 C_VCO_INPUT = "w=17.5u l=17.5u"
 NOISE_SWEEP = "dec 20 1k 100meg"
 
