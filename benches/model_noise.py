@@ -193,6 +193,27 @@ wrdata {data} onoise_spectrum
 """
 
 
+def rail_gain_deck(header, netlist, band, vctrl, vreg, rail, vdd, data):
+    """The rail source's current per volt of vreg against frequency, the rail held at its running voltage:
+    the vco_noise bench's rail source deck with its ac input moved from vctrl to vreg."""
+    text = vco_noise.source_deck(header, vco_noise.source_netlist(netlist), band, vctrl, vreg, rail, "unused.raw")
+    moves = ((f"vreg vreg 0 {vreg:.6f}\n", f"vreg vreg 0 dc {vreg:.6f} ac 1\n"),
+             (f"vctrl vctrl 0 dc {vctrl} ac 1\n", f"vctrl vctrl 0 dc {vctrl}\n"),
+             ("vdd vdd 0 {vdd}\n", f"vdd vdd 0 {vdd}\n"))
+    for old, new in moves:
+        if old not in text:
+            raise vco_harness.SimulationError("the vco_noise source deck changed: cannot move its ac input")
+        text = text.replace(old, new)
+    start, end = text.index(".control\n"), text.index(".endc")
+    control = f""".control
+ac {NOISE_SWEEP}
+let gr = real(i(vsense))
+let gi = imag(i(vsense))
+wrdata {data} gr gi
+"""
+    return text[:start] + control + text[end:]
+
+
 def pump_deck(header, netlist, vctrl, vdd, on_data, off_data):
     """Pump and bias with the output held at vctrl: static currents of each side in both settings, then the
     output current's noise in narrow with both sides on (as in the PFD's reset pulse) and both off."""
@@ -388,6 +409,7 @@ def main():
         "pump": pump_deck(header, netlist, vlock, vdd, "pump_on.data", "pump_off.data"),
         "filter": filter_deck(header, netlist, vlock, vdd, "filter"),
         "regulator": regulator_deck(header, netlist, band, vlock, estimate, "regulator.data"),
+        "rail_gain": rail_gain_deck(header, netlist, band, vlock, centre, vco["rail_v"], vdd, "rail_gain.data"),
     }
     paths = {}
     for name, text in decks.items():
@@ -408,6 +430,12 @@ def main():
     below = measure.ring_frequency(t, ring, level, HOLD - MEAN, HOLD)
     above = measure.ring_frequency(t, ring, level, 2 * HOLD - MEAN, 2 * HOLD)
     dfdvreg = (above - below) / (2 * VREG_STEP)
+    data = np.loadtxt(work / "rail_gain.data", ndmin=2)
+    if data.shape[1] != 4 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise NoiseFileError("rail_gain.data is not the rail current's table")
+    gain_f, rail_gain = data[:, 0], np.hypot(data[:, 1], data[:, 3])
+    # df/dvreg against offset: the rail current per volt of vreg through the VCO's df/dI
+    dfdvreg_f = abs(vco["df_di_hz_per_a"]) * on_grid(gain_f, rail_gain, OFFSETS)
 
     # pump
     static = static_currents(logs["pump"])
@@ -459,9 +487,9 @@ def main():
         "mash": linear_loop.mash_divider_l(OFFSETS, FREF, RATIO) * np.abs(narrow.from_divider(OFFSETS)) ** 2,
         "pump": linear_loop.current_to_l(pump_density, narrow.from_pump(OFFSETS)),
         "filter": linear_loop.current_to_l(on_grid(f_filter, filter_noise, OFFSETS), narrow.from_vctrl(OFFSETS)),
-        "regulator": linear_loop.from_dbc(phase_noise.fm_phase_noise(OFFSETS, reg_own, dfdvreg))
+        "regulator": linear_loop.from_dbc(phase_noise.fm_phase_noise(OFFSETS, reg_own * dfdvreg_f, 1.0))
         * np.abs(narrow.from_vco(OFFSETS)) ** 2,
-        "bias_pin": linear_loop.from_dbc(phase_noise.fm_phase_noise(OFFSETS, pin_noise, dfdvreg))
+        "bias_pin": linear_loop.from_dbc(phase_noise.fm_phase_noise(OFFSETS, pin_noise * dfdvreg_f, 1.0))
         * np.abs(narrow.from_vco(OFFSETS)) ** 2,
         "vco": vco_l * np.abs(narrow.from_vco(OFFSETS)) ** 2,
     }
@@ -492,7 +520,9 @@ def main():
         print(f"loop_pm_{setting}_deg = {pm:.2f}")
     print(f"loop_pm_deg = {min(pm for _, pm in margins.values()):.2f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"dfdvreg_mhz_per_v = {dfdvreg / 1e6:.2f}")
+    print(f"dfdvreg_step_mhz_per_v = {dfdvreg / 1e6:.2f}")
+    for offset, label in ((1e5, "100k"), (1e6, "1m"), (1e7, "10m")):
+        print(f"dfdvreg_{label}_mhz_per_v = {float(np.interp(offset, OFFSETS, dfdvreg_f)) / 1e6:.2f}")
     print(f"vco_current_ma = {estimate * 1e3:.3f}")
     print(f"regulator_load_match_pct = {load_match * 100:.1f}")
     print(f"pfd_on_time_ps = {on_time * 1e12:.1f}")
