@@ -19,7 +19,7 @@ EXTRACT_lpf = cp_bias
 GDS = $(DRAWN:%=build/gds/%.gds)
 EXTRACTED = $(DRAWN:%=build/gds/%.pex.spice)
 FLOW_GDS = build/mash_flow/flow/results/ihp-sg13g2/mash111/base/6_final.gds
-FLOW_SOURCES = rtl/mash111.sv benches/mash_flow.py $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
+FLOW_SOURCES = rtl/mash111.sv benches/mash_flow.py flow/fill.py $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.json)
 
 .PHONY: setup all tables mash layout extracted picture flow flow-picture datasheet-plots loop test pytest signoff mash-tb clean $(BENCHES)
 

@@ -113,6 +113,14 @@ def klayout_counts(text, count):
     return shape, density
 
 
+def route_violations(drc, antenna, shape, density, electrical):
+    """Everything the flow left: routing, antenna, the klayout deck's shape and density rules, electrical limits."""
+    counts = [drc, antenna, shape, density, *electrical.values()]
+    if any(not isinstance(count, int) or count < 0 for count in counts):
+        raise ReportError(f"a violation count is not a whole number: {counts}")
+    return sum(counts)
+
+
 def design_area(text):
     return float(single(rf"^Design area {NUMBER} um\^2", text, "the design area"))
 
@@ -176,7 +184,7 @@ def main():
     print(f"flow_minutes = {seconds / 60:.1f}")
     print(f"setup_slack_ns = {worst(slacks, 'max'):.4f}")
     print(f"hold_slack_ns = {worst(slacks, 'min'):.4f}")
-    print(f"route_violations = {drc + antenna + shape + sum(electrical.values())}")
+    print(f"route_violations = {route_violations(drc, antenna, shape, density, electrical)}")
 
 
 if __name__ == "__main__":

@@ -28,11 +28,13 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # via stacks from each cell rail up to the power ring
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
-# decap cells break the rules when placed after routing
+# decap cells break the rules when placed after routing, so decap.tcl places
+# them before it and these fill what is left
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# metal density fill after routing
+# metal density fill after routing, with the settings of fill.json
 export USE_FILL = 1
 
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/clock.tcl
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/decap.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl

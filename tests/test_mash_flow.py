@@ -120,3 +120,29 @@ def test_a_corner_without_a_constrained_path_fails():
     text = "slow max 3.0\nslow min 0.25\nfast max 1000000000000000019884624838656.0000\nfast min 0.1\n"
     with pytest.raises(mash_flow.ReportError):
         mash_flow.corner_slacks(text)
+
+
+def test_density_violations_are_route_violations():
+    shape, density = mash_flow.klayout_counts(case("flow_drc_density.lyrdb"), "3\n")
+    assert (shape, density) == (0, 3)
+    clean = {"slew": 0, "fanout": 0, "cap": 0}
+    assert mash_flow.route_violations(0, 0, shape, density, clean) == 3
+    assert mash_flow.route_violations(0, 0, density, shape, clean) == 3
+
+
+def test_every_count_adds_to_route_violations():
+    electrical = {"slew": 16, "fanout": 32, "cap": 64}
+    assert mash_flow.route_violations(1, 2, 4, 8, electrical) == 127
+    assert mash_flow.route_violations(0, 0, 0, 0, {"slew": 0, "fanout": 0, "cap": 0}) == 0
+
+
+def test_a_density_item_without_its_rule_fails():
+    with pytest.raises(mash_flow.ReportError):
+        mash_flow.klayout_counts(case("flow_drc_density_garbled.lyrdb"), "3\n")
+
+
+def test_an_unread_count_fails():
+    with pytest.raises(mash_flow.ReportError):
+        mash_flow.route_violations(0, 0, 0, None, {"slew": 0, "fanout": 0, "cap": 0})
+    with pytest.raises(mash_flow.ReportError):
+        mash_flow.route_violations(0, -1, 0, 0, {"slew": 0, "fanout": 0, "cap": 0})
