@@ -7,6 +7,7 @@ set -euo pipefail
 work=$(realpath -m "${1:?usage: flow/run.sh WORK_FOLDER}")
 flow=$(cd "$(dirname "$0")" && pwd)
 gds="$work/results/ihp-sg13g2/mash111/base/6_final.gds"
+drc="$work/reports/ihp-sg13g2/mash111/base/6_drc.lyrdb"
 mkdir -p "$work"
 cd "$work"
 
@@ -26,5 +27,7 @@ orfs finish
 klayout -zz -r "$flow/fill.py" -rd output="${gds%.gds}_filled.gds" "$gds"
 mv "${gds%.gds}_filled.gds" "$gds"
 
-# the merged layout is remade on every call, which would undo the fill
+# the merged layout is remade on every call, which would undo the fill, so
+# the filled one is taken as it is and the check is made afresh
+rm -f "$drc"
 orfs -o "$gds" drc
