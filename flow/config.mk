@@ -29,7 +29,7 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # decap cells break the rules when placed after routing, so decap.tcl places
-# them before it and these fill what is left
+# them and these before it, and the stock step after routing finds no gap
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # metal density fill after routing, with the settings of fill.json

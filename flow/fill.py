@@ -8,9 +8,11 @@ EDGE_SEAL = (39, 0)
 METALS = (8, 10, 30, 50, 67)
 DRAWING, FILLER, NO_FILL, SLIT = 0, 22, 23, 24
 TRANS = (26, 0)
+TRANS_SPACE = 1.0
 NO_METAL_FILLER = (160, 0)
 
-# the kit allows metal fill of 1 um and up, 0.42 um from fill and from metal
+# the kit allows metal fill of 1 um and up, 0.42 um from fill and from metal,
+# and 1 um from TRANS
 GAP_FILL = 1.0
 GAP_SPACE = 0.45
 GAP_PASSES = 4
@@ -28,7 +30,7 @@ def shapes(number, datatype):
 # its die for the fill and loses it again before it is written
 seal = top.shapes(layout.layer(*EDGE_SEAL))
 if not seal.is_empty():
-    raise SystemExit("the block already has an edge seal")
+    raise RuntimeError("the block already has an edge seal")
 seal.insert(pya.Region(die.enlarged(1000, 1000)) - pya.Region(die))
 
 for macro in ("sg13g2_filler_ActGatP.lym", "sg13g2_filler_Metal.lym"):
@@ -42,7 +44,7 @@ seal.clear()
 # free polygon on their own, and what a pass leaves is filled again
 size = int(round(GAP_FILL / layout.dbu))
 half = int(round(GAP_SPACE / 2 / layout.dbu))
-blocked_by_trans = shapes(*TRANS).sized(int(round(1.0 / layout.dbu))) + shapes(*NO_METAL_FILLER)
+blocked_by_trans = shapes(*TRANS).sized(int(round(TRANS_SPACE / layout.dbu))) + shapes(*NO_METAL_FILLER)
 for number in METALS:
     square = layout.create_cell(f"metal{METALS.index(number) + 1}_gap_fill")
     square.shapes(layout.layer(number, FILLER)).insert(pya.Box(0, 0, size, size))
@@ -58,5 +60,5 @@ for number in METALS:
         free = left
 
 if top.bbox() != die:
-    raise SystemExit(f"the fill moved the die from {die} to {top.bbox()}")
+    raise RuntimeError(f"the fill moved the die from {die} to {top.bbox()}")
 layout.write(output)
