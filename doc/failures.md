@@ -140,4 +140,10 @@ runs at the corner named.
 | Routing stalled on one Metal3 spacing violation for 17 iterations, pin seed[10] against VDD | Side pins on Metal3 meet the via stacks from each cell rail up to the power ring | Pins on the top and bottom edges only |
 | Clock root fanout of 16 against the Liberty limit of 8 | With CTS_BUF_DISTANCE 100 no buffer went in at the tree's branch points | CTS_BUF_DISTANCE 50: a tree four deep |
 | The clock's fall moved to 39.7 ns after global routing | The flow's write_ref_sdc step redefines the clock without its waveform | `flow/clock.tcl` reads the SDC again after global routing |
-| 15 global and 800 µm density violations in the KLayout deck | A block this small has no fill | Metal fill: 11 left, on Activ, GatPoly and Metal1-5 global density and Metal1-3 800 µm coverage, which the chip's fill sets; printed apart from the route violations |
+| 11 density violations (Activ, GatPoly, Metal1-5 global, Metal1-3 800 µm coverage) although the flow's metal fill ran | No Activ or GatPoly fill in the flow; fill cells carry little Activ; the stock metal fill keeps 1.0-1.2 µm clear and lays 2 × 5 µm shapes on one raster | Decaps before detailed routing, the kit's Activ, GatPoly and metal fillers on the final GDS, a denser fill.json and gap fill (`flow/fill.py`), so density violations count as route violations and are 0 |
+| Placement stopped with DPL-0002, a 19-site gap, when placing decaps alone | decap_8 and decap_4 cannot close every gap | fill_2 and fill_1 go in the same call |
+| The kit's fillers filled nothing on the block | They fill only inside the holes of an edge-seal ring | `flow/fill.py` adds a temporary ring around the die and removes it before writing |
+| FILL_CONFIG in config.mk had no effect | The platform sets it with `=` after the design's config | Set on the make command line |
+| A second `make drc` undid the fill | The merged GDS has a phony prerequisite and is rebuilt on every make call, then copied over 6_final.gds | `make -o 6_final.gds drc`, with the old report deleted first |
+| Metal2 held at 30.7 % (M2.j, M2.k) after the fillers | Both fillers place squares on one raster for the whole die, which misses the channels between vertical Metal2 routes | Gap fill aligned to each free polygon: 36.35 % |
+| Fill script errors went unnoticed | `klayout -zz` exits 0 on Python's SystemExit | RuntimeError, which exits 1 |
