@@ -27,16 +27,16 @@ KT4 = 4 * 1.380649e-23 * 300
 RSH = 260.0               # rppd sheet resistance, ohm per square, and its heads, ohm um
 RHEAD = 35.0
 
-I_VCTRL = 130e-6          # vctrl share at 0.5 V; 220 uA at 0.75 V
+I_VCTRL = 110e-6          # vctrl share at 0.5 V; 200 uA at 0.75 V
 I_FLOOR = I_RING - I_VCTRL
-DEGENERATION = 0.15       # volts across the floor source's resistor
+DEGENERATION = 0.12       # volts across the floor source's resistor
 GM_ID_FLOOR = 12          # floor source and its diode: moderate inversion, vdsat about 0.13 V
 GM_ID_VCTRL = 20          # xmc in weak inversion, so that its 1/gm is a small part of the slope
 GM_ID_MIRROR = 15         # xmr and xms: ps high enough for xmc at vctrl 0.75 V
 I_REF = 3.8e-6            # xmd's branch
-FLOOR_COPY = 58 / 9       # xmfn against xmd
-PRECHARGE = 5             # precharge diode and sink against the floor diode
-STEP = 0.075              # band step, share of the ring current at vctrl 0.5 V
+FLOOR_COPY = 46 / 9       # xmfn against xmd
+PRECHARGE = 2.5           # precharge diode and sink against the floor diode
+STEP = 0.105              # band step, share of the ring current at vctrl 0.5 V (about 9 % in frequency)
 VCTRL_LEG = 0.15          # band leg 0's share of the vctrl mirror
 RAIL_BUDGET_100K = 4e-12  # what the filter may pass at 100 kHz, A/sqrt(Hz)
 
@@ -84,7 +84,7 @@ def main():
     rows.append(("xn0 (ring nmos) W", wp / 4, cell["xn0"][0]))
 
     # floor source: degenerated, so gate and channel noise reach the rail through 1 / (R + 1 / gm)
-    j_floor = at(pmos, 2.0, "id_w", "gm_id", GM_ID_FLOOR)
+    j_floor = at(pmos, cell["xfs"][1], "id_w", "gm_id", GM_ID_FLOOR)
     r_source = DEGENERATION / I_FLOOR
     gm_floor = GM_ID_FLOOR * I_FLOOR
     g_floor = 1 / (r_source + 1 / gm_floor)
@@ -98,13 +98,18 @@ def main():
     print(f"floor source: G {g_floor * 1e3:.2f} mS against gm {gm_floor * 1e3:.1f} mS, white {white * 1e12:.1f} pA/rtHz")
 
     # filter: the resistor's own noise, sqrt(4kT/R) / (2 pi f C) at the gate, through G at 100 kHz
-    c_gate = at(pmos, 2.0, "cgg_f", "gm_id", GM_ID_FLOOR) / WIDTH * cell["xfs"][0] * 2.0 / 2.0
-    c_filter = 11 * 50 * 50 * 1.5e-15
+    text = (ROOT / "cells" / "vco.sp").read_text()
+    bends = int(re.search(r"^xrf\s.*\bb=(\d+)", text, re.M).group(1))
+    copies = int(re.search(r"^xcf\s.*\bm=(\d+)", text, re.M).group(1))
+    gates = cell["xfs"][0] + cell["xfs0"][0] + cell["xfs1"][0]
+    c_gate = at(pmos, cell["xfs"][1], "cgg_f", "gm_id", GM_ID_FLOOR) / WIDTH * gates
+    c_filter = copies * cell["xcf"][0] * cell["xcf"][1] * 1.5e-15
     c_total = c_filter + c_gate
+    r_cell = resistance("xrf", cell) * (bends + 1)
     r_filter = KT4 * (g_floor / (2 * np.pi * 1e5 * c_total * RAIL_BUDGET_100K)) ** 2
-    rows.append(("xrf (mohm)", r_filter / 1e6, resistance("xrf", cell) * 100 / 1e6))
+    rows.append(("xrf (mohm)", r_filter / 1e6, r_cell / 1e6))
     print(f"filter: {c_filter * 1e12:.0f} pF cmim and {c_gate * 1e12:.0f} pF of gates, pole "
-          f"{1 / (2 * np.pi * resistance('xrf', cell) * 100 * c_total):.0f} Hz")
+          f"{1 / (2 * np.pi * r_cell * c_total):.0f} Hz")
     slew = c_total * 0.6 / ((1 + PRECHARGE) * FLOOR_COPY * I_REF)
     print(f"precharge: {slew * 1e9:.0f} ns to slew gf by 0.6 V")
 
