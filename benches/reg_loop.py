@@ -50,7 +50,7 @@ def harness(band, probe, clamp=False):
     text = vco_harness.harness(band)
     text = text.replace("xreg ibias_reg vreg vdd 0 reg", "xreg ibias_reg vreg vdd 0 vpass reg\nvam vreg vregv 0"
                         if probe else "xreg ibias_reg vreg vdd 0 reg\nvam vreg vregv 0")
-    text = text.replace("xvco vctrl band1 band0 rst vreg ring ringq 0 vco", "xvco vctrl band1 band0 rst vregv ring ringq 0 vco")
+    text = text.replace("xvco vctrl band1 band0 vreg ring ringq 0 vco", "xvco vctrl band1 band0 vregv ring ringq 0 vco")
     if probe:
         probe_lines = "vz vpass vreg dc 0 ac 0\niz 0 vreg dc 0 ac 0"
         if clamp:

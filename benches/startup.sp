@@ -14,7 +14,7 @@ xreg ibias_reg vreg vdd 0 reg
 xcp_bias ibias_cp vctrl 0 vbp vbpc vbn vbnc vrep vdd 0 cp_bias
 xcp 0 vdd 0 vdd 0 vbp vbpc vbn vbnc vrep vctrl vdd 0 cp
 xlpf vctrl 0 rst vreg vdd 0 lpf
-xvco vctrl 0 vdd rst vreg ring ringq 0 vco
+xvco vctrl 0 vdd vreg ring ringq 0 vco
 xlvl ring ringq out vdd 0 lvlup
 * divider input and wire
 cout out 0 25f

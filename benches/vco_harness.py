@@ -83,7 +83,7 @@ def bench_source(netlist_text):
 def harness(band, vctrl=VCTRL, vdd="{vdd}"):
     """VCO, regulator and lvlup with the bench bias, band pins and vctrl through the filter's impedance.
 
-    Nodes: vdd, vreg, ring (out_p), ringq (out_q), out (lvlup), vctrl, rst (held low). The ring is started from out_p = 0 by .ic.
+    Nodes: vdd, vreg, ring (out_p), ringq (out_q), out (lvlup), vctrl. The ring is started from out_p = 0 by .ic.
     """
     band1, band0 = (band >> 1) & 1, band & 1
     return f"""vdd vdd 0 {vdd}
@@ -91,7 +91,7 @@ xbias ibias_reg ibias_cp vdd bench_bias
 * the pump's bias pin is not used here: its current goes to a quiet node
 vcp ibias_cp 0 0.6
 xreg ibias_reg vreg vdd 0 reg
-xvco vctrl band1 band0 rst vreg ring ringq 0 vco
+xvco vctrl band1 band0 vreg ring ringq 0 vco
 xlvl ring ringq out vdd 0 lvlup
 cl out 0 {C_LVL}
 * band pins: CMOS levels through 1 kohm
@@ -99,8 +99,6 @@ vb1 nb1 0 {{{band1}*vdd}}
 rb1 nb1 band1 1k
 vb0 nb0 0 {{{band0}*vdd}}
 rb0 nb0 band0 1k
-* reset low: the ring runs
-vrst rst 0 0
 * vctrl held through the filter's zero resistor, with C2 at the node
 vhold hold 0 {vctrl}
 rhold hold vctrl {R_FILTER}

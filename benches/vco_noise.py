@@ -15,7 +15,7 @@ import measure  # noqa: E402
 import phase_noise  # noqa: E402
 import vco_harness  # noqa: E402
 
-HEAD = re.compile(r"^\.subckt\s+vco\s+vctrl\s+band1\s+band0\s+rst\s+vreg\s+out_p\s+out_q\s+vss\s*$", re.I | re.M)
+HEAD = re.compile(r"^\.subckt\s+vco\s+vctrl\s+band1\s+band0\s+vreg\s+out_p\s+out_q\s+vss\s*$", re.I | re.M)
 RING = ("xn0", "xp0", "xn1", "xp1", "xn2", "xp2")
 # charge goes into out_q, the first stage's drain node, and into the rail: a pmos's noise flows between the
 # two, so its sensitivity is their difference, while an nmos's flows from out_q to ground
@@ -54,7 +54,7 @@ def run_all(paths):
 def vco_block(netlist):
     """Start and end of the vco subcircuit's text, and the text itself."""
     if len(HEAD.findall(netlist)) != 1:
-        raise NoiseError("the netlist has no single '.subckt vco vctrl band1 band0 rst vreg out_p out_q vss'")
+        raise NoiseError("the netlist has no single '.subckt vco vctrl band1 band0 vreg out_p out_q vss'")
     start = HEAD.search(netlist).start()
     end = netlist.lower().index(".ends", start)
     return start, end, netlist[start:end]
@@ -94,14 +94,14 @@ def source_netlist(netlist):
     # the ring's nodes, left with capacitors alone, are held so that the operating point converges
     for node in sorted(nodes - {"rail", "vss"}):
         block += f"rhold_{node} {node} vss 1meg\n"
-    block = HEAD.sub(".subckt vco_source vctrl band1 band0 rst vreg out_p out_q vss rail", block, count=1)
+    block = HEAD.sub(".subckt vco_source vctrl band1 band0 vreg out_p out_q vss rail", block, count=1)
     return f"{netlist}\n{block}.ends vco_source\n"
 
 
 def rail_netlist(netlist):
     """The netlist and a copy of vco whose rail is a port (vco_rail ... rail)."""
     _, _, block = vco_block(netlist)
-    block = HEAD.sub(".subckt vco_rail vctrl band1 band0 rst vreg out_p out_q vss rail", block, count=1)
+    block = HEAD.sub(".subckt vco_rail vctrl band1 band0 vreg out_p out_q vss rail", block, count=1)
     return f"{netlist}\n{block}.ends vco_rail\n"
 
 
@@ -133,7 +133,7 @@ vdd vdd 0 {{vdd}}
 vreg vreg 0 {vreg:.6f}
 vctrl vctrl 0 dc {vctrl} ac 1
 {band_pins(band)}
-xvco vctrl band1 band0 0 vreg ring ringq 0 rail vco_source
+xvco vctrl band1 band0 vreg ring ringq 0 rail vco_source
 vrail nrail 0 {rail:.6f}
 vsense rail nrail 0
 hsense nout 0 vsense 1
@@ -166,7 +166,7 @@ vdd vdd 0 {{vdd}}
 vreg vreg 0 {vreg:.6f}
 vctrl vctrl 0 {vctrl}
 {band_pins(band)}
-xvco vctrl band1 band0 0 vreg ring ringq 0 rail vco_rail
+xvco vctrl band1 band0 vreg ring ringq 0 rail vco_rail
 xlvl ring ringq out vdd 0 lvlup
 cl out 0 {vco_harness.C_LVL}
 iring 0 ringq pwl({' '.join(points) if node == "ringq" else zero})

@@ -19,7 +19,7 @@ import vco_harness  # noqa: E402
 import measure  # noqa: E402
 from reg_loop import read_ac, tian_sweeps  # noqa: E402
 
-HEAD = re.compile(r"^\.subckt\s+vco\s+vctrl\s+band1\s+band0\s+rst\s+vreg\s+out_p\s+out_q\s+vss\s*$", re.I | re.M)
+HEAD = re.compile(r"^\.subckt\s+vco\s+vctrl\s+band1\s+band0\s+vreg\s+out_p\s+out_q\s+vss\s*$", re.I | re.M)
 DRIVERS = ("xmb", "xmlb", "xsu")
 
 
@@ -30,10 +30,10 @@ class LoopError(ValueError):
 def probe_netlist(netlist):
     """Copy of the netlist whose vco drives gpa from the amplifier and takes gp as a port."""
     if len(HEAD.findall(netlist)) != 1:
-        raise LoopError("the netlist has no single '.subckt vco vctrl band1 band0 rst vreg out_p out_q vss'")
+        raise LoopError("the netlist has no single '.subckt vco vctrl band1 band0 vreg out_p out_q vss'")
     start = HEAD.search(netlist).start()
     end = netlist.lower().index(".ends", start)
-    block = HEAD.sub(".subckt vco vctrl band1 band0 rst vreg out_p out_q vss gpa gp", netlist[start:end], count=1)
+    block = HEAD.sub(".subckt vco vctrl band1 band0 vreg out_p out_q vss gpa gp", netlist[start:end], count=1)
     for name in DRIVERS:
         line = re.compile(rf"^({name}\s+)gp(\s)", re.I | re.M)
         if len(line.findall(block)) != 1:
@@ -44,8 +44,8 @@ def probe_netlist(netlist):
 
 def deck(header, netlist, band, data):
     text = vco_harness.harness(band).replace(
-        "xvco vctrl band1 band0 rst vreg ring ringq 0 vco",
-        "xvco vctrl band1 band0 rst vreg ring ringq 0 gpa gp vco\nvz gpa gp dc 0 ac 0\niz 0 gp dc 0 ac 0")
+        "xvco vctrl band1 band0 vreg ring ringq 0 vco",
+        "xvco vctrl band1 band0 vreg ring ringq 0 gpa gp vco\nvz gpa gp dc 0 ac 0\niz 0 gp dc 0 ac 0")
     if "vz gpa gp" not in text:
         raise LoopError("the bench harness changed: cannot place the probe")
     return f"""* vco_ref_loop: Tian's probe at gp, band {band}

@@ -31,7 +31,7 @@ def test_source_copy_drops_the_ring_and_keeps_the_cell():
     text = vco_noise.source_netlist(cell())
     source = devices(text, "vco_source")
     assert not set(vco_noise.RING) & set(source)
-    assert ".subckt vco_source vctrl band1 band0 rst vreg out_p out_q vss rail" in text
+    assert ".subckt vco_source vctrl band1 band0 vreg out_p out_q vss rail" in text
     assert set(vco_noise.RING) <= set(devices(text, "vco"))
 
 

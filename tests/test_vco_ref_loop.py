@@ -14,7 +14,7 @@ def cell():
 
 def test_probe_splits_gp_between_the_amplifier_and_the_gates():
     probed = vco_ref_loop.probe_netlist(cell())
-    assert ".subckt vco vctrl band1 band0 rst vreg out_p out_q vss gpa gp" in probed
+    assert ".subckt vco vctrl band1 band0 vreg out_p out_q vss gpa gp" in probed
     lines = {line.split()[0]: line.split() for line in probed.splitlines() if line.startswith("x")}
     assert lines["xmb"][1] == "gpa"
     assert lines["xmlb"][1] == "gpa"
