@@ -285,3 +285,77 @@ start-up that lets go once the ring runs, and the bands switch extra source
 legs instead of summing into the reference. Neither change has had an
 independent review; they stand in ``signoff/pending`` as
 ``review_vco_reference``.
+
+Review of the corners landing
+-----------------------------
+
+The circuit of the corners landing was read as netlists with its CI figures,
+and the VCO's rail source was run in ``.noise`` with the ring replaced by a
+source at the rail's running voltage. The figures below name their runs:
+``signoff sim`` runs outside CI on the named corners, or the rows of the CI
+run given in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 28 26
+
+   * - DR
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 23
+     - serious
+     - The ring's frequency follows its rail current, and the Vgs/R
+       reference's 3.8 µA branch reaches the rail about 308 times larger with
+       nothing filtering it: 326 pA/√Hz at 1 MHz, L(1 MHz) about -81 dBc/Hz,
+       several hundred ps of jitter against 20 ps.
+     - Not landed. A rail source with a filtered, degenerated floor device,
+       only the vctrl share through a 1:1 mirror and the band legs switched
+       in their drains reached 14.4 to 16.3 pA/√Hz and -107.1 to
+       -110.4 dBc/Hz at the four corners (``vco_noise``, ``model_noise``),
+       but its floor precharge left the loop's C1 drifting from 0.51 to
+       0.38 V over the loop run at typ, so the corners circuit's source
+       stays (``doc/failures.md``).
+     - Own row ``vco_phase_noise`` and row ``jitter`` (``model_noise``), both
+       in ``signoff/pending`` with ``vco_rail_source``.
+   * - 24
+     - serious
+     - The band switches pass 4kT·R_on to the band legs' gates, multiplied by
+       the legs' gm: 13.8 pA/√Hz in band 1, 31 pA/√Hz in band 3.
+     - In the rail source above, the legs' gates stay on the shared gates and
+       a PMOS in each leg's drain switches it. Not landed with it.
+     - ``vco_phase_noise`` (pending), whose shares name each device.
+   * - 25
+     - moderate
+     - The V-to-I's floor device enters triode at the low end of the window,
+       so Kvco reaches 407 MHz/V near 0.43 V at slow_cold; fast_hot_low needs
+       vctrl 0.38 V in the lowest band.
+     - With the corners circuit's VCO the loop locks at 0.456 to 0.560 V,
+       Kvco 160 to 191 MHz/V at lock (``model_noise``, four corners).
+     - Row ``loop_stability``: 51.8° (wide, slow_cold) to 60.1°; pending rows
+       ``vco_kvco_spread`` and ``crossed_vco_band``.
+   * - 26
+     - moderate
+     - Lock time moves with the start by more than the agreement allows: a
+       10 ns shift of the first edge moves it by half.
+     - The behavioural loop (``model/timeloop.py``) starts from the transistor
+       run's first fdiv edge with its vctrl, C1's voltage and the PFD's
+       state, with the ring's f(vctrl) from 0.35 to 0.85 V in the chosen
+       band, the pump's currents up to 0.9 V and the filter's R, C1 and C2
+       from short runs at the corner, and the modulator model's ratios,
+       checked against the p pins. The lock time comes from the same code.
+     - Row ``lock_time_agreement`` (``loop``, every corner).
+   * - 27
+     - moderate
+     - The fractional spur scales as 20·log of the pump's up/down gain
+       difference, -45 dBc at about 4.3 %, and the extracted pump was at
+       5.08 %.
+     - The spur model folds the modulator's own sequence, seed included,
+       through the extracted pump's charge per pulse at the lock vctrl for
+       leads of 0 to ±5 ns (``model/spur.py``). Leg 0's out switches have
+       their gate straps beside the source: 4.73 % worst (slow, wide,
+       0.3 V), 2.0 to 3.1 % at 0.5 V.
+     - Row ``spur`` (stretch), -51.1 to -47.4 dBc; ``cp:spec:cp_gain_mismatch``
+       in ``signoff/pending``.
+
