@@ -5,12 +5,14 @@ bias_pins: the bias pins' voltages and the headroom left to their sources
 * supply ramp, every node from 0 V, since a failed op point would pass
 * silently into a transient one
 vdd vdd 0 pwl(0 0 1u {vdd})
+* reset released at 3 us, as in startup
+vrst rst 0 pwl(0 0 1u {vdd} 3u {vdd} 3.0001u 0)
 xb source_reg source_cp vdd bench_bias
 vsense_reg source_reg ibias_reg 0
 vsense_cp source_cp ibias_cp 0
 
 * regulator, loaded with about the ring's 1 mA
-xreg ibias_reg vreg vdd 0 reg
+xreg ibias_reg rst vreg vdd 0 reg
 xload vreg 0 0 rppd w=4u l=12u b=0
 
 * pump bias with the pump as its load, wide setting, pump idle, vctrl held

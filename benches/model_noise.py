@@ -139,7 +139,7 @@ def vreg_deck(header, netlist, band, vctrl, centre, data):
     text = vco_harness.harness(band, vctrl)
     low, high = centre - VREG_STEP, centre + VREG_STEP
     source = f"vreg vreg 0 pwl(0 {low:.5f} {HOLD:.4e} {low:.5f} {HOLD + 5e-9:.4e} {high:.5f})"
-    replaced = text.replace("xreg ibias_reg vreg vdd 0 reg\n", source + "\n")
+    replaced = text.replace("xreg ibias_reg rst vreg vdd 0 reg\n", source + "\n")
     if replaced == text:
         raise vco_harness.SimulationError("the harness changed: cannot replace the regulator")
     return f"""* model_noise: df/dvreg, band {band}, vctrl {vctrl:.4f} V

@@ -28,9 +28,9 @@ class LoopError(ValueError):
 
 def probe_netlist(netlist):
     """Copy of the netlist whose reg has a port vpass at its pass device's drain."""
-    head = re.compile(r"^(\.subckt\s+reg\s+ibias_reg\s+vreg\s+vdd\s+vss)\s*$", re.I | re.M)
+    head = re.compile(r"^(\.subckt\s+reg\s+ibias_reg\s+rst\s+vreg\s+vdd\s+vss)\s*$", re.I | re.M)
     if len(head.findall(netlist)) != 1:
-        raise LoopError("the netlist has no single '.subckt reg ibias_reg vreg vdd vss'")
+        raise LoopError("the netlist has no single '.subckt reg ibias_reg rst vreg vdd vss'")
     start = head.search(netlist).start()
     end = netlist.lower().index(".ends", start)
     block = netlist[start:end]
@@ -48,8 +48,8 @@ def probe_netlist(netlist):
 
 def harness(band, probe, clamp=False):
     text = vco_harness.harness(band)
-    text = text.replace("xreg ibias_reg vreg vdd 0 reg", "xreg ibias_reg vreg vdd 0 vpass reg\nvam vreg vregv 0"
-                        if probe else "xreg ibias_reg vreg vdd 0 reg\nvam vreg vregv 0")
+    text = text.replace("xreg ibias_reg rst vreg vdd 0 reg", "xreg ibias_reg rst vreg vdd 0 vpass reg\nvam vreg vregv 0"
+                        if probe else "xreg ibias_reg rst vreg vdd 0 reg\nvam vreg vregv 0")
     text = text.replace("xvco vctrl band1 band0 rst vreg ring ringq 0 vco", "xvco vctrl band1 band0 rst vregv ring ringq 0 vco")
     if probe:
         probe_lines = "vz vpass vreg dc 0 ac 0\niz 0 vreg dc 0 ac 0"

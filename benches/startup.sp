@@ -10,7 +10,7 @@ xbias ibias_reg ibias_source vdd bench_bias
 vsense ibias_source ibias_cp 0
 
 * the analog core of the macro, wide setting, pump idle
-xreg ibias_reg vreg vdd 0 reg
+xreg ibias_reg rst vreg vdd 0 reg
 xcp_bias ibias_cp vctrl 0 vbp vbpc vbn vbnc vrep vdd 0 cp_bias
 xcp 0 vdd 0 vdd 0 vbp vbpc vbn vbnc vrep vctrl vdd 0 cp
 xlpf vctrl 0 rst vreg vdd 0 lpf

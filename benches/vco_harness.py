@@ -90,7 +90,7 @@ def harness(band, vctrl=VCTRL, vdd="{vdd}"):
 xbias ibias_reg ibias_cp vdd bench_bias
 * the pump's bias pin is not used here: its current goes to a quiet node
 vcp ibias_cp 0 0.6
-xreg ibias_reg vreg vdd 0 reg
+xreg ibias_reg rst vreg vdd 0 reg
 xvco vctrl band1 band0 rst vreg ring ringq 0 vco
 xlvl ring ringq out vdd 0 lvlup
 cl out 0 {C_LVL}

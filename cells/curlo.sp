@@ -3,7 +3,7 @@ xpfd ref fdiv rst up upb dn dnb vdd vss pfd
 xcp up upb dn dnb narrow vbp vbpc vbn vbnc vrep vctrl vdd vss cp
 xbias ibias_cp vctrl narrow vbp vbpc vbn vbnc vrep vdd vss cp_bias
 xlpf vctrl narrow rst vreg vdd vss lpf
-xreg ibias_reg vreg vdd vss reg
+xreg ibias_reg rst vreg vdd vss reg
 xvco vctrl band1 band0 rst vreg ring ringq vss vco
 xlvl ring ringq out vdd vss lvlup
 xdiv out rst p4 p3 p2 p1 p0 fdiv vdd vss div

@@ -1,4 +1,4 @@
-.subckt reg ibias_reg vreg vdd vss
+.subckt reg ibias_reg rst vreg vdd vss
 * reference string and filter
 * ibias_reg through the string to vss, no mirror from vdd. the pin sits below
 * 0.70 V so that the soc's source keeps its headroom at 1.08 V; the 0.68 V tap
@@ -7,18 +7,29 @@ xrr1 ibias_reg tap vss rppd w=1.0u l=3.0u b=0
 xrr2 tap tm vss rppd w=1.0u l=88.8u b=0
 xrr3 tm tm2 vss rppd w=1.0u l=88.8u b=0
 xrr4 tm2 vss vss rppd w=1.0u l=88.8u b=0
-xrf tap vref vss rppd w=1.0u l=386.652u b=0
-xcf vref vss cap_cmim w=29.81u l=29.81u m=3
-* feedback divider: fb = 0.68 / 0.9 of vreg
-xrd1 vreg fb vss rppd w=1.0u l=281.62u b=0
-xrd2 fb fm vss rppd w=1.0u l=290.39u b=0
-xrd3 fm fm2 vss rppd w=1.0u l=290.39u b=0
-xrd4 fm2 vss vss rppd w=1.0u l=290.39u b=0
-* input pair with source degeneration, resistor tail
-xm1 d1 fb s1 vss sg13_lv_nmos w=6u l=4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xm2 d2 vref s2 vss sg13_lv_nmos w=6u l=4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xrs1 s1 tl vss rppd w=1.0u l=38.421u b=0
-xrs2 s2 tl vss rppd w=1.0u l=38.421u b=0
+
+* reference filter, pole near 5 khz so that the pin's and the string's noise
+* stays below the band. the capacitor is kept small because while rst is high
+* the bypass charges it from the tap's 69 kohm, and vref must be within 2 %
+* by the release
+xrf tap vref vss rppd w=0.5u l=15000u b=0
+xcf vref vss cap_cmim w=50.5u l=50.5u
+
+* filter bypass while rst is high
+xmin rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmip rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbn tap rst vref vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbp tap rstb vref vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* feedback divider: fb = 0.68 / 0.9 of vreg, 150 kohm for its noise
+xrd1 vreg fb vss rppd w=1.0u l=140.81u b=0
+xrd2 fb fm vss rppd w=1.0u l=145.195u b=0
+xrd3 fm fm2 vss rppd w=1.0u l=145.195u b=0
+xrd4 fm2 vss vss rppd w=1.0u l=145.195u b=0
+* input pair, resistor tail. no degeneration and weak inversion, for the most
+* gm against the load's noise
+xm1 d1 fb tl vss sg13_lv_nmos w=24u l=4u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
+xm2 d2 vref tl vss sg13_lv_nmos w=24u l=4u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
 xrt tl vss vss rppd w=1.0u l=34.552u b=0
 
 * nmos cascodes on the pair, gates on the 0.68 V tap. a pmos cascode in the
@@ -27,9 +38,10 @@ xrt tl vss vss rppd w=1.0u l=34.552u b=0
 xm5 nt tap d1 vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.2p ad=6.8p ps=50.4u pd=33.6u
 xm6 o tap d2 vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.2p ad=6.8p ps=50.4u pd=33.6u
 
-* vdd-referenced mirror load, so the pass gate o follows vdd
-xm3 nt nt vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xm4 o nt vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* vdd-referenced mirror load, so the pass gate o follows vdd. weak inversion
+* keeps the headroom, and the large area keeps its flicker noise down
+xm3 nt nt vdd vdd sg13_lv_pmos w=80u l=4u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
+xm4 o nt vdd vdd sg13_lv_pmos w=80u l=4u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
 
 * miller capacitance into the cascode's source d2, a low-impedance node held
 * from vss, so the pass gate sees only the mirror at ripple frequencies

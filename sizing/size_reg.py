@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path[:0] = [str(Path(__file__).resolve().parent)]
 
-from size_vco import ROOT, at, cell_widths, table  # noqa: E402
+from size_vco import ROOT, at, cell_widths, resistance, table  # noqa: E402
 
 I_PASS = 1.3e-3          # the VCO's most at slow and slow_cold, with margin
 HEADROOM = 0.17          # vdd 1.08 V less vreg 0.91 V
@@ -20,6 +20,11 @@ I_BIAS = 10e-6           # ibias_reg
 VREG = 0.9
 VREF = 0.68               # reference tap; the bias pin sits just above it, under 0.70 V
 C_OUT = 150e-12
+R_DIVIDER = 150e3
+F_FILTER = 5e3
+C_FILTER = 3.8e-12
+PAIR_GM_ID = 17          # weak inversion, long L for its flicker
+LOAD_GM_ID = 15          # headroom for nt at slow_cold; area 320 um2 a device for its flicker
 
 
 def main():
@@ -35,15 +40,18 @@ def main():
     cgs = at(pmos, 0.5, "cgg_f", "gm_id", gmid) * cell["xmp"][0] / 10
     print(f"pass device: gm/ID {gmid:.1f}, gm {gm_pass * 1e3:.1f} mS, cgs about {cgs * 1e12:.1f} pF, "
           f"gm/C_out = {gm_pass / (2 * np.pi * C_OUT) / 1e6:.1f} MHz")
-    # reference string: VREF / I_BIAS below the tap in three units; divider from vreg: 300 kohm, fb = VREF / VREG
+    # reference string: VREF / I_BIAS below the tap in three units; divider from vreg: 150 kohm, fb = VREF / VREG
     rows.append(("reference unit below the tap (kohm)", VREF / I_BIAS / 3 / 1e3, cell["xrr2"][1] * 0.26))
-    rows.append(("divider top (kohm)", 300 * (1 - VREF / VREG), cell["xrd1"][1] * 0.26))
-    # input pair at about 8 uA a side, gm/ID about 10 (long L, moderate inversion, low gm beside the cascode's)
-    j1 = at(nmos, 3.0, "id_w", "gm_id", 10)
-    rows.append(("xm1 W at L = 3 um (um)", 8e-6 / j1, cell["xm1"][0]))
-    # load: weak inversion, so that the pass gate can rise to 0.89 V at fast with the mirror saturated
-    j3 = at(pmos, 1.0, "id_w", "gm_id", 20)
-    rows.append(("xm3 W (um)", 8e-6 / j3, cell["xm3"][0]))
+    rows.append(("divider top (kohm)", R_DIVIDER / 1e3 * (1 - VREF / VREG), cell["xrd1"][1] * 0.26))
+    # reference filter: pole near F_FILTER with C_FILTER small enough to charge from the tap during rst
+    rows.append(("filter resistor (Mohm)", 1 / (2 * np.pi * F_FILTER * C_FILTER) / 1e6, resistance("xrf", cell) / 1e6))
+    print(f"filter charge from the tap during rst: tau {VREF / I_BIAS * C_FILTER * 1e6:.2f} us")
+    # input pair at about 8 uA a side in weak inversion, and a load of lower gm/ID, so that the pair's gm
+    # stands above the load's; L = 4 um, beyond the tables, from L = 3 um at 3/4 of the density
+    j1 = at(nmos, 3.0, "id_w", "gm_id", PAIR_GM_ID) * 3 / 4
+    rows.append(("xm1 W at L = 4 um (um)", 8e-6 / j1, cell["xm1"][0]))
+    j3 = at(pmos, 3.0, "id_w", "gm_id", LOAD_GM_ID) * 3 / 4
+    rows.append(("xm3 W at L = 4 um (um)", 8e-6 / j3, cell["xm3"][0]))
     # nmos cascodes on the pair, gates on the 0.68 V tap: weak inversion leaves the pair about 0.12 V at
     # slow_cold, where vgs is highest
     j5 = at(nmos, 0.5, "id_w", "gm_id", 26)
