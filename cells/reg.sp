@@ -26,6 +26,7 @@ xrd1 vreg fb vss rppd w=1.0u l=140.81u b=0
 xrd2 fb fm vss rppd w=1.0u l=145.195u b=0
 xrd3 fm fm2 vss rppd w=1.0u l=145.195u b=0
 xrd4 fm2 vss vss rppd w=1.0u l=145.195u b=0
+
 * input pair, resistor tail of about 21 uA. no degeneration and weak inversion,
 * for the most gm against the load's noise
 xm1 d1 fb tl vss sg13_lv_nmos w=24u l=4u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
