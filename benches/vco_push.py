@@ -72,7 +72,7 @@ def vco_deck(header, netlist, band, data, source, stop, options=""):
 {netlist}
 vdd vdd 0 {{vdd}}
 {source}
-xvco vctrl band1 band0 0 vreg ring ringq 0 vco
+xvco vctrl band1 band0 vreg ring ringq 0 vco
 xlvl ring ringq out vdd 0 lvlup
 cl out 0 {vco_harness.C_LVL}
 vb1 nb1 0 {{{band1}*vdd}}
