@@ -82,7 +82,7 @@ the failures met on the way in `doc/failures.md`, and what is still open in
 | `lpf` | vctrl narrow rst vreg vdd vss | series R and C1, shunt C2; R × 3.2 in the narrow setting; precharge to 0.5 V while rst |
 | `vco` | vctrl band1 band0 vreg out_p out_q vss | three-stage ring on its own decoupled rail, fed from vreg by one cascoded PMOS source whose reference sums a Vgs/R current and the vctrl V-to-I; the bands switch extra source legs |
 | `lvlup` | in_p in_q out vdd vss | cross-coupled level shifter from two ring phases to 1.2 V CMOS |
-| `reg` | ibias_reg vreg vdd vss | two-stage Miller regulator, 0.9 V for the VCO; NMOS cascodes on the input pair; ibias_reg sits at 0.68 V |
+| `reg` | ibias_reg rst vreg vdd vss | two-stage Miller regulator, 0.9 V for the VCO; NMOS cascodes on the input pair; reference filter near 5 kHz, bypassed while rst is high; ibias_reg sits at 0.69 V |
 | `div23` | fin pin modin rst fout modout vdd vss | TSPC 2/3 cell of 22 MOS; xc, modout and xa pulled up by weak loads clocked by fin |
 | `div` | fin rst p4 p3 p2 p1 p0 fdiv vdd vss | five 2/3 cells, ratio 32 + P |
 | `curlo` | ref rst narrow band1 band0 p4 p3 p2 p1 p0 ibias_reg ibias_cp fdiv out vdd vss | the analog macro, with the estimated wire loads between blocks |
@@ -144,6 +144,9 @@ against 60 planned.
 | `make mash-tb` | the modulator's bench (`benches/mash.py`): Verilator against the model, the Icarus reset test, the model's noise slope |
 | `make layout`, `make extracted` | the drawn blocks, and their extracted netlists with each device's fingers joined |
 | `make picture` | `doc/layout_core.png` from the drawn blocks |
+| `make flow`, `make flow-picture` | the modulator through the kit's OpenROAD flow (`flow/run.sh`, about 5 minutes on 2 threads), and `doc/mash_flow.png` from its filled GDS |
+| `make datasheet RUN="..."` | the characteristics table of `doc/datasheet.md` from a whole run's `spec/values.csv`, then its plots (`make datasheet-plots`) |
+| `make setup` | the apt and pip packages that the build and the benches use; `make loop` and `make test` run it first |
 
 `make` builds everything from source first (the gm/ID tables, the
 modulator's Verilator library for ngspice's d_cosim, the layouts and their
@@ -158,7 +161,7 @@ prints.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| `signoff/curlo.toml` | models | the locked rows on the whole macro, the drawn blocks extracted; own row `vco_ref_stability` |
+| `signoff/curlo.toml` | models | the locked rows on the whole macro, the drawn blocks extracted; own rows `vco_ref_stability` and `vco_phase_noise`; the model's bench `model_noise`, the modulator's `mash` and `mash_flow`; two planted faults |
 | `signoff/pfd.toml` | analog | pfd, with the pump and bias as its load: DRC, LVS, rows `pfd_reset`, `pfd_width_difference`, `pfd_charge_sign` |
 | `signoff/cp.toml` | analog | cp: rows `cp_mismatch`, `cp_gain_mismatch`, `cp_setting_recovery`; two planted faults |
 | `signoff/cp_bias.toml` | analog | cp_bias and lpf: row `cp_amp_stability` |
@@ -167,8 +170,11 @@ prints.
 ## Tools
 
 ngspice 45 with the kit's OSDI models, Verilator, Icarus Verilog, KLayout,
-Python 3 with numpy, scipy, control, matplotlib and pytest, and the IHP SG13G2
-kit under `$PDK_ROOT`. `.ci/run` installs the Python packages.
+Yosys with its built-in slang reader and the OpenROAD flow scripts under
+`$FLOW_HOME`, Python 3 with numpy, scipy, control, matplotlib and pytest, and
+the IHP SG13G2 kit under `$PDK_ROOT`. `make setup` installs Icarus, Verilator,
+g++ and the Python packages where they are missing, and `.ci/run` installs
+make.
 
 ## Layout of the repository
 
@@ -178,7 +184,9 @@ kit under `$PDK_ROOT`. `.ci/run` installs the Python packages.
 | `benches/` | ngspice decks and command benches |
 | `layout/` | the KLayout script that draws the core |
 | `rtl/`, `tb/` | the modulator and its d_cosim wrapper; its Verilator and Icarus testbenches |
-| `model/` | gm/ID tables, sizing scripts, measurements, the modulator's Python model |
+| `flow/` | the modulator's OpenROAD flow script, constraints and fill |
+| `model/` | the behavioural loop in time and in phase, noise and spur models, the modulator's Python model, measurements, datasheet table and plots |
+| `sizing/` | gm/ID and delay tables, and the blocks' sizing scripts |
 | `signoff/` | the configurations, the copy of the locked limits, and the pending list |
 | `tests/` | pytest, and the planted faults in `tests/faults/` |
-| `doc/` | design review, failures met on the way, crossed corners, the drawn core |
+| `doc/` | datasheet, design review, failures met on the way, crossed corners, plots |

@@ -48,7 +48,9 @@ runs a band search. The VCO and the regulator run open loop with vctrl at
 0.5 V in each of the four band codes, and the code nearest 403 MHz is kept on
 band1 and band0 for that part. From power-up `rst` is held high until the
 regulator has settled (row startup). It precharges vctrl to 0.5 V from a tap of
-the regulator's output and holds the divider and the PFD in reset. The loop
+the regulator's output, bypasses the resistor of the regulator's 5 kHz
+reference filter so that the reference settles with the supply, and holds the
+divider and the PFD in reset. The loop
 locks once `rst` is released with the reference applied. The modulator is reset
 with `rst_n` low, which loads `seed` into its first accumulator.
 
@@ -64,7 +66,7 @@ cp_setting_recovery of signoff/cp.toml).
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | `ref` | input | 1.2 V CMOS | 10 MHz reference |
-| `rst` | input | 1.2 V CMOS | high: vctrl precharged to 0.5 V, divider and PFD held in reset |
+| `rst` | input | 1.2 V CMOS | high: vctrl precharged to 0.5 V, the regulator's reference filter bypassed, divider and PFD held in reset |
 | `narrow` | input | 1.2 V CMOS | high: narrow loop setting (pump current × 0.1, zero resistor × 3.2); low: wide |
 | `band1`, `band0` | input | 1.2 V CMOS | VCO band code from the band search |
 | `p4` to `p0` | input | 1.2 V CMOS | divider modulus P from the modulator; ratio 32 + P |
@@ -185,9 +187,11 @@ and is timed at the slow and fast libraries with a 5 % derate. Its worst slack
 and its routing violations are rows of the table above. In
 `signoff sim signoff/curlo.toml mash_flow`, the setup slack is 30.53 ns at the
 slow library and 35.39 ns at the fast one, and the hold slack 0.317 ns at slow
-and 0.125 ns at fast. The routed block's cells take 13183 µm². The kit's
-KLayout deck finds no shape-rule error on the final GDS, but its density rules
-report 11 violations, which the flow_violations row does not count.
+and 0.126 ns at fast. The routed block's cells take 13183 µm² of a
+200 × 200 µm die. Decap cells go in before detailed routing, and the kit's
+Activ, GatPoly and metal fillers run on the final GDS (flow/fill.py), so the
+flow's KLayout deck finds neither a shape-rule nor a density error, and both
+count in the flow_violations row.
 
 ## Layout
 
@@ -218,7 +222,7 @@ The filter, 1473 µm tall, is left out of the picture.
 ![routed modulator](mash_flow.png)
 
 The modulator as routed by the kit's OpenROAD flow, drawn without the density
-fill and the top metals.
+fill and the two top metals of the power grid.
 
 ## Plots
 
