@@ -171,3 +171,18 @@ runs at the corner named.
 | The regulator's share counted the bench's bias mirror and the VCO's devices | One `.noise` output for everything upstream of vreg | A second run with the bias pin fed by a noiseless source splits the regulator's own noise from the bias pin's |
 | vco_noise failed at the lock vctrl at typ | A run with injected charge can end with one edge more than the undisturbed run | A single surplus last edge is dropped |
 
+## Regulator, quieter first stage
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The regulator and the bias pin gave 9.5 and 13.2 ps of the model's jitter at typ (with the rail source that did not land) | The first stage's mirror load and the reference filter's 400 kHz pole let the load's noise and the bias pin's through | A 7.8 MΩ and 3.8 pF reference filter near 5 kHz, bypassed by a transmission gate while rst is high; pair 24/4 µm without degeneration, load 80/4 µm; divider 150 kΩ: 3.7 and 2.0 ps, vreg noise 162 to 55 nV/√Hz at 100 kHz |
+| vref 5 % low at rst's fall at slow_cold with a 23 pF, 2 MΩ first cut | 23 pF charged through the tap's 69 kΩ and a switch with 0.44 V of drive | 3.8 pF behind 7.8 MΩ and a 4/8 µm gate: 0.5 % low at the release |
+| Quiescent current 51 µA against 40 µA | Without degeneration the tail current nearly doubled | Tail resistor 62 µm: 37.6 µA with the 10 µA pin |
+| vreg 20 mV high with a 10/4 µm load | nt fell to 0.44 V and the cascode xm5 went into triode | 80/4 µm |
+
+## Benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| vco_push and vco_ref_loop stopped with UnboundLocalError after the VCO benches' helpers moved to `benches/vco_harness.py` | `band, found = band.search(...)` bound the module's name to the searched band | The module is imported as band_search, as in the loop bench |
+
