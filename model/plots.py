@@ -206,14 +206,17 @@ def plot_lock(folder, out, corner):
 
 
 def plot_noise(folder, out, corner):
-    data = table(folder / "model_noise.csv", "offset_hz")
+    data = table(folder / "model_noise_spectra.csv", "offset_hz")
     offset = data.pop("offset_hz")
     if np.any(offset <= 0):
-        raise PlotError(f"{folder / 'model_noise.csv'}: offsets must be positive")
+        raise PlotError(f"{folder / 'model_noise_spectra.csv'}: offsets must be positive")
     plt, fig = figure()
     axis = fig.gca()
     for name, values in data.items():
-        axis.semilogx(offset, values, label=name)
+        axis.semilogx(offset, values, label=name.removesuffix("_dbc"), lw=2.2 if name == "total_dbc" else 1.2)
+    # the modulator's noise has a null at the reference frequency, which would set the scale
+    top = max(float(np.max(values)) for values in data.values())
+    axis.set_ylim(top - 120, top + 10)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.set_title(f"Phase noise by source, model ({corner})")
@@ -226,7 +229,7 @@ PLOTS = {
     "cp_dc": ("cp_dc.data", "cp_current.png", plot_pump),
     "vco_push": ("push.csv", "push.png", plot_push),
     "loop": ("loop.data", "lock.png", plot_lock),
-    "model_noise": ("model_noise.csv", "phase_noise.png", plot_noise),
+    "model_noise": ("model_noise_spectra.csv", "phase_noise.png", plot_noise),
 }
 
 

@@ -37,7 +37,7 @@ def test_missing_files_fail(tmp_path):
         with pytest.raises(plots.PlotError):
             read(tmp_path / "absent")
     with pytest.raises(plots.PlotError):
-        plots.table(tmp_path / "model_noise.csv", "offset_hz")
+        plots.table(tmp_path / "model_noise_spectra.csv", "offset_hz")
     with pytest.raises(plots.PlotError):
         plots.bench_folder(tmp_path / "curlo", "cp_dc", "typ")
 
@@ -59,7 +59,7 @@ def test_garbled_pushing_fails(tmp_path):
 
 
 def test_noise_table_keeps_whatever_sources_it_has(tmp_path):
-    path = tmp_path / "model_noise.csv"
+    path = tmp_path / "model_noise_spectra.csv"
     path.write_text("offset_hz,vco,mash,total\n1e4,-80,-120,-79.9\n1e6,-110,-100,-99.6\n")
     data = plots.table(path, "offset_hz")
     assert list(data) == ["offset_hz", "vco", "mash", "total"]
@@ -67,7 +67,7 @@ def test_noise_table_keeps_whatever_sources_it_has(tmp_path):
 
 
 def test_garbled_noise_table_fails(tmp_path):
-    path = tmp_path / "model_noise.csv"
+    path = tmp_path / "model_noise_spectra.csv"
     path.write_text("offset_hz,vco,mash\n1e4,-80\n1e6,-110,-100\n")
     with pytest.raises(plots.PlotError):
         plots.table(path, "offset_hz")

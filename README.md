@@ -28,49 +28,74 @@ ref 10 MHz ─►┌─────┐ up,dn ┌──────┐ icp ┌─
 
 ## Results
 
-The table is from `signoff run` in `.ci/run`, run in a clean clone of commit
-50ec09b on this machine (8 cores); the analog figures are the same as in the
-clean run of b1dfe29 before the modulator's bench was added. `pfd`, `cp`, `cp_bias` and `lpf` are
-simulated from their extracted layouts; the ring, regulator, level shifter and
-divider are schematic.
+The table is from `time bash .ci/run` in a fresh clone of commit 0ef1a0a
+beside a copy of shared/, with an empty HOME, on this machine (8 cores). That
+run ended SIGNOFF FAIL on `signoff/curlo.toml` for one reason only: the
+pending row of lock_time_agreement had nothing under it, since the row was met
+at every corner, and the row was then removed from `signoff/pending` (the
+commits after 0ef1a0a change only the pending list, documents and the plot
+script). `make test` stops at the first configuration that fails, so
+`signoff/pfd.toml` was then run with `signoff run` in the same clone (SIGNOFF
+PASS). `pfd`, `cp`, `cp_bias` and `lpf` are simulated from their extracted
+layouts; the ring, regulator, level shifter and divider are schematic. The
+model's rows come from `model_noise`, whose inputs are block simulations at
+the same corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lock_typ: mean frequency error from 4 µs, typical | at most 0.4 % | 0.0042 % | typ | met |
-| lock: the same at every corner | at most 0.4 % | 0.057 % | slow; typ 0.0042 %, slow_cold 0.0030 %, fast 0.014 % | met |
-| power: analog power while locked | at most 2.5 mW | 1.62 mW | typ | met |
-| lock_time_agreement: model against transistors | at most 20 % | | | model not built; lock time 2.24 µs at typ, 3.41 µs slow, 2.12 µs slow_cold, 2.10 µs fast |
+| lock_typ: mean frequency error from 4 µs, typical | at most 0.4 % | 0.0040 % | typ | met |
+| lock: the same at every corner | at most 0.4 % | 0.057 % | slow; slow_cold 0.0026 %, fast 0.013 % | met |
+| power: analog power while locked | at most 2.5 mW | 1.63 mW | typ | met |
+| lock_time_agreement: model against transistors, wide | at most 20 % | 18.8 % | typ (2.66 against 2.24 µs); slow 13.5 %, slow_cold 9.1 %, fast 6.2 % | met |
 | cp_mismatch: up/down mismatch, 0.3-0.7 V | at most 4 % | 0.079 % | slow | met, extracted pump |
-| cp_mismatch_mc: the same over 30 mismatch samples | at most 4 % | 1.68 % (sample 21) | typ | met, extracted pump |
+| cp_mismatch_mc: the same over 30 mismatch samples | at most 4 % | 1.86 % (sample 21) | typ | met, extracted pump |
 | cp_ratio: narrow to wide current | 0.09 to 0.11 | 0.10001 | fast | met, extracted pump |
-| push: supply pushing, DC to 2 MHz | at most 20 MHz/V | 10.23 MHz/V | slow; 6.05 to 9.41 elsewhere | met |
-| reg_stability: regulator phase margin | at least 45° | 50.4° | slow_cold | met |
+| push: supply pushing, DC to 2 MHz | at most 20 MHz/V | 12.26 MHz/V | slow; typ 5.74, slow_cold 10.93, fast 2.95 | met |
+| reg_stability: regulator phase margin | at least 45° | 71.2° | slow_cold | met |
 | cp_amp_stability: matching amplifier and vrep buffer | at least 45° | 66.0° | fast | met, extracted bias |
-| startup: settle from a supply ramp | at most 5 µs | 4.65 µs at slow; typ 3.47, slow_cold 4.60, fast 2.85 | | met |
-| loop_stability, jitter, spur (model) | | | | not built |
+| startup: settle from a supply ramp | at most 5 µs | 4.40 µs | slow_cold; typ 3.86, slow 4.01, fast 3.24 | met |
+| loop_stability: loop phase margin with the sampling delay, both settings (model) | at least 45° | 51.8° | slow_cold, wide; narrow 57.9 to 60.1° | met |
+| jitter: 10 kHz to 10 MHz, narrow, 40.3 (model, an estimate from .noise densities) | at most 20 ps | 407.7 ps | typ: VCO 407.5, MASH 12.8, filter 5.9, regulator 2.0, bias pin 1.6, pump 1.3 ps | missed, pending |
+| spur: largest fractional spur, narrow, 40 + 1/1024 (model, stretch) | at most -45 dBc | -51.1 dBc | typ; slow -47.0, slow_cold -50.3, fast -48.3 | met |
 | mash_model_match: RTL ratios against the model | 0 | 0 | 38 cases | met |
 | mash_range_low, mash_range_high: ratio less N, fraction zero | -3 to +4 | -3 to +3 | 24 seeded cases | met |
 | mash_window_sum: any 1024 ratios against 1024 N | at most 3 | 3 | | met |
 | mash_reset: unknown outputs after reset (Icarus) | 0 | 0 | | met |
 | mash_slope_low, mash_slope_high: model's ratio spectrum at 0.3, fref/1000 to fref/20 | 57 to 63 dB a decade | 59.83 dB | | met |
-| flow_* (the modulator's flow) | | | | not built |
+| flow_setup_slack: routed modulator, slow and fast libraries, 5 % derate | at least 0 ns | 30.52 ns | slow library; fast 35.39 ns | met |
+| flow_hold_slack | at least 0 ns | 0.126 ns | fast library; slow 0.317 ns | met |
+| flow_violations: routing, shape and density rules, antenna, slew, fanout, cap | 0 | 0 | | met |
 
-Rows of the project's own, on the extracted PFD, pump and bias:
+Rows of the project's own:
 
 | Row | Configuration | Limit | Worst | Status |
 |---|---|---|---|---|
-| pfd_reset: reset pulse at every lead, 0 to 50 ns either way | `pfd.toml` | 200 to 400 ps | 224.6 to 391.2 ps (fast to slow) | met |
+| pfd_reset: reset pulse at every lead, 0 to 50 ns either way | `pfd.toml` | 200 to 400 ps | 391.2 ps (slow) | met |
 | pfd_width_difference: up/dn widths at zero lead | `pfd.toml` | at most 10 ps | 5.69 ps (slow) | met |
 | pfd_charge_sign: leads from 0.1 ns with the wrong charge sign | `pfd.toml` | 0 | 0 | met |
-| cp_gain_mismatch: up/down charge per unit phase, leads 0.2 to 5 ns | `cp.toml` | at most 4 % | 5.08 % (slow, narrow, 0.3 V); 4.94 % in wide at the same point, the other 22 figures 0.02 to 3.55 % | missed; 1.2 to 2.9 % on the schematic in `signoff sim signoff/curlo.toml cp_pulse` runs of each corner outside CI, before the bench moved to `cp.toml` |
+| cp_gain_mismatch: up/down charge per unit phase, leads 0.2 to 5 ns | `cp.toml` | at most 4 % | 4.73 % (slow, wide, 0.3 V); the other 23 figures 0.25 to 3.13 % | missed, pending |
 | cp_setting_recovery: cycles after narrow to wide | `cp.toml` | at most 1 | 0 | met |
+| cp_amp_stability on the extracted bias and filter | `cp_bias.toml` | at least 45° | 65.8° | met |
 | vco_ref_stability: the VCO's reference amplifier | `curlo.toml` | at least 45° | 54.6° (fast) | met, schematic |
+| vco_phase_noise: L(1 MHz), rail source by .noise through df/dI and the ring's devices by their impulse sensitivity | `curlo.toml` | at most -107 dBc/Hz | -81.6 dBc/Hz (fast); -82.6 to -81.8 elsewhere | missed, pending |
 
-Both planted faults of `signoff/cp.toml` are caught: a replica source drawn
-12 µm wide instead of 16 µm (cp_mismatch 35.2 % at slow_cold) and dummies wired
-as their neighbours (LVS). The crossed corners are in `doc/crossed_corners.md`,
-the failures met on the way in `doc/failures.md`, and what is still open in
-`signoff/pending`.
+The VCO's phase noise is an estimate from `.noise` densities, since ngspice
+has no periodic noise analysis. The corners circuit's rail source sets it, and
+with it the jitter: a quieter rail source reached -107.1 to -110.4 dBc/Hz at
+the four corners in `signoff sim` runs of `vco_noise` outside CI, but its
+floor precharge left the loop drifting after rst, so it did not land
+(`doc/failures.md`, `vco_rail_source` in `signoff/pending`). Without the VCO
+the other shares at typ add up to 14.4 ps, so a VCO at the planned 12 ps would
+give about 18.7 ps.
+
+All four planted faults are caught in that run: a replica source drawn 12 µm
+wide instead of 16 µm (cp_mismatch) and dummies wired as their neighbours
+(LVS) in `signoff/cp.toml`; the third carry's second delay loaded from the
+adder (mash_model_match) and the narrow part of the filter's zero resistor
+entered ten times short (loop_stability) in `signoff/curlo.toml`. The crossed
+corners are in `doc/crossed_corners.md`, the failures met on the way in
+`doc/failures.md`, the datasheet in `doc/datasheet.md`, and what is still
+open in `signoff/pending`.
 
 ## Blocks
 
@@ -124,16 +149,20 @@ shielded tracks.
 
 ## Simulation time
 
-The loop deck holds 292 PSP transistors (the macro's 274, the bench's bias
+The loop deck holds 296 PSP transistors (the macro's 278, the bench's bias
 mirrors and the modulator's kit inverters) and the co-simulated modulator for
 7.3 µs, with gear, reltol 2e-3, trtol 7 (`set xtrtol=7`, since ngspice
 otherwise lowers it to 1 for any XSPICE instance) and steps of at most 40 ps.
-In the CI run above it took 1764 CPU s and 662266 Newton iterations at typ,
-1784 s at slow, 2095 s at slow_cold and 1860 s at fast, one thread each,
-against 2700 s planned. At trtol 1, without the step limit, the loop at typ
-took 1.03 million iterations with the same divider and the earlier pump layout
-(`signoff sim` outside CI). The whole `.ci/run` took 48 minutes 24 seconds on 8 cores,
-against 60 planned.
+In the CI run above it took 2198 CPU s and 662261 Newton iterations at typ,
+2218 s at slow, 2428 s at slow_cold and 2199 s at fast, one thread each,
+against 2700 s planned. Its behavioural loop and the short block runs that
+feed it add about 80 s a corner. The same deck took 1764 s at typ in the
+previous landing's CI run, with 662266 iterations: the time per iteration
+rose because `model_noise`, `vco_noise`, `startup` and the modulator's flow
+now run beside the four loops. The whole `.ci/run` took 59 minutes 42 seconds
+on 8 cores up to the end of `signoff/curlo.toml`, against 60 planned, and the
+PFD's configuration, which it did not reach, took about 2 minutes more in the
+same clone.
 
 ## Use
 
