@@ -33,8 +33,8 @@ beside a copy of shared/, with an empty HOME, on this machine (8 cores). That
 run ended SIGNOFF FAIL on `signoff/curlo.toml` for one reason only: the
 pending row of lock_time_agreement had nothing under it, since the row was met
 at every corner, and the row was then removed from `signoff/pending` (the
-commits after 0ef1a0a change only the pending list, documents and the plot
-script). `make test` stops at the first configuration that fails, so
+commits after 0ef1a0a change only the pending list, documents, the plot
+script's noise scale and the Makefile's list of single-bench targets). `make test` stops at the first configuration that fails, so
 `signoff/pfd.toml` was then run with `signoff run` in the same clone (SIGNOFF
 PASS). `pfd`, `cp`, `cp_bias` and `lpf` are simulated from their extracted
 layouts; the ring, regulator, level shifter and divider are schematic. The
