@@ -15,7 +15,8 @@ xrr4 tm2 vss vss rppd w=1.0u l=88.8u b=0
 xrf tap vref vss rppd w=0.5u l=15000u b=0
 xcf vref vss cap_cmim w=50.5u l=50.5u
 
-* filter bypass while rst is high
+* filter bypass while rst is high. the gate is wide because at slow_cold the nmos
+* has only about 0.44 V of drive over the 0.68 V tap
 xmin rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmip rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmbn tap rst vref vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

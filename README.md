@@ -107,7 +107,7 @@ open in `signoff/pending`.
 | `lpf` | vctrl narrow rst vreg vdd vss | series R and C1, shunt C2; R × 3.2 in the narrow setting; precharge to 0.5 V while rst |
 | `vco` | vctrl band1 band0 vreg out_p out_q vss | three-stage ring on its own decoupled rail, fed from vreg by one cascoded PMOS source whose reference sums a Vgs/R current and the vctrl V-to-I; the bands switch extra source legs |
 | `lvlup` | in_p in_q out vdd vss | cross-coupled level shifter from two ring phases to 1.2 V CMOS |
-| `reg` | ibias_reg rst vreg vdd vss | two-stage Miller regulator, 0.9 V for the VCO; NMOS cascodes on the input pair; reference filter near 5 kHz, bypassed while rst is high; ibias_reg sits at 0.69 V |
+| `reg` | ibias_reg rst vreg vdd vss | two-stage Miller regulator, 0.9 V for the VCO; NMOS cascodes on the input pair; reference filter near 5 kHz, bypassed while rst is high; ibias_reg sits at 0.69 V (`bias_pins`, typ) |
 | `div23` | fin pin modin rst fout modout vdd vss | TSPC 2/3 cell of 22 MOS; xc, modout and xa pulled up by weak loads clocked by fin |
 | `div` | fin rst p4 p3 p2 p1 p0 fdiv vdd vss | five 2/3 cells, ratio 32 + P |
 | `curlo` | ref rst narrow band1 band0 p4 p3 p2 p1 p0 ibias_reg ibias_cp fdiv out vdd vss | the analog macro, with the estimated wire loads between blocks |
