@@ -315,8 +315,10 @@ run given in the README.
        in their drains reached 14.4 to 16.3 pA/√Hz and -107.1 to
        -110.4 dBc/Hz at the four corners (``vco_noise``, ``model_noise``),
        but its floor precharge left the loop's C1 drifting from 0.51 to
-       0.38 V over the loop run at typ, so the corners circuit's source
-       stays (``doc/failures.md``).
+       0.38 V over the loop run at typ. A third cut, whose floor settles
+       within 1.3 mV of its precharge, gave -106.8 dBc/Hz at typ with more
+       1/f noise from its smaller floor device, so the corners circuit's
+       source stays (``doc/failures.md``).
      - Own row ``vco_phase_noise`` and row ``jitter`` (``model_noise``), both
        in ``signoff/pending`` with ``vco_rail_source``.
    * - 24

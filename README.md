@@ -81,12 +81,17 @@ Rows of the project's own:
 
 The VCO's phase noise is an estimate from `.noise` densities, since ngspice
 has no periodic noise analysis. The corners circuit's rail source sets it, and
-with it the jitter: a quieter rail source reached -107.1 to -110.4 dBc/Hz at
-the four corners in `signoff sim` runs of `vco_noise` outside CI, but its
-floor precharge left the loop drifting after rst, so it did not land
-(`doc/failures.md`, `vco_rail_source` in `signoff/pending`). Without the VCO
-the other shares at typ add up to 14.4 ps, so a VCO at the planned 12 ps would
-give about 18.7 ps.
+with it the jitter. Three cuts of a quieter rail source with a filtered floor
+were run in `signoff sim` outside CI and none landed (`doc/failures.md`,
+`vco_rail_source` in `signoff/pending`). The second reached -107.1 to
+-110.4 dBc/Hz at the four corners, but at rst's fall its floor's gate sat 3
+to 13 mV off its settled value, so the loop ran on another ring than the one
+its band search and model measured, and one that settles over a third of a
+millisecond. The third
+settles within 1.3 mV, but its smaller floor device and lower filter
+resistance give -106.8 dBc/Hz at 1 MHz at typ and a VCO share of about
+18.5 to 25.6 ps of jitter. Without the VCO the other shares at typ add up to
+14.4 ps, so a VCO at the planned 12 ps would give about 18.7 ps.
 
 All four planted faults are caught in that run: a replica source drawn 12 µm
 wide instead of 16 µm (cp_mismatch) and dummies wired as their neighbours

@@ -158,7 +158,9 @@ runs at the corner named.
 | Rail noise read far too low | In the ring-less copy the ring nodes floated, the operating point fell back to a transient one and left the filtered gate at vreg | The copy holds those nodes through 1 MΩ, and the bench fails on any fallback |
 | No band at slow_cold, Kvco spread 1.74:1 | Band steps of 7 to 8 % and a vctrl share that did not follow the band | Band legs carry a share of the vctrl current too, steps of about 9 %: 1.09:1 at the locked corners |
 | At rst's fall the filtered gate was 0.15 V high at slow_cold | The precharge diode ran at 2.5 times the floor diode's current while the reference was still settling | Ten times the current; at slow the VCO still ran at 95 MHz after rst in the start-up bench (5.995 µs, the row missed) |
-| The loop locked at typ (0.073 %) but C1 drifted from 0.51 to 0.38 V over the 7.3 µs run, lock time 4.69 µs against the model's 2.12 µs | The precharge diode and the filtered diode differ by the leakage drop and by the reference's settling, so after rst the floor relaxes with the filter's 0.3 ms time constant, and the loop tracks a drifting ring | Not fixed: the corners circuit's source is kept. A fix needs a floor whose value at rst's fall is its settled one, for example a precharge taken from the filter's own input through a bypass and a gate leakage that drops millivolts or less |
+| The loop locked at typ (0.073 %) but C1 drifted from 0.51 to 0.38 V over the 7.3 µs run, lock time 4.69 µs against the model's 2.12 µs | The precharge diode and the filtered diode differ by the leakage drop and by the reference's settling, so the loop ran on another ring than the one that its band search and the model measured with rst low, and one whose floor relaxes with the filter's 0.3 ms time constant | Not fixed: the corners circuit's source is kept. A fix needs a floor whose value at rst's fall is its settled one, for example a precharge taken from the filter's own input through a bypass and a gate leakage that drops millivolts or less |
+| Third cut: the precharge diode differed from the floor diode by 2.5 mV, and the floor gates' leakage (1.6, 2.8 and 5.3 nA on 1291 µm² at slow, slow_cold and fast) dropped 4.7 to 16 mV across the 3 MΩ filter, so the floor's gate sat 3 to 13 mV off its settled value at rst's fall | The precharge diode, resistor and sink were scaled by width, not copies, and the filter resistor was large against the gates' tunnelling current | Precharge as a tenfold copy (m = 10) of the floor diode, its resistor and sink, with a 40 µm rst switch; floor devices at L = 0.5 µm (348 µm² of gate); 680 kΩ filter: the floor's gate within 1.3 mV of its settled value with rst high at the four corners (operating points of the VCO harness with rst high and low), and the start-up bench met at slow (4.007 µs, `signoff sim signoff/curlo.toml startup --corner slow`). Not landed, see the next row |
+| Third cut's noise: L(1 MHz) -106.8 dBc/Hz, -80.9 at 100 kHz, 1/f³ corner 239 kHz at typ, rail current noise 33.7 pA/√Hz at 100 kHz (`vco_noise` at typ, `signoff sim`); with xmx and xmpd at L = 2 µm, -107.5 and -82.4 dBc/Hz | The shorter floor device has four times the 1/f noise (17.9 pA/√Hz at 100 kHz against 10.9), and the lower filter resistor passes more of the reference's noise (xmpd 9.1 to 13.6 pA/√Hz against 3.0) and more of its own (11.2 against 5.1). The leakage drop grows as gate area times resistance while the filter's attenuation falls as that resistance, so with 82 pF neither end of the trade meets both | Not fixed. The VCO's share of the model's jitter at typ is 25.6 ps for the first and 18.5 ps for the second (the narrow loop of `model/linear_loop.py` with the filter and pump of the CI run's `model_noise` at typ and the cut's Kvco of 188 MHz/V), against 13.7 ps for the cut of the rows above (its precharge left aside) and about 11 ps that the 20 ps row leaves; MASH alone gives 15.1 ps at that Kvco. A way on needs the vctrl mirror degenerated (xmr and xms give 11.9 and 10.6 pA/√Hz at 100 kHz), which the triode margin of xmc at vctrl 0.75 V and slow_cold (0.09 V) does not allow at the present vreg, and a filter capacitor of about twice the 82 pF |
 
 ## Behavioural model and its benches
 
