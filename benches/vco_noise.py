@@ -124,6 +124,19 @@ wrdata {data} v(ring) v(vreg) v(xvco.rail) i(v.xvco.vring)
 """
 
 
+def noise_control(source, raw):
+    """.noise of v(nout) against source over OFFSETS, written to raw as an ascii rawfile."""
+    return f""".control
+op
+noise v(nout) {source} {OFFSETS} 1
+setplot noise1
+set filetype=ascii
+write {raw} all
+.endc
+.end
+"""
+
+
 def source_deck(header, netlist, band, vctrl, vreg, rail, raw):
     """.noise of the rail source alone, the rail held at its running mean, the rail current through a CCVS."""
     return f"""* vco_noise: rail source, band {band}
@@ -137,15 +150,7 @@ xvco vctrl band1 band0 vreg ring ringq 0 rail vco_source
 vrail nrail 0 {rail:.6f}
 vsense rail nrail 0
 hsense nout 0 vsense 1
-.control
-op
-noise v(nout) vctrl {OFFSETS} 1
-setplot noise1
-set filetype=ascii
-write {raw} all
-.endc
-.end
-"""
+{noise_control("vctrl", raw)}"""
 
 
 def isf_deck(header, netlist, band, vctrl, vreg, rail, injections, node, amplitude, data):
@@ -207,15 +212,7 @@ def device_deck(header, block, biases, raw):
 {body}
 vin nin 0 dc 0 ac 1
 rin nin 0 1k
-.control
-op
-noise v(nout) vin {OFFSETS} 1
-setplot noise1
-set filetype=ascii
-write {raw} all
-.endc
-.end
-"""
+{noise_control("vin", raw)}"""
 
 
 def running_point(path):
