@@ -1,28 +1,10 @@
 cp_dc: pump up and down currents against a forced output, both settings
 
 .include bias.inc
-
-vsup vdd 0 {vdd}
-xb ibias_reg ibias_cp vdd bench_bias
-rreg ibias_reg 0 50k
-
-* pump switch states through 50 ohm
-vselup selup 0 1
-vselnar selnar 0 0
-bup upi 0 v = v(vdd) * v(selup)
-bupb upbi 0 v = v(vdd) * (1 - v(selup))
-bdn dni 0 v = v(vdd) * (1 - v(selup))
-bdnb dnbi 0 v = v(vdd) * v(selup)
-bnar nari 0 v = v(vdd) * v(selnar)
-rup upi up 50
-rupb upbi upb 50
-rdn dni dn 50
-rdnb dnbi dnb 50
-rnar nari narrow 50
+.include pump_drive.inc
 
 * forced output, also the bias cell's vctrl
 vout out 0 0.5
-
 xbias ibias_cp out narrow vbp vbpc vbn vbnc vrep vdd 0 cp_bias
 xpump up upb dn dnb narrow vbp vbpc vbn vbnc vrep out vdd 0 cp
 
@@ -32,8 +14,10 @@ save i(vout) vrep vbp
 foreach setting 0 1
   alter vselnar dc = $setting
   alter vselup dc = 1
+  alter vseldn dc = 0
   dc vout 0.3 0.7 0.02
   alter vselup dc = 0
+  alter vseldn dc = 1
   dc vout 0.3 0.7 0.02
 end
 * plots dc1..dc4: wide up, wide down, narrow up, narrow down

@@ -181,44 +181,36 @@ def recovery_cycles(charges, change, band, final=FINAL):
     return int(hits[-1] + 1) if hits.size else 0
 
 
-def dc_deck(header, netlist, vdd):
+def pump_dc_deck(title, header, netlist, output, control):
+    """Pump and bias on the static drives of pump_drive.inc, out held by the output lines (a source vout)."""
+    return f"""* {title}
+{header}
+{netlist}
+.include {ROOT}/benches/bias.inc
+.include {ROOT}/benches/pump_drive.inc
+
+{output}
+xbias ibias_cp out narrow vbp vbpc vbn vbnc vrep vdd 0 cp_bias
+xpump up upb dn dnb narrow vbp vbpc vbn vbnc vrep out vdd 0 cp
+
+.control
+{control}
+.endc
+.end
+"""
+
+
+def dc_deck(header, netlist):
     """Static up and down currents at each level and setting."""
     lines = []
     for name, narrow in SETTINGS.items():
         for level in LEVELS:
             for side, up in (("up", 1), ("dn", 0)):
-                lines += [f"alter vselnar dc = {narrow}", f"alter vselup dc = {up}", f"alter vout dc = {level}",
-                          "op", "let q = abs(i(vout)) * 1e6", f"echo \"static {name} {level} {side} $&q\""]
-    body = "\n".join(lines)
-    return f"""* cp_pulse: static currents
-.include {header}
-.include {netlist}
-.include {ROOT}/benches/bias.inc
-
-vsup vdd 0 {{vdd}}
-xb ibias_reg ibias_cp vdd bench_bias
-rreg ibias_reg 0 50k
-vselup selup 0 1
-vselnar selnar 0 0
-bup upi 0 v = {vdd} * v(selup)
-bupb upbi 0 v = {vdd} * (1 - v(selup))
-bdn dni 0 v = {vdd} * (1 - v(selup))
-bdnb dnbi 0 v = {vdd} * v(selup)
-bnar nari 0 v = {vdd} * v(selnar)
-rup upi up 50
-rupb upbi upb 50
-rdn dni dn 50
-rdnb dnbi dnb 50
-rnar nari narrow 50
-vout out 0 0.5
-xbias ibias_cp out narrow vbp vbpc vbn vbnc vrep vdd 0 cp_bias
-xpump up upb dn dnb narrow vbp vbpc vbn vbnc vrep out vdd 0 cp
-
-.control
-{body}
-.endc
-.end
-"""
+                lines += [f"alter vselnar dc = {narrow}", f"alter vselup dc = {up}", f"alter vseldn dc = {1 - up}",
+                          f"alter vout dc = {level}", "op", "let q = abs(i(vout)) * 1e6",
+                          f"echo \"static {name} {level} {side} $&q\""]
+    return pump_dc_deck("cp_pulse: static currents", f".include {header}", f".include {netlist}", "vout out 0 0.5",
+                        "\n".join(lines))
 
 
 def static_currents(log):
@@ -260,7 +252,7 @@ def main():
         path.write_text(text)
         paths.append(path)
     dc_path = work / "dc.sp"
-    dc_path.write_text(dc_deck(header, netlist, vdd))
+    dc_path.write_text(dc_deck(header, netlist))
     paths.append(dc_path)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -9,6 +9,7 @@ from scipy import optimize
 
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "model")]
 
+import cp_pulse  # noqa: E402
 import measure  # noqa: E402
 import vco_harness  # noqa: E402
 
@@ -49,53 +50,37 @@ def vco_curve(header, netlist, band, folder, controls=CONTROLS):
     return np.asarray(controls, dtype=float), np.array(found)
 
 
+def table_run(folder, name, text, columns):
+    """Run the deck text as name.sp in folder and return its name.data, which must hold columns columns."""
+    folder = Path(folder)
+    vco_harness.spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    vco_harness.run(path)
+    data = np.loadtxt(folder / f"{name}.data", ndmin=2)
+    if data.shape[1] != columns:
+        raise vco_harness.SimulationError(f"{folder / f'{name}.data'} holds {data.shape[1]} columns, not {columns}")
+    return data
+
+
 def pump_deck(header, netlist, data):
     sweep = f"{OUTPUTS[0]} {OUTPUTS[-1]} {OUTPUTS[1] - OUTPUTS[0]:.3f}"
-    return f"""* model inputs: pump currents against the output, wide
-{header}
-.include {vco_harness.ROOT / 'benches' / 'bias.inc'}
-{netlist}
-vsup vdd 0 {{vdd}}
-xb ibias_reg ibias_cp vdd bench_bias
-rreg ibias_reg 0 50k
-vselup selup 0 1
-bup upi 0 v = v(vdd) * v(selup)
-bupb upbi 0 v = v(vdd) * (1 - v(selup))
-bdn dni 0 v = v(vdd) * (1 - v(selup))
-bdnb dnbi 0 v = v(vdd) * v(selup)
-rup upi up 50
-rupb upbi upb 50
-rdn dni dn 50
-rdnb dnbi dnb 50
-vnarrow narrow 0 0
-* the forced output is also the bias cell's vctrl, as in the loop
-vout out 0 0.5
-xbias ibias_cp out narrow vbp vbpc vbn vbnc vrep vdd 0 cp_bias
-xpump up upb dn dnb narrow vbp vbpc vbn vbnc vrep out vdd 0 cp
-.control
-set wr_singlescale
+    control = f"""set wr_singlescale
 dc vout {sweep}
 alter vselup dc = 0
+alter vseldn dc = 1
 dc vout {sweep}
 let up = dc1.i(vout)
 let down = -dc2.i(vout)
-wrdata {data} up down
-.endc
-.end
-"""
+wrdata {data} up down"""
+    return cp_pulse.pump_dc_deck("model inputs: pump currents against the output, wide", header, netlist,
+                                 "* the forced output is also the bias cell's vctrl, as in the loop\nvout out 0 0.5", control)
 
 
 def pump_currents(header, netlist, folder):
     """Output voltages and the wide setting's up and down currents there, both positive, in A."""
     folder = Path(folder)
-    vco_harness.spiceinit(folder)
-    path = folder / "pump.sp"
-    path.write_text(pump_deck(header, netlist, "pump.data"))
-    vco_harness.run(path)
-    data = np.loadtxt(folder / "pump.data", ndmin=2)
-    if data.shape[1] != 3:
-        raise vco_harness.SimulationError(f"{folder / 'pump.data'} holds {data.shape[1]} columns, not 3")
-    volts, up, down = data.T
+    volts, up, down = table_run(folder, "pump", pump_deck(header, netlist, "pump.data"), 3).T
     if volts.size != OUTPUTS.size or not np.allclose(volts, OUTPUTS, atol=1e-6):
         raise vco_harness.SimulationError(f"{folder / 'pump.data'} does not hold the sweep {OUTPUTS[0]}-{OUTPUTS[-1]} V")
     if np.any(up[(volts >= 0.3) & (volts <= 0.7)] <= 0) or np.any(down[(volts >= 0.3) & (volts <= 0.7)] <= 0):
@@ -159,12 +144,5 @@ def fit_filter(frequency, y):
 
 def filter_values(header, netlist, folder):
     """R, C1 and C2 of the filter in the wide setting."""
-    folder = Path(folder)
-    vco_harness.spiceinit(folder)
-    path = folder / "filter.sp"
-    path.write_text(filter_deck(header, netlist, "filter.data"))
-    vco_harness.run(path)
-    data = np.loadtxt(folder / "filter.data", ndmin=2)
-    if data.shape[1] != 3:
-        raise vco_harness.SimulationError(f"{folder / 'filter.data'} holds {data.shape[1]} columns, not 3")
+    data = table_run(folder, "filter", filter_deck(header, netlist, "filter.data"), 3)
     return fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2])

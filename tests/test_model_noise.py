@@ -71,3 +71,19 @@ def test_lock_vctrl_outside_the_window_fails():
     points = [(v, model_noise.TARGET + 170e6 * (v - 0.9)) for v in (0.45, 0.5, 0.55)]
     with pytest.raises(measure.MeasureError):
         model_noise.lock_vctrl(points)
+
+
+def test_the_pump_deck_reads_each_side_then_the_noise_of_both_on_and_both_off():
+    text = model_noise.pump_deck("* header", "* cells", 0.55, "on.data", "off.data")
+    assert "vout out 0 dc 0.55000 ac 1" in text
+    steps = []
+    values = {}
+    for line in text[text.index(".control"):].splitlines():
+        words = line.split()
+        if words[:1] == ["alter"]:
+            values[words[1]] = float(words[-1])
+        elif words[:1] in (["op"], ["noise"]):
+            steps.append((words[0], values["vselnar"], values["vselup"], values["vseldn"]))
+    assert steps == [("op", 0, 1, 0), ("op", 0, 0, 1), ("op", 1, 1, 0), ("op", 1, 0, 1),
+                     ("noise", 1, 1, 1), ("noise", 1, 0, 0)]
+    assert text.index("wrdata on.data") < text.index("wrdata off.data")

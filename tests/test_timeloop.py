@@ -85,3 +85,30 @@ def test_an_admittance_that_is_no_filter_fails():
         model_inputs.fit_filter(frequency, np.full(frequency.size, 1e-4 + 0j))
     with pytest.raises(MeasureError):
         model_inputs.fit_filter(frequency[:5], model_inputs.admittance(frequency[:5], 14e3, 131e-12, 7.9e-12))
+
+
+# block runs' tables
+
+def fake_run(table):
+    def run(path):
+        if table is not None:
+            path.with_suffix(".data").write_text(table)
+        return ""
+    return run
+
+
+def test_a_block_run_gives_its_table_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_inputs.vco_harness, "run", fake_run(" 0.3 5e-06 4.9e-06\n 0.5 5.1e-06 4.8e-06\n"))
+    data = model_inputs.table_run(tmp_path, "pump", "* deck\n.end\n", 3)
+    assert (tmp_path / "pump.sp").read_text() == "* deck\n.end\n"
+    assert data[:, 0] == pytest.approx([0.3, 0.5])
+    assert data[:, 2] == pytest.approx([4.9e-06, 4.8e-06])
+
+
+def test_a_block_run_with_a_column_missing_or_no_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_inputs.vco_harness, "run", fake_run(" 0.3 5e-06\n 0.5 5.1e-06\n"))
+    with pytest.raises(model_inputs.vco_harness.SimulationError):
+        model_inputs.table_run(tmp_path, "pump", "* deck\n.end\n", 3)
+    monkeypatch.setattr(model_inputs.vco_harness, "run", fake_run(None))
+    with pytest.raises(OSError):
+        model_inputs.table_run(tmp_path, "filter", "* deck\n.end\n", 3)
