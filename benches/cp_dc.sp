@@ -14,10 +14,8 @@ save i(vout) vrep vbp
 foreach setting 0 1
   alter vselnar dc = $setting
   alter vselup dc = 1
-  alter vseldn dc = 0
   dc vout 0.3 0.7 0.02
   alter vselup dc = 0
-  alter vseldn dc = 1
   dc vout 0.3 0.7 0.02
 end
 * plots dc1..dc4: wide up, wide down, narrow up, narrow down

@@ -37,6 +37,7 @@ RECOVERY_BAND = 0.01
 FINAL = 4
 MAX_STEP = "1n"
 WORKERS = 1
+PUMP_DRIVE = f".include {ROOT}/benches/pump_drive.inc"
 
 
 def bases(count):
@@ -181,13 +182,13 @@ def recovery_cycles(charges, change, band, final=FINAL):
     return int(hits[-1] + 1) if hits.size else 0
 
 
-def pump_dc_deck(title, header, netlist, output, control):
-    """Pump and bias on the static drives of pump_drive.inc, out held by the output lines (a source vout)."""
+def pump_dc_deck(title, header, netlist, output, control, drive=PUMP_DRIVE):
+    """Pump and bias with static switch pins from drive, out held by the output lines (a source vout)."""
     return f"""* {title}
 {header}
 {netlist}
 .include {ROOT}/benches/bias.inc
-.include {ROOT}/benches/pump_drive.inc
+{drive}
 
 {output}
 xbias ibias_cp out narrow vbp vbpc vbn vbnc vrep vdd 0 cp_bias
@@ -206,9 +207,8 @@ def dc_deck(header, netlist):
     for name, narrow in SETTINGS.items():
         for level in LEVELS:
             for side, up in (("up", 1), ("dn", 0)):
-                lines += [f"alter vselnar dc = {narrow}", f"alter vselup dc = {up}", f"alter vseldn dc = {1 - up}",
-                          f"alter vout dc = {level}", "op", "let q = abs(i(vout)) * 1e6",
-                          f"echo \"static {name} {level} {side} $&q\""]
+                lines += [f"alter vselnar dc = {narrow}", f"alter vselup dc = {up}", f"alter vout dc = {level}",
+                          "op", "let q = abs(i(vout)) * 1e6", f"echo \"static {name} {level} {side} $&q\""]
     return pump_dc_deck("cp_pulse: static currents", f".include {header}", f".include {netlist}", "vout out 0 0.5",
                         "\n".join(lines))
 

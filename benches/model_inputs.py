@@ -68,13 +68,13 @@ def pump_deck(header, netlist, data):
     control = f"""set wr_singlescale
 dc vout {sweep}
 alter vselup dc = 0
-alter vseldn dc = 1
 dc vout {sweep}
 let up = dc1.i(vout)
 let down = -dc2.i(vout)
 wrdata {data} up down"""
-    return cp_pulse.pump_dc_deck("model inputs: pump currents against the output, wide", header, netlist,
-                                 "* the forced output is also the bias cell's vctrl, as in the loop\nvout out 0 0.5", control)
+    output = "* the forced output is also the bias cell's vctrl, as in the loop\nvout out 0 0.5"
+    return cp_pulse.pump_dc_deck("model inputs: pump currents against the output, wide", header, netlist, output,
+                                 control)
 
 
 def pump_currents(header, netlist, folder):

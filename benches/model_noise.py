@@ -214,27 +214,43 @@ wrdata {data} gr gi
     return text[:start] + control + text[end:]
 
 
-def pump_deck(header, netlist, vctrl, on_data, off_data):
+def pump_deck(header, netlist, vctrl, vdd, on_data, off_data):
     """Pump and bias with the output held at vctrl: static currents of each side in both settings, then the
     output current's noise in narrow with both sides on (as in the PFD's reset pulse) and both off."""
-    states = {"up": (1, 0), "dn": (0, 1), "on": (1, 1), "off": (0, 0)}
+    states = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0), "on": (1, 0, 1, 0), "off": (0, 1, 0, 1)}
 
     def set_state(name):
-        up, dn = states[name]
-        return f"alter vselup dc = {up}\nalter vseldn dc = {dn}"
+        up, upb, dn, dnb = states[name]
+        return (f"alter vup dc = {up * vdd}\nalter vupb dc = {upb * vdd}\n"
+                f"alter vdn dc = {dn * vdd}\nalter vdnb dc = {dnb * vdd}")
 
     lines = []
     for setting, narrow in (("wide", 0), ("narrow", 1)):
         for side in ("up", "dn"):
-            lines += [f"alter vselnar dc = {narrow}", set_state(side), "op",
+            lines += [f"alter vnar dc = {narrow * vdd}", set_state(side), "op",
                       "let q = abs(i(vout)) * 1e6", f"echo \"static {setting} {side} $&q\""]
-    lines += ["alter vselnar dc = 1", set_state("on"), f"noise v(nsense) vout {NOISE_SWEEP}",
+    lines += [f"alter vnar dc = {vdd}", set_state("on"), f"noise v(nsense) vout {NOISE_SWEEP}",
               "setplot previous", f"wrdata {on_data} onoise_spectrum", set_state("off"),
               f"noise v(nsense) vout {NOISE_SWEEP}", "setplot previous", f"wrdata {off_data} onoise_spectrum"]
+    # each side's switch pins on a source of their own, since the noise runs want both sides on or off
+    drive = f"""vsup vdd 0 {vdd}
+xb ibias_reg ibias_cp vdd bench_bias
+rreg ibias_reg 0 50k
+vup upi 0 0
+vupb upbi 0 {vdd}
+vdn dni 0 0
+vdnb dnbi 0 {vdd}
+vnar nari 0 {vdd}
+rup upi up 50
+rupb upbi upb 50
+rdn dni dn 50
+rdnb dnbi dnb 50
+rnar nari narrow 50"""
     output = f"""* the output held at vctrl, its current read as a voltage
 vout out 0 dc {vctrl:.5f} ac 1
 hsense nsense 0 vout 1"""
-    return cp_pulse.pump_dc_deck(f"model_noise: pump at vctrl {vctrl:.4f} V", header, netlist, output, "\n".join(lines))
+    return cp_pulse.pump_dc_deck(f"model_noise: pump at vctrl {vctrl:.4f} V", header, netlist, output,
+                                 "\n".join(lines), drive)
 
 
 def filter_deck(header, netlist, vctrl, vdd, data):
@@ -377,7 +393,7 @@ def main():
     decks = {
         "pulse": spur_deck(header_path, netlist_path, vlock, vdd, "pulse.data"),
         "vreg": vreg_deck(header, netlist, band, vlock, centre, "vreg.data"),
-        "pump": pump_deck(header, netlist, vlock, "pump_on.data", "pump_off.data"),
+        "pump": pump_deck(header, netlist, vlock, vdd, "pump_on.data", "pump_off.data"),
         "filter": filter_deck(header, netlist, vlock, vdd, "filter"),
         "regulator": regulator_deck(header, netlist, band, vlock, estimate, "regulator.data"),
         "rail_gain": rail_gain_deck(header, netlist, band, vlock, centre, vco["rail_v"], vdd, "rail_gain.data"),

@@ -1,14 +1,13 @@
-* switch states from selup, seldn and selnar (0 or 1)
+* one side on at a time: selup 1 for up, 0 for dn; selnar 1 for narrow
 vsup vdd 0 {vdd}
 xb ibias_reg ibias_cp vdd bench_bias
 rreg ibias_reg 0 50k
 vselup selup 0 1
-vseldn seldn 0 0
 vselnar selnar 0 0
 bup upi 0 v = v(vdd) * v(selup)
 bupb upbi 0 v = v(vdd) * (1 - v(selup))
-bdn dni 0 v = v(vdd) * v(seldn)
-bdnb dnbi 0 v = v(vdd) * (1 - v(seldn))
+bdn dni 0 v = v(vdd) * (1 - v(selup))
+bdnb dnbi 0 v = v(vdd) * v(selup)
 bnar nari 0 v = v(vdd) * v(selnar)
 rup upi up 50
 rupb upbi upb 50

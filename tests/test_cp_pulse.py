@@ -143,23 +143,18 @@ def test_the_deck_writes_time_finely_enough_for_femtosecond_steps():
     assert control.index("set numdgt=12") < control.index("\nwrdata ")
 
 
-def states_at_each_op(control):
-    """The selector values in force at each op of a deck's control block."""
-    values, states = {}, []
-    for line in control.splitlines():
-        words = line.split()
-        if words[:1] == ["alter"] and words[1].startswith("vsel"):
-            values[words[1]] = float(words[-1])
-        elif words == ["op"]:
-            states.append(dict(values))
-    return states
-
 
 def test_the_dc_deck_turns_on_one_side_at_a_time():
     text = cp_pulse.dc_deck(Path("header.spice"), Path("cells.spice"))
-    assert ".include pump_drive.inc" not in text and "benches/pump_drive.inc" in text
-    states = states_at_each_op(text[text.index(".control"):])
-    sides = [line.split()[4].strip('"') for line in text.splitlines() if line.startswith("echo \"static")]
-    assert len(states) == len(sides) == 2 * len(cp_pulse.SETTINGS) * len(cp_pulse.LEVELS)
-    for state, side in zip(states, sides):
-        assert (state["vselup"], state["vseldn"]) == ((1.0, 0.0) if side == "up" else (0.0, 1.0))
+    assert f".include {cp_pulse.ROOT}/benches/pump_drive.inc" in text
+    selected, states = {}, []
+    for line in text[text.index(".control"):].splitlines():
+        words = line.split()
+        if words[:1] == ["alter"]:
+            selected[words[1]] = float(words[-1])
+        elif words[:1] == ["echo"]:
+            states.append((words[2], float(words[3]), words[4],
+                           selected["vselnar"], selected["vselup"], selected["vout"]))
+    assert len(states) == 2 * len(cp_pulse.SETTINGS) * len(cp_pulse.LEVELS)
+    for name, level, side, narrow, up, out in states:
+        assert (narrow, up, out) == (cp_pulse.SETTINGS[name], 1.0 if side == "up" else 0.0, level)

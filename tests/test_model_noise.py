@@ -73,17 +73,18 @@ def test_lock_vctrl_outside_the_window_fails():
         model_noise.lock_vctrl(points)
 
 
+
 def test_the_pump_deck_reads_each_side_then_the_noise_of_both_on_and_both_off():
-    text = model_noise.pump_deck("* header", "* cells", 0.55, "on.data", "off.data")
+    text = model_noise.pump_deck("* header", "* cells", 0.55, 1.2, "on.data", "off.data")
     assert "vout out 0 dc 0.55000 ac 1" in text
-    steps = []
-    values = {}
+    assert "xpump up upb dn dnb narrow vbp vbpc vbn vbnc vrep out vdd 0 cp" in text
+    pins, steps = {}, []
     for line in text[text.index(".control"):].splitlines():
         words = line.split()
         if words[:1] == ["alter"]:
-            values[words[1]] = float(words[-1])
+            pins[words[1]] = float(words[-1])
         elif words[:1] in (["op"], ["noise"]):
-            steps.append((words[0], values["vselnar"], values["vselup"], values["vseldn"]))
-    assert steps == [("op", 0, 1, 0), ("op", 0, 0, 1), ("op", 1, 1, 0), ("op", 1, 0, 1),
-                     ("noise", 1, 1, 1), ("noise", 1, 0, 0)]
+            steps.append((words[0], pins["vnar"], pins["vup"], pins["vupb"], pins["vdn"], pins["vdnb"]))
+    assert steps == [("op", 0, 1.2, 0, 0, 1.2), ("op", 0, 0, 1.2, 1.2, 0), ("op", 1.2, 1.2, 0, 0, 1.2),
+                     ("op", 1.2, 0, 1.2, 1.2, 0), ("noise", 1.2, 1.2, 0, 1.2, 0), ("noise", 1.2, 0, 1.2, 0, 1.2)]
     assert text.index("wrdata on.data") < text.index("wrdata off.data")
