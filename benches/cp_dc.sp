@@ -5,6 +5,7 @@ cp_dc: pump up and down currents against a forced output, both settings
 
 * forced output, also the bias cell's vctrl
 vout out 0 0.5
+
 xbias ibias_cp out narrow vbp vbpc vbn vbnc vrep vdd 0 cp_bias
 xpump up upb dn dnb narrow vbp vbpc vbn vbnc vrep out vdd 0 cp
 

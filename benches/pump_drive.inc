@@ -1,4 +1,4 @@
-* one side on at a time: selup 1 for up, 0 for dn; selnar 1 for narrow
+* selup 1 turns the up side on and 0 the down side, selnar 1 sets narrow
 vsup vdd 0 {vdd}
 xb ibias_reg ibias_cp vdd bench_bias
 rreg ibias_reg 0 50k
