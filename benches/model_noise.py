@@ -232,13 +232,8 @@ def pump_deck(header, netlist, vctrl, vdd, on_data, off_data):
     lines += [f"alter vnar dc = {vdd}", set_state("on"), f"noise v(nsense) vout {NOISE_SWEEP}",
               "setplot previous", f"wrdata {on_data} onoise_spectrum", set_state("off"),
               f"noise v(nsense) vout {NOISE_SWEEP}", "setplot previous", f"wrdata {off_data} onoise_spectrum"]
-    body = "\n".join(lines)
-    return f"""* model_noise: pump at vctrl {vctrl:.4f} V
-{header}
-{netlist}
-.include {ROOT}/benches/bias.inc
-
-vsup vdd 0 {vdd}
+    # each side's switch pins on a source of their own, since the noise runs want both sides on or off
+    drive = f"""vsup vdd 0 {vdd}
 xb ibias_reg ibias_cp vdd bench_bias
 rreg ibias_reg 0 50k
 vup upi 0 0
@@ -250,20 +245,12 @@ rup upi up 50
 rupb upbi upb 50
 rdn dni dn 50
 rdnb dnbi dnb 50
-rnar nari narrow 50
-
-* the output held at vctrl, its current read as a voltage
+rnar nari narrow 50"""
+    output = f"""* the output held at vctrl, its current read as a voltage
 vout out 0 dc {vctrl:.5f} ac 1
-hsense nsense 0 vout 1
-
-xbias ibias_cp out narrow vbp vbpc vbn vbnc vrep vdd 0 cp_bias
-xpump up upb dn dnb narrow vbp vbpc vbn vbnc vrep out vdd 0 cp
-
-.control
-{body}
-.endc
-.end
-"""
+hsense nsense 0 vout 1"""
+    return cp_pulse.pump_dc_deck(f"model_noise: pump at vctrl {vctrl:.4f} V", header, netlist, output,
+                                 "\n".join(lines), drive)
 
 
 def filter_deck(header, netlist, vctrl, vdd, data):

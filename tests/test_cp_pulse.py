@@ -141,3 +141,20 @@ def test_the_deck_writes_time_finely_enough_for_femtosecond_steps():
     text = cp_pulse.deck(Path("header.spice"), Path("cells.spice"), cp_pulse.LEADS, 0.5, 0.0, "run.data", 1.2)
     control = text[text.index(".control"):]
     assert control.index("set numdgt=12") < control.index("\nwrdata ")
+
+
+
+def test_the_dc_deck_turns_on_one_side_at_a_time():
+    text = cp_pulse.dc_deck(Path("header.spice"), Path("cells.spice"))
+    assert f".include {cp_pulse.ROOT}/benches/pump_drive.inc" in text
+    selected, states = {}, []
+    for line in text[text.index(".control"):].splitlines():
+        words = line.split()
+        if words[:1] == ["alter"]:
+            selected[words[1]] = float(words[-1])
+        elif words[:1] == ["echo"]:
+            states.append((words[2], float(words[3]), words[4],
+                           selected["vselnar"], selected["vselup"], selected["vout"]))
+    assert len(states) == 2 * len(cp_pulse.SETTINGS) * len(cp_pulse.LEVELS)
+    for name, level, side, narrow, up, out in states:
+        assert (narrow, up, out) == (cp_pulse.SETTINGS[name], 1.0 if side == "up" else 0.0, level)
