@@ -99,6 +99,8 @@ vnarrow narrow 0 0
 vrst rst 0 0
 vin vctrl 0 dc 0.5 ac 1
 xlpf vctrl narrow rst vreg vdd 0 lpf
+* the vco's input
+xcv vctrl 0 cap_cmim {vco_harness.C_INPUT}
 .control
 set wr_singlescale
 ac dec 20 {low} {high}

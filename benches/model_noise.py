@@ -40,8 +40,6 @@ HOLD = 200e-9
 MEAN = 90e-9
 R_CLAMP = 100.0
 
-# the vco's gate load on vctrl, 0.49 pF as reviewed on the corners landing's vco; the rest of C2 is in lpf
-C_VCO_INPUT = "w=17.5u l=17.5u"
 NOISE_SWEEP = "dec 20 1k 100meg"
 
 # spur: leads in steps under 1 ns near zero, each between two cycles of zero lead
@@ -265,7 +263,7 @@ vnar narrow 0 0
 vrst rst 0 0
 xlpf vctrl narrow rst vreg vdd 0 lpf
 * the vco's input
-xcv vctrl 0 cap_cmim {C_VCO_INPUT}
+xcv vctrl 0 cap_cmim {vco_harness.C_INPUT}
 iin 0 vctrl dc 0 ac 1
 rdc vctrl vfix 1e9 noisy=0
 vfix vfix 0 {vctrl:.5f}

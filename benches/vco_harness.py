@@ -15,6 +15,8 @@ VCTRL = 0.5
 # the loop filter seen from vctrl: its zero resistor (wide) and C2
 R_FILTER = 13.5e3
 C2 = 8e-12
+# the vco's gate load on vctrl as a cap_cmim, 0.49 pF as reviewed on the corners landing's vco
+C_INPUT = "w=17.5u l=17.5u"
 # the lvlup output load: divider's first 2/3 cell, output buffer and wire
 C_LVL = 25e-15
 SETTLE = 100e-9

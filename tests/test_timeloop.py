@@ -112,3 +112,10 @@ def test_a_block_run_with_a_column_missing_or_no_table_fails(tmp_path, monkeypat
     monkeypatch.setattr(model_inputs.vco_harness, "run", fake_run(None))
     with pytest.raises(OSError):
         model_inputs.table_run(tmp_path, "filter", "* deck\n.end\n", 3)
+
+
+def test_the_filter_is_measured_with_the_vcos_input_on_vctrl():
+    deck = model_inputs.filter_deck("* header", "* cells", "filter.data")
+    load = [line for line in deck.splitlines() if line.startswith("xcv ")]
+    assert load == ["xcv vctrl 0 cap_cmim w=17.5u l=17.5u"]
+    assert "xlpf vctrl narrow rst vreg vdd 0 lpf" in deck
