@@ -6,7 +6,7 @@ CORNER ?= typ
 MASH_RTL = rtl/mash111_cosim.sv rtl/mash111.sv
 MASH_LIB = build/mash/mash111_cosim.so
 TABLES = build/tables/nmos.csv build/tables/pmos.csv
-BENCHES = cp_dc cp_loop vco_push vco_ref_loop reg_loop startup div_cosim bias_pins model_noise vco_noise
+BENCHES = cp_dc cp_loop vco_push vco_ref_loop vco_ref_start reg_loop startup div_cosim bias_pins model_noise vco_noise
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # the kit's PCell library writes fixed-name files into the temp folder, so
