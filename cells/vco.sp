@@ -22,6 +22,8 @@ xcgp vreg gp cap_cmim w=14u l=14u m=1
 
 * floor current, a copy of xmd. it is sunk through xmc, so its drain sits on
 * sc, which the loop holds, rather than on ps, which follows vreg
+* the reference falls about 0.19 % per kelvin and the floor with it, which cancels most
+* of the ring's own rise with temperature; a new floor must keep that slope
 xmf sc vr vss vss sg13_lv_nmos w=176u l=6u ng=18 as=41.4p ad=38.8p ps=258u pd=234u
 
 * vctrl V-to-I, wide so that sc leaves xmf in saturation at slow_cold

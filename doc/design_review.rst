@@ -282,9 +282,8 @@ Changes since the review
 The second ring follows the plan's cascoded rail source, but its reference
 current still comes from the first circuit's Vgs/R amplifier, now with a
 start-up that lets go once the ring runs, and the bands switch extra source
-legs instead of summing into the reference. Neither change has had an
-independent review; they stand in ``signoff/pending`` as
-``review_vco_reference``.
+legs instead of summing into the reference. The reference has a review of
+its own below, "Review of the VCO's reference".
 
 Review of the corners landing
 -----------------------------
@@ -360,4 +359,60 @@ run given in the README.
        0.3 V), 2.0 to 3.1 % at 0.5 V.
      - Row ``spur`` (stretch), -51.1 to -47.4 dBc; ``cp:spec:cp_gain_mismatch``
        in ``signoff/pending``.
+
+Review of the VCO's reference
+-----------------------------
+
+The Vgs/R reference (xr0, xmx, xmpd, xmd, the start-up xsup, xsin and xsu, the
+amplifier xma, xmb, xrt, xmla, xmlb and xcgp, and the copies of vr, xmf and
+xmpcn) was read as a netlist and run outside CI: ``vco_ref_loop`` and
+``vco_ref_start`` with ``signoff sim`` at the four locked and the four crossed
+corners, and decks for the running operating point, supply ramps, step
+responses, sensitivities and mismatch. No cell was changed.
+
+Every device of the reference is saturated at the eight corners, the
+amplifier's inputs sit within 2.1 mV of each other, and the start-up device
+carries at most 5.6 nA once running. The loop has one equilibrium at vreg 0.6
+to 0.95 V at every corner, with a pull-down of at least 0.58 µA above it. With
+the start-up device's gate tied low the pull-down falls to about 1 nA and a
+ramp does not start the reference within 5 µs, while an operating point and a
+closed-loop sweep of vreg still find the running point, so ``vco_ref_start``
+and its own row judge the pull. From 1 µs ramps the reference current is
+within 2 % 0.95 to 1.61 µs after vreg reaches 90 %. The phase margin is 54.6
+to 62.9° at the locked corners and 57.0 to 62.1° at the crossings, and a
+current step settles without overshoot of its final value, the last 16 to
+26 % arriving with the vr node's 141 to 217 ns time constant. Mismatch moves
+the current by 1.04 % (σ, 30 seeds at typ) and the floor by 1.95 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 28 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - REF-1
+     - moderate
+     - The reference falls 0.19 %/K (19.7 to 16.0 µA from -20 to 85 °C at
+       typ) and the floor copy with it, -0.46 MHz/K at the ring. It cancels
+       most of the rest of the VCO's rise: at fixed vctrl the ring runs at
+       385.1, 394.1 and 401.4 MHz at -20, 27 and 85 °C, and a flat floor
+       would leave about +64 MHz over the range.
+     - Any new floor source keeps a coefficient near -0.15 %/K, or the band
+       search is repeated over temperature. Recorded here and in the cell.
+     - No row; the band search at each corner and the crossed corners' band
+       check.
+   * - REF-2
+     - moderate
+     - At 2 MHz, vr carries 2.8 mV/V of vreg (0.27 mV/V at DC), and the
+       floor copy moves the ring by 17.9 to 22.6 MHz/V (5.8 to 8.5 at DC)
+       over the locked corners, the whole ps current by 31.3 to 36.2 MHz/V.
+       These are open-loop estimates from ring transients and AC runs with
+       an ideal vreg.
+     - xmf's gate fed from vr through an rppd: in a copy at typ, 80 kΩ took
+       xmf from 4.52 to 3.00 µA/V at 2 MHz and the margin from 58.5 to
+       65.5°. It needs an rst bypass for the start. Not landed.
+     - ``vco_dfdvreg_2mhz`` in ``signoff/pending``.
 

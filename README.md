@@ -77,6 +77,7 @@ Rows of the project's own:
 | cp_setting_recovery: cycles after narrow to wide | `cp.toml` | at most 1 | 0 | met |
 | cp_amp_stability on the extracted bias and filter | `cp_bias.toml` | at least 45° | 65.8° | met |
 | vco_ref_stability: the VCO's reference amplifier | `curlo.toml` | at least 45° | 54.6° (fast) | met, schematic |
+| vco_ref_start: the VCO reference's weakest pull towards its operating point, vreg 0.6 to 0.95 V | `curlo.toml` | at least 0.1 µA | 0.583 µA (slow), `signoff sim` outside CI | met, schematic |
 | vco_phase_noise: L(1 MHz), rail source by .noise through df/dI and the ring's devices by their impulse sensitivity | `curlo.toml` | at most -107 dBc/Hz | -81.6 dBc/Hz (fast); -82.6 to -81.8 elsewhere | missed, pending |
 
 The VCO's phase noise is an estimate from `.noise` densities, since ngspice
@@ -195,7 +196,7 @@ prints.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| `signoff/curlo.toml` | models | the locked rows on the whole macro, the drawn blocks extracted; own rows `vco_ref_stability` and `vco_phase_noise`; the model's bench `model_noise`, the modulator's `mash` and `mash_flow`; two planted faults |
+| `signoff/curlo.toml` | models | the locked rows on the whole macro, the drawn blocks extracted; own rows `vco_ref_stability`, `vco_ref_start` and `vco_phase_noise`; the model's bench `model_noise`, the modulator's `mash` and `mash_flow`; two planted faults |
 | `signoff/pfd.toml` | analog | pfd, with the pump and bias as its load: DRC, LVS, rows `pfd_reset`, `pfd_width_difference`, `pfd_charge_sign` |
 | `signoff/cp.toml` | analog | cp: rows `cp_mismatch`, `cp_gain_mismatch`, `cp_setting_recovery`; two planted faults |
 | `signoff/cp_bias.toml` | analog | cp_bias and lpf: row `cp_amp_stability` |
