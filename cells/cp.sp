@@ -27,17 +27,22 @@ xmn2_g ndg vbnc nag vss sg13_lv_nmos w=8u l=1u ng=1 m=9 as=2.72p ad=2.72p ps=16.
 xmn1_g nag vbn vss vss sg13_lv_nmos w=16u l=9u ng=2 m=9 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 
 * switch gate buffers, the same set on the up and the down side
-* each pfd line drives one inverter for leg 0 and one gate for legs 1-9, so
-* its load does not change with the setting; in narrow the gates hold legs
-* 1-9 dumping into vrep, where their up and down currents cancel
+* each pfd line drives leg 0's inverter and one small pre-inverter, which
+* feeds the legs' gate of the other line's sense, so the pfd never sees the
+* enable gates and its load does not change with the setting; in narrow the
+* gates hold legs 1-9 dumping into vrep, where their up and down currents cancel
 xbo0 up po0 vdd vss cp_inv
 xbd0 upb pd0 vdd vss cp_inv
-xbog up wide pog vdd vss cp_nand
-xbdg upb narrow pdg vdd vss cp_nor
+xbpo upb upg vdd vss cp_pre
+xbpd up upbg vdd vss cp_pre
+xbog upg wide pog vdd vss cp_nand
+xbdg upbg narrow pdg vdd vss cp_nor
 xbn0 dn nd0g vdd vss cp_inv
 xbm0 dnb no0 vdd vss cp_inv
-xbng dn wide ndgg vdd vss cp_nand
-xbmg dnb narrow nog vdd vss cp_nor
+xbpn dnb dng vdd vss cp_pre
+xbpm dn dnbg vdd vss cp_pre
+xbng dng wide ndgg vdd vss cp_nand
+xbmg dnbg narrow nog vdd vss cp_nor
 .ends cp
 
 * leg 0's switch driver, a ninth of the gates' drive for a ninth of the load
@@ -45,6 +50,12 @@ xbmg dnb narrow nog vdd vss cp_nor
 xmn out in vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.08u pd=2.08u
 xmp out in vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u
 .ends cp_inv
+
+* the enable gates' driver, sized for the nor's inputs
+.subckt cp_pre in out vdd vss
+xmn out in vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
+xmp out in vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+.ends cp_pre
 
 * in next to the output, so the always-on enable device keeps the inner node
 * at its rail while the legs switch

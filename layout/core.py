@@ -741,7 +741,8 @@ QUIET = {"cp": ["pu0", "nd0"]}
 
 # the switch gates of each side, apart from each other and from the legs: a few femtofarads between
 # them move the pump's charge at short leads by more than its gain allows
-SWITCHING = {"cp": [["po0", "pd0", "pog", "pdg", "xbog_mid", "xbdg_mid"], ["no0", "nd0g", "nog", "ndgg", "xbng_mid", "xbmg_mid"]]}
+SWITCHING = {"cp": [["po0", "pd0", "pog", "pdg", "upg", "upbg", "xbog_mid", "xbdg_mid"],
+                   ["no0", "nd0g", "nog", "ndgg", "dng", "dnbg", "xbng_mid", "xbmg_mid"]]}
 
 # leg 0's out switches have their gate strap beside the source, since beside the drain it coupled the
 # gate to out. legs 1-9 keep theirs beside the drain: beside the source their shared gate coupled

@@ -76,6 +76,15 @@ if __name__ == "__main__":
     print("drawn a quarter or more above these, the same on both sides and sized for the p gates: legs 1-9 nand 6/7 "
           "(series nmos), nor 3/14 (series pmos); leg 0 inverters 0.7/1.6 (um)")
 
+    # the enable gates' pre-inverters, so that the pfd sees none of the nand's or nor's inputs
+    print()
+    print("pre-inverter  gate_nmos_um  gate_pmos_um  load_ff  nmos_um  pmos_um")
+    for name, gate_n, gate_p in (("nand input", 6.0, 7.0), ("nor input", 3.0, 14.0)):
+        load = 1.25 * (gate_cap(nmos, gate_n) + gate_cap(pmos, gate_p) + 2e-15)
+        print(f"{name:12s} {gate_n:13.1f} {gate_p:13.1f} {load * 1e15:8.1f} {drive_width(nmos, load, 60e-12):8.2f} "
+              f"{drive_width(pmos, load, 60e-12):8.2f}")
+    print("drawn 1.4/3.5 (um) for the nor, a quarter above, and the same before the nand")
+
     # vrep holds while one side's legs dump alone
     droop = 10 * LEG_CURRENT * 5e-9 / 20e-12
     print()
