@@ -47,14 +47,14 @@ xbmg dnbg narrow nog vdd vss cp_nor
 
 * leg 0's switch driver, a ninth of the gates' drive for a ninth of the load
 .subckt cp_inv in out vdd vss
-xmn out in vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.08u pd=2.08u
-xmp out in vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u
+xmn out in vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
+xmp out in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u
 .ends cp_inv
 
 * the enable gates' driver, sized for the nor's inputs
 .subckt cp_pre in out vdd vss
-xmn out in vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
-xmp out in vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xmn out in vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.37p ad=0.37p ps=2.88u pd=2.88u
+xmp out in vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
 .ends cp_pre
 
 * in next to the output, so the always-on enable device keeps the inner node
