@@ -45,13 +45,15 @@ xbng dng wide ndgg vdd vss cp_nand
 xbmg dnbg narrow nog vdd vss cp_nor
 .ends cp
 
-* leg 0's switch driver, a ninth of the gates' drive for a ninth of the load
+* leg 0's switch driver, over three times what its gate needs: a faster leg 0
+* lowers the drawn pump's gain mismatch at short leads in the narrow setting
 .subckt cp_inv in out vdd vss
 xmn out in vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
 xmp out in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u
 .ends cp_inv
 
-* the enable gates' driver, sized for the nor's inputs
+* the enable gates' driver, sized for the nor's inputs without margin, since
+* its gate loads the pfd line
 .subckt cp_pre in out vdd vss
 xmn out in vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.37p ad=0.37p ps=2.88u pd=2.88u
 xmp out in vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
