@@ -60,10 +60,12 @@ xmp out in vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u p
 .ends cp_pre
 
 * in next to the output, so the always-on enable device keeps the inner node
-* at its rail while the legs switch
+* at its rail while the legs switch. the series pair is 9 um, about twice the
+* legs' need, since only the pre-inverter sees its gates and a faster pog
+* lowers the drawn pump's gain mismatch at short leads
 .subckt cp_nand in enable out vdd vss
-xmn1 out in mid vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmn2 mid enable vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmn1 out in mid vss sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xmn2 mid enable vss vss sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 xmp1 out in vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 xmp2 out enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends cp_nand

@@ -73,18 +73,18 @@ if __name__ == "__main__":
         load = 1.25 * (gate_cap(rows, width) + wire)
         print(f"{name:12s} {width:10.1f} {load * 1e15:8.1f} {drive_width(nmos, load, 60e-12):8.2f} "
               f"{drive_width(pmos, load, 60e-12):8.2f}")
-    print("drawn a quarter or more above these, the same on both sides and sized for the p gates: legs 1-9 nand 6/7 "
-          "(series nmos), nor 3/14 (series pmos); leg 0 inverters 1.4/3.2 (um), over three times the p gate's need, since "
+    print("drawn a quarter or more above these, the same on both sides and sized for the p gates: legs 1-9 nand 9/7 "
+          "(series nmos, about twice, since only the pre-inverter sees their gates), nor 3/14 (series pmos); leg 0 inverters 1.4/3.2 (um), over three times the p gate's need, since "
           "a faster leg 0 lowers the drawn pump's gain mismatch at short leads in narrow")
 
     # the enable gates' pre-inverters, so that the pfd sees none of the nand's or nor's inputs
     print()
     print("pre-inverter  gate_nmos_um  gate_pmos_um  load_ff  nmos_um  pmos_um")
-    for name, gate_n, gate_p in (("nand input", 6.0, 7.0), ("nor input", 3.0, 14.0)):
+    for name, gate_n, gate_p in (("nand input", 9.0, 7.0), ("nor input", 3.0, 14.0)):
         load = 1.25 * (gate_cap(nmos, gate_n) + gate_cap(pmos, gate_p) + 2e-15)
         print(f"{name:12s} {gate_n:13.1f} {gate_p:13.1f} {load * 1e15:8.1f} {drive_width(nmos, load, 60e-12):8.2f} "
               f"{drive_width(pmos, load, 60e-12):8.2f}")
-    print("drawn 1.1/2.8 (um) for the nor without margin, since its gate loads the pfd line, and the same before the nand")
+    print("drawn 1.1/2.8 (um) for the larger load without margin, since its gate loads the pfd line, the same before both")
 
     # vrep holds while one side's legs dump alone
     droop = 10 * LEG_CURRENT * 5e-9 / 20e-12
