@@ -52,7 +52,7 @@ xmn out in vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.48u p
 xmp out in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u
 .ends cp_inv
 
-* the enable gates' driver, sized for the nor's inputs without margin, since
+* the enable gates' driver, sized for their inputs without margin, since
 * its gate loads the pfd line
 .subckt cp_pre in out vdd vss
 xmn out in vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.37p ad=0.37p ps=2.88u pd=2.88u
