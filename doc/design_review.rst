@@ -250,8 +250,10 @@ README.
      - Row ``cp_gain_mismatch`` of ``signoff/cp.toml``: 1.2 to 2.9 % on the
        schematic at the four corners in ``signoff sim`` runs outside CI. On
        the extracted pump 33.1 %, and 5.08 % (slow, narrow, 0.3 V) in CI since
-       the pump was redrawn against its wiring couplings
-       (``cp:spec:cp_gain_mismatch`` in ``signoff/pending``).
+       the pump was redrawn against its wiring couplings, 4.73 % after leg
+       0's out switches were strapped beside their source, and 3.04 % worst
+       (slow, wide, 0.3 V) once the legs' enable gates were driven from
+       pre-inverters.
    * - 21
      - moderate
      - Narrow to wide while locked, the parked cascode gates of legs 1 to 9
@@ -356,9 +358,13 @@ run given in the README.
        through the extracted pump's charge per pulse at the lock vctrl for
        leads of 0 to ±5 ns (``model/spur.py``). Leg 0's out switches have
        their gate straps beside the source: 4.73 % worst (slow, wide,
-       0.3 V), 2.0 to 3.1 % at 0.5 V.
-     - Row ``spur`` (stretch), -51.1 to -47.4 dBc; ``cp:spec:cp_gain_mismatch``
-       in ``signoff/pending``.
+       0.3 V), 2.0 to 3.1 % at 0.5 V. The PFD lines drive leg 0's inverters,
+       now 1.4/3.2 µm, and a 1.1/2.8 µm pre-inverter each, which drives the
+       legs' NAND (its series NMOS at 9 µm) and NOR, so that the lines no
+       longer see those gates: 3.04 % worst, 0.13 to 2.97 % elsewhere.
+     - Row ``spur`` (stretch), -51.1 to -47.4 dBc before the pre-inverters;
+       row ``cp_gain_mismatch`` of ``signoff/cp.toml``, 3.04 % worst with
+       them (``signoff run signoff/cp.toml`` outside CI).
 
 Review of the VCO's reference
 -----------------------------

@@ -108,7 +108,7 @@ open in `signoff/pending`.
 | Cell | Ports | Job |
 |---|---|---|
 | `pfd` | ref fdiv rst up upb dn dnb vdd vss | tri-state PFD of 39 MOS, each output held from its clock's edge to the clear; reset pulse from an rppd and cap_cmim delay |
-| `cp` | up upb dn dnb narrow vbp vbpc vbn vbnc vrep out vdd vss | cascoded current-steering pump of ten 5 µA legs (legs 1-9 one device of m = 9 at each position), local switch gate buffers; narrow enables leg 0 and steers legs 1-9 to vrep |
+| `cp` | up upb dn dnb narrow vbp vbpc vbn vbnc vrep out vdd vss | cascoded current-steering pump of ten 5 µA legs (legs 1-9 one device of m = 9 at each position), local switch gate buffers; the PFD lines drive leg 0's inverters and a pre-inverter each, which drives the legs' NAND and NOR enables, so the PFD's load does not change with the setting; narrow enables leg 0 and steers legs 1-9 to vrep |
 | `cp_bias` | ibias_cp vctrl narrow vbp vbpc vbn vbnc vrep vdd vss | pump bias, replica leg and current-matching amplifier, vrep buffer on 20 pF |
 | `lpf` | vctrl narrow rst vreg vdd vss | series R and C1, shunt C2; R × 3.2 in the narrow setting; precharge to 0.5 V while rst |
 | `vco` | vctrl band1 band0 vreg out_p out_q vss | three-stage ring on its own decoupled rail, fed from vreg by one cascoded PMOS source whose reference sums a Vgs/R current and the vctrl V-to-I; the bands switch extra source legs |
@@ -144,7 +144,7 @@ Areas, checks and wiring below are from the same CI run's analog configurations.
 | Block | Area | DRC | LVS | Wiring |
 |---|---|---|---|---|
 | `pfd` | 24.0 × 115.4 µm, 2776 µm² | 0 errors | 41 devices and 9 ports match | 225 fF |
-| `cp` | 126.8 × 134.5 µm, 17056 µm² | 0 errors | 42 devices and 13 ports match | 1125 fF |
+| `cp` | 126.8 × 138.1 µm, 17513 µm² | 0 errors | 50 devices and 13 ports match | 1201 fF |
 | `cp_bias` | 127.1 × 328.9 µm, 41809 µm² | 0 errors | 36 devices and 10 ports match | 717 fF |
 | `lpf` | 88.7 × 1473.2 µm, 130690 µm² | 0 errors | 29 devices and 6 ports match | 1349 fF |
 

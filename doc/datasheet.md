@@ -220,7 +220,7 @@ regulator, the ring, the level shifter and the divider are not drawn yet.
 | Block | Size | Area |
 |---|---|---|
 | `pfd` | 24.0 × 115.4 µm | 2776 µm² |
-| `cp` | 126.8 × 134.5 µm | 17056 µm² |
+| `cp` | 126.8 × 138.1 µm | 17513 µm² |
 | `cp_bias` | 127.1 × 328.9 µm | 41809 µm² |
 | `lpf` | 88.7 × 1473.2 µm | 130690 µm² |
 

@@ -128,7 +128,8 @@ runs at the corner named.
 | Extracted pump: cp_pulse gain mismatch up to 34 % at typ, 22 of 24 figures over 4 % | The error lies in the 0.2-1 ns span of leads (narrow, 0.7 V, typ: up gain 4.53 µA against 6.30 µA for dn), while the 1-5 ns span agrees within about 5 %; with the extracted PFD and the schematic pump it is 1.9 % at typ, so the drawn pump is the cause | Tried and not enough: the PFD re-planned and its reset loop resized (32.8 %); leg 0's gate buffers three times stronger, against 33 fF of wiring on their outputs (32.0 %); 1.9 pF on each cascode line inside cp, since leg 0's out-switch gate couples 2.8 fF to vbnc, which the bias cell feeds through 52 kΩ and 0.15 pF (26.9 %, not kept). Then located by runs of the bench on copies of the extracted netlist with capacitor groups removed (below) |
 | The same, located: with the pump's wiring capacitors removed the figure is 0.22 % (narrow, 0.7 V, typ); leg 0's internal nodes alone reproduce 33.05 % | Switching nets beside the legs' cascode source nodes (the NOR inner nodes 5.7 fF each to pa0, the dump gate to na0 and nd0) kicked them at each edge, and they recovered through the cascode over about 1 ns; about 30 fF of spine on each of leg 0's gate nets and 4 fF between the up and down switch gates left the gates short of their rails within the 0.3 ns reset pulse; at low output voltage the out switch is saturated and its switch node pu0 follows the gate, so pu0's 23.4 fF emptied into out after each pulse (about 0.3 % a fF) | Switch rows of both kinds share one channel, so no switch gate needs a spine (leg 0's gate nets 9 to 11 fF); each side's switch gates on tracks of their own with grounded tracks between the classes; leg 0's cascode at the centre of its row, still common-centroid; pu0 and nd0 on the outermost tracks, shielded, 8.6 and 5.4 fF. Worst figure 5.08 % (slow, narrow, 0.3 V), 22 of 24 figures within 4 % |
 | The same after the fix: 5.08 % in narrow and 4.94 % in wide, at slow and 0.3 V | Scaling the wiring on the up side's gate nets (pog, pdg) to 0.3 gave 3.5 % in wide, the down side's 5.4 %, so short up pulses carry too much charge. The largest load on pog is not its track but its coupling to out (16 fF), since a short switch's gate strap runs 0.5 µm beside its drain strap | Tried and not kept: legs 1-9 switch fingers in contiguous groups with leg 0's buffers three times stronger (pog 47 to 44 fF; narrow 2.74 %, wide 5.15 %); the legs' NAND at 18 µm in two fingers (wide 3.80 %, narrow 5.86 % at slow, since the NAND's gates load up and dn in narrow too); leg 0's inverters and the NAND and NOR enables stronger on top of that (narrow 4.38 to 4.78 %). Still open (`cp:spec:cp_gain_mismatch`): the gate strap moved off the drain side, and the NAND and NOR driven from a small pre-inverter, are not tried |
-| The same, gate straps: 5.08 % at slow, narrow, 0.3 V | Each short out switch's gate strap ran beside its drain strap, so the gate coupled to out (pog 17.0 fF, nog 9.5 fF) | Every out switch strapped beside its source (`signoff sim signoff/cp.toml cp_pulse --corner slow`): pog to out 0.5 fF, but pog to pug rose from 5.3 to 19.6 fF and the wide setting reached 10.6 % at 0.3 V, so it was not kept. Leg 0's two out switches alone strapped beside the source: slow 4.73 % (wide, 0.3 V) and 2.90 % in narrow, typ 2.93 %, slow_cold 2.26 %, fast 1.96 %, kept. Adding the legs' dn out switch (nog) gave 4.88 %, not kept. The pre-inverter before the legs' NAND and NOR was not tried |
+| The same, gate straps: 5.08 % at slow, narrow, 0.3 V | Each short out switch's gate strap ran beside its drain strap, so the gate coupled to out (pog 17.0 fF, nog 9.5 fF) | Every out switch strapped beside its source (`signoff sim signoff/cp.toml cp_pulse --corner slow`): pog to out 0.5 fF, but pog to pug rose from 5.3 to 19.6 fF and the wide setting reached 10.6 % at 0.3 V, so it was not kept. Leg 0's two out switches alone strapped beside the source: slow 4.73 % (wide, 0.3 V) and 2.90 % in narrow, typ 2.93 %, slow_cold 2.26 %, fast 1.96 %, kept. Adding the legs' dn out switch (nog) gave 4.88 %, not kept |
+| A pre-inverter before the legs' NAND and NOR moved the worst case at slow from wide (3.09 %) to narrow at 0.3 V (4.24 %) | In narrow only leg 0 conducts, and its inverters from the PFD lines left short up pulses short of charge; on copies of the extracted netlist, removing all of up's wiring gave 2.74 % and 5 fF more on up and dn or on upb and dnb made it worse (4.46 and 4.81 %), so it is the edge of leg 0's inverters, not the lines' total load (likely, not isolated) | Leg 0's inverters 1.4/3.2 µm (was 0.7/1.6), pre-inverters 1.1/2.8 µm and the NAND's series NMOS at 9 µm, which the PFD no longer sees: 3.04 % at slow (wide, 0.3 V), 2.16 % typ, 2.15 % slow_cold, 1.61 % fast (`signoff run signoff/cp.toml`). Tried and not kept, at slow in narrow and wide at 0.3 V: the PFD lines weighted 5 in the placement (4.35, 3.54 %), pre-inverters 0.9/2.3 µm (3.96, 4.90 %), pre-inverters 1.1/2.8 µm with leg 0's inverters unchanged (3.96, 3.75 %), leg 0's inverters 1.0/2.3 µm (3.32, 3.86 %), the NAND's PMOS at 10 µm on the final design (3.13, 3.28 %) |
 | PFD reset pulse 400.1 ps at slow after the pump change, against 400 ps | The lighter pump inputs let the reset loop run slower | Reset delay rppd 23.4 µm instead of 24.6 µm: 224.6 to 391.2 ps over the corners |
 | The pump bench's run at typ stopped on 'time must rise strictly' | wrdata's default 8 digits merged time points closer than 10 fs | The deck sets numdgt to 12 |
 | A planted fault's build failed in CI with FileNotFoundError on /tmp/rfpmosHV_code_pre.py | The kit's PCell library writes a fixed-name file into the temp folder, and two fault builds ran KLayout side by side | Every KLayout run in the Makefile gets a temp folder of its own |
