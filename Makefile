@@ -102,11 +102,20 @@ mash-tb: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, the whole macro's first since it holds the longest benches; their logs
+# are printed in that order once all have ended
 signoff: all
-	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config || exit 1; \
-	done
+	mkdir -p build/logs
+	status=0; runs=""; \
+	for config in signoff/curlo.toml $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '^signoff/curlo\.toml$$'); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+		wait $${run%%:*} || status=1; \
+		cat build/logs/$${run#*:}.log; \
+	done; \
+	exit $$status
 
 test: all pytest signoff
 

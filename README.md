@@ -28,35 +28,33 @@ ref 10 MHz ─►┌─────┐ up,dn ┌──────┐ icp ┌─
 
 ## Results
 
-The table is from `time bash .ci/run` in a fresh clone of commit 0ef1a0a
-beside a copy of shared/, with an empty HOME, on this machine (8 cores). That
-run ended SIGNOFF FAIL on `signoff/curlo.toml` for one reason only: the
-pending row of lock_time_agreement had nothing under it, since the row was met
-at every corner, and the row was then removed from `signoff/pending` (the
-commits after 0ef1a0a change only the pending list, documents, the plot
-script's noise scale and the Makefile's list of single-bench targets). `make test` stops at the first configuration that fails, so
-`signoff/pfd.toml` was then run with `signoff run` in the same clone (SIGNOFF
-PASS). `pfd`, `cp`, `cp_bias` and `lpf` are simulated from their extracted
-layouts; the ring, regulator, level shifter and divider are schematic. The
-model's rows come from `model_noise`, whose inputs are block simulations at
-the same corner.
+The table is from `time bash .ci/run` in a fresh clone of commit 9b7da4c
+beside a copy of shared/, with an empty HOME, on this machine (8 cores):
+`signoff/cp.toml`, `signoff/cp_bias.toml` and `signoff/pfd.toml` ended SIGNOFF
+PASS and `signoff/curlo.toml` SIGNOFF OPEN, with jitter and vco_phase_noise
+failing under their pending rows, in 64 min 21 s with the configurations run
+one after another. The commits after 9b7da4c run them side by side, add the
+records of `doc/attempts/` and change documents only. `pfd`, `cp`, `cp_bias`
+and `lpf` are simulated from their extracted layouts; the ring, regulator,
+level shifter and divider are schematic. The model's rows come from
+`model_noise`, whose inputs are block simulations at the same corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lock_typ: mean frequency error from 4 µs, typical | at most 0.4 % | 0.0040 % | typ | met |
-| lock: the same at every corner | at most 0.4 % | 0.057 % | slow; slow_cold 0.0026 %, fast 0.013 % | met |
+| lock_typ: mean frequency error from 4 µs, typical | at most 0.4 % | 0.0041 % | typ | met |
+| lock: the same at every corner | at most 0.4 % | 0.055 % | slow; slow_cold 0.0024 %, fast 0.014 % | met |
 | power: analog power while locked | at most 2.5 mW | 1.63 mW | typ | met |
-| lock_time_agreement: model against transistors, wide | at most 20 % | 18.8 % | typ (2.66 against 2.24 µs); slow 13.5 %, slow_cold 9.1 %, fast 6.2 % | met |
+| lock_time_agreement: model against transistors, wide | at most 20 % | 18.3 % | typ (2.65 against 2.24 µs); slow 13.6 %, slow_cold 9.0 %, fast 6.3 % | met |
 | cp_mismatch: up/down mismatch, 0.3-0.7 V | at most 4 % | 0.079 % | slow | met, extracted pump |
-| cp_mismatch_mc: the same over 30 mismatch samples | at most 4 % | 1.86 % (sample 21) | typ | met, extracted pump |
+| cp_mismatch_mc: the same over 30 mismatch samples | at most 4 % | 2.00 % (sample 29) | typ | met, extracted pump |
 | cp_ratio: narrow to wide current | 0.09 to 0.11 | 0.10001 | fast | met, extracted pump |
 | push: supply pushing, DC to 2 MHz | at most 20 MHz/V | 12.26 MHz/V | slow; typ 5.74, slow_cold 10.93, fast 2.95 | met |
 | reg_stability: regulator phase margin | at least 45° | 71.2° | slow_cold | met |
 | cp_amp_stability: matching amplifier and vrep buffer | at least 45° | 66.0° | fast | met, extracted bias |
 | startup: settle from a supply ramp | at most 5 µs | 4.40 µs | slow_cold; typ 3.86, slow 4.01, fast 3.24 | met |
 | loop_stability: loop phase margin with the sampling delay, both settings (model) | at least 45° | 51.8° | slow_cold, wide; narrow 57.9 to 60.1° | met |
-| jitter: 10 kHz to 10 MHz, narrow, 40.3 (model, an estimate from .noise densities) | at most 20 ps | 407.7 ps | typ: VCO 407.5, MASH 12.8, filter 5.9, regulator 2.0, bias pin 1.6, pump 1.3 ps | missed, pending |
-| spur: largest fractional spur, narrow, 40 + 1/1024 (model, stretch) | at most -45 dBc | -51.1 dBc | typ; slow -47.0, slow_cold -50.3, fast -48.3 | met |
+| jitter: 10 kHz to 10 MHz, narrow, 40.3 (model, an estimate from .noise densities) | at most 20 ps | 407.7 ps | typ: VCO 407.5, MASH 12.8, filter 5.9, regulator 2.0, bias pin 1.6, pump 1.4 ps | missed, pending |
+| spur: largest fractional spur, narrow, 40 + 1/1024 (model, stretch) | at most -45 dBc | -51.1 dBc | typ; slow -48.9, slow_cold -51.2, fast -48.3 | met |
 | mash_model_match: RTL ratios against the model | 0 | 0 | 38 cases | met |
 | mash_range_low, mash_range_high: ratio less N, fraction zero | -3 to +4 | -3 to +3 | 24 seeded cases | met |
 | mash_window_sum: any 1024 ratios against 1024 N | at most 3 | 3 | | met |
@@ -70,14 +68,14 @@ Rows of the project's own:
 
 | Row | Configuration | Limit | Worst | Status |
 |---|---|---|---|---|
-| pfd_reset: reset pulse at every lead, 0 to 50 ns either way | `pfd.toml` | 200 to 400 ps | 391.2 ps (slow) | met |
-| pfd_width_difference: up/dn widths at zero lead | `pfd.toml` | at most 10 ps | 5.69 ps (slow) | met |
+| pfd_reset: reset pulse at every lead, 0 to 50 ns either way | `pfd.toml` | 200 to 400 ps | 392.3 ps (slow); 224.5 ps (fast) | met |
+| pfd_width_difference: up/dn widths at zero lead | `pfd.toml` | at most 10 ps | 2.31 ps (slow_cold) | met |
 | pfd_charge_sign: leads from 0.1 ns with the wrong charge sign | `pfd.toml` | 0 | 0 | met |
-| cp_gain_mismatch: up/down charge per unit phase, leads 0.2 to 5 ns | `cp.toml` | at most 4 % | 4.73 % (slow, wide, 0.3 V); the other 23 figures 0.25 to 3.13 % | missed, pending |
+| cp_gain_mismatch: up/down charge per unit phase, leads 0.2 to 5 ns | `cp.toml` | at most 4 % | 3.04 % (slow, wide, 0.3 V); the other 23 figures 0.13 to 2.97 % | met |
 | cp_setting_recovery: cycles after narrow to wide | `cp.toml` | at most 1 | 0 | met |
 | cp_amp_stability on the extracted bias and filter | `cp_bias.toml` | at least 45° | 65.8° | met |
 | vco_ref_stability: the VCO's reference amplifier | `curlo.toml` | at least 45° | 54.6° (fast) | met, schematic |
-| vco_ref_start: the VCO reference's weakest pull towards its operating point, vreg 0.6 to 0.95 V | `curlo.toml` | at least 0.1 µA | 0.583 µA (slow), `signoff sim` outside CI | met, schematic |
+| vco_ref_start: the VCO reference's weakest pull towards its operating point, vreg 0.6 to 0.95 V | `curlo.toml` | at least 0.1 µA | 0.583 µA (slow) | met, schematic |
 | vco_phase_noise: L(1 MHz), rail source by .noise through df/dI and the ring's devices by their impulse sensitivity | `curlo.toml` | at most -107 dBc/Hz | -81.6 dBc/Hz (fast); -82.6 to -81.8 elsewhere | missed, pending |
 
 The VCO's phase noise is an estimate from `.noise` densities, since ngspice
@@ -87,8 +85,9 @@ were run in `signoff sim` outside CI and none landed (`doc/failures.md`,
 `vco_rail_source` in `signoff/pending`). The second reached -107.1 to
 -110.4 dBc/Hz at the four corners, but at rst's fall its floor's gate sat 3
 to 13 mV off its settled value, so the loop ran on another ring than the one
-its band search and model measured, and one that settles over a third of a
-millisecond. The third
+its band search and model measured, and one that settles over about a
+quarter of a millisecond. The three cuts are recorded in `doc/attempts/`, and
+the own row `vco_phase_noise` names them as out of reach. The third
 settles within 1.3 mV, but its smaller floor device and lower filter
 resistance give -106.8 dBc/Hz at 1 MHz at typ and a VCO share of about
 18.5 to 25.6 ps of jitter. Without the VCO the other shares at typ add up to
@@ -175,7 +174,7 @@ same clone.
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: the whole loop on transistors at the typical corner, printing its figures |
-| `make test` | the tests: pytest, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the tests: pytest, then `signoff run` on every configuration in `signoff/`, side by side, each log printed once all have ended; it fails if any configuration fails |
 | `make mash-tb` | the modulator's bench (`benches/mash.py`): Verilator against the model, the Icarus reset test, the model's noise slope |
 | `make layout`, `make extracted` | the drawn blocks, and their extracted netlists with each device's fingers joined |
 | `make picture` | `doc/layout_core.png` from the drawn blocks |
