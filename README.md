@@ -33,10 +33,12 @@ beside a copy of shared/, with an empty HOME, on this machine (8 cores):
 `signoff/cp.toml`, `signoff/cp_bias.toml` and `signoff/pfd.toml` ended SIGNOFF
 PASS and `signoff/curlo.toml` SIGNOFF OPEN, with jitter and vco_phase_noise
 failing under their pending rows, in 64 min 21 s with the configurations run
-one after another. The commits after 9b7da4c run them side by side, add the
-records of `doc/attempts/` and change documents only. `pfd`, `cp`, `cp_bias`
-and `lpf` are simulated from their extracted layouts; the ring, regulator,
-level shifter and divider are schematic. The model's rows come from
+one after another. The same run of commit 3b022b6, which runs them side by
+side and adds the records of `doc/attempts/`, gave the same figures and
+verdicts in 63 min 18 s, over the 60 minutes planned: the four loop runs of
+`signoff/curlo.toml` take 2285 to 2614 CPU seconds each and set the time.
+`pfd`, `cp`, `cp_bias` and `lpf` are simulated from their extracted layouts;
+the ring, regulator, level shifter and divider are schematic. The model's rows come from
 `model_noise`, whose inputs are block simulations at the same corner.
 
 | Row | Limit | Worst | Where | Status |
