@@ -88,11 +88,12 @@ were run in `signoff sim` outside CI and none landed (`doc/failures.md`,
 -110.4 dBc/Hz at the four corners, but at rst's fall its floor's gate sat 3
 to 13 mV off its settled value, so the loop ran on another ring than the one
 its band search and model measured, and one that settles over about a
-quarter of a millisecond. The three cuts are recorded in `doc/attempts/`, and
-the own row `vco_phase_noise` names them as out of reach. The third
-settles within 1.3 mV, but its smaller floor device and lower filter
-resistance give -106.8 dBc/Hz at 1 MHz at typ and a VCO share of about
-18.5 to 25.6 ps of jitter. Without the VCO the other shares at typ add up to
+quarter of a millisecond. The third settles within 1.3 mV, but its smaller
+floor device and lower filter resistance give -106.8 dBc/Hz at 1 MHz at typ
+(`vco_noise`) and a VCO share of 18.5 to 25.6 ps of jitter (the narrow loop of
+`model/linear_loop.py` with the filter and pump of the CI run's `model_noise`).
+The three cuts are recorded in `doc/attempts/`, and the own row
+`vco_phase_noise` names them as out of reach. Without the VCO the other shares at typ add up to
 14.4 ps, so a VCO at the planned 12 ps would give about 18.7 ps.
 
 All four planted faults are caught in that run: a replica source drawn 12 µm
@@ -156,20 +157,18 @@ shielded tracks.
 
 ## Simulation time
 
-The loop deck holds 296 PSP transistors (the macro's 278, the bench's bias
-mirrors and the modulator's kit inverters) and the co-simulated modulator for
+The loop deck holds 304 PSP transistors (the macro's 286, the bench's bias
+mirrors and the modulator's kit inverters; 296 before the pump's four
+pre-inverters, whose LVS count went from 42 to 50 devices) and the co-simulated modulator for
 7.3 µs, with gear, reltol 2e-3, trtol 7 (`set xtrtol=7`, since ngspice
 otherwise lowers it to 1 for any XSPICE instance) and steps of at most 40 ps.
-In the CI run above it took 2198 CPU s and 662261 Newton iterations at typ,
-2218 s at slow, 2428 s at slow_cold and 2199 s at fast, one thread each,
-against 2700 s planned. Its behavioural loop and the short block runs that
-feed it add about 80 s a corner. The same deck took 1764 s at typ in the
-previous landing's CI run, with 662266 iterations: the time per iteration
-rose because `model_noise`, `vco_noise`, `startup` and the modulator's flow
-now run beside the four loops. The whole `.ci/run` took 59 minutes 42 seconds
-on 8 cores up to the end of `signoff/curlo.toml`, against 60 planned, and the
-PFD's configuration, which it did not reach, took about 2 minutes more in the
-same clone.
+In the CI run of 9b7da4c it took 2285 CPU s and 663270 Newton iterations at
+typ, 2306 s at slow, 2614 s at slow_cold and 2306 s at fast, one thread each,
+against 2700 s planned; in the run of 3b022b6, with the other configurations
+beside it, the same iterations took 2421 to 2679 s. Its behavioural loop and
+the short block runs that feed it add about 80 s a corner. The four loops set
+the length of `.ci/run`: 64 min 21 s for 9b7da4c and 63 min 18 s for
+3b022b6 on 8 cores, against 60 planned.
 
 ## Use
 
