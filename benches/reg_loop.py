@@ -1,10 +1,19 @@
-"""Regulator loop gain by Tian's probe with the VCO and its lvlup as the load, in every band.
+"""Regulator loop gain with the VCO and its lvlup as the load, in every band.
+
+The loop is broken at the error amplifier's feedback input: a voltage source in series between the divider
+tap fb and xm1's gate, and a current into the gate's side (Middlebrook's double injection, worked by
+measure.tian_loop_gain), in a copy of the reg subcircuit that gains both nodes as ports. The Miller capacitor
+stays in place, so its local loop through the pass device is closed and the figure is the regulating loop's.
+A probe at the pass device's drain would open both loops and read the Miller loop's margin instead.
 
 The AC point must draw the ring's running current (DR-10). The ring's rail is fed by a cascoded source, so at
 its DC point it draws the same current, and the match with the running average from a transient in the same
 band is checked and printed. Should it miss by more than 10 %, the ring node is clamped through 100 ohm at
-the voltage whose DC current lies nearest the running current. The probe sits between the pass device's
-drain and vreg, in a copy of the reg subcircuit that gains a port there."""
+the voltage whose DC current lies nearest the running current.
+
+The closed loop's peaking is printed beside the margin, for a source in series with xm1's gate and for one in
+series with vref (at xm2's gate), as a check that does not hang on the break point.
+"""
 
 import os
 import re
@@ -20,6 +29,13 @@ import measure  # noqa: E402
 
 MATCH = 0.10
 R_CLAMP = 100.0
+# the closed loop's peaking is read against its response here: below it the vref source's response still
+# carries the reference filter's 5 khz pole and xm2's gate capacitance against the filter capacitor
+PEAK_FROM = 100e3
+HEAD = re.compile(r"^(\.subckt\s+reg\s+ibias_reg\s+rst\s+vreg\s+vdd\s+vss)\s*$", re.I | re.M)
+# the pair's gates, split from their nets: fb from the divider, vref from the reference filter
+GATES = {"fb": "fbg", "vref": "vrefg"}
+PORTS = "fb fbg vref vrefg"
 
 
 class LoopError(ValueError):
@@ -27,35 +43,36 @@ class LoopError(ValueError):
 
 
 def probe_netlist(netlist):
-    """Copy of the netlist whose reg has a port vpass at its pass device's drain."""
-    head = re.compile(r"^(\.subckt\s+reg\s+ibias_reg\s+rst\s+vreg\s+vdd\s+vss)\s*$", re.I | re.M)
-    if len(head.findall(netlist)) != 1:
+    """Copy of the netlist whose reg brings out fb and vref, and the pair's gates fbg and vrefg, as ports."""
+    if len(HEAD.findall(netlist)) != 1:
         raise LoopError("the netlist has no single '.subckt reg ibias_reg rst vreg vdd vss'")
-    start = head.search(netlist).start()
+    start = HEAD.search(netlist).start()
     end = netlist.lower().index(".ends", start)
-    block = netlist[start:end]
-    pass_line = re.compile(r"^(xmp\s+)vreg(\s)", re.I | re.M)
-    if len(pass_line.findall(block)) != 1:
-        raise LoopError("reg has no single pass device 'xmp vreg ...'")
-    block = head.sub(r"\1 vpass", block, count=1)
-    block = pass_line.sub(r"\1vpass\2", block, count=1)
-    return netlist[:start] + block + netlist[end:]
-
-
-
-
+    block = HEAD.sub(rf"\1 {PORTS}", netlist[start:end], count=1)
+    lines = block.splitlines()
+    for net, gate in GATES.items():
+        found = [k for k, line in enumerate(lines)
+                 if re.match(r"x\S*\s", line, re.I) and "_nmos" in line.lower()
+                 and len(line.split()) > 2 and line.split()[2].lower() == net]
+        if len(found) != 1:
+            raise LoopError(f"reg has no single nmos with its gate on {net}")
+        words = lines[found[0]].split()
+        words[2] = gate
+        lines[found[0]] = " ".join(words)
+    return netlist[:start] + "\n".join(lines) + "\n" + netlist[end:]
 
 
 def harness(band, probe, clamp=False):
     text = vco_harness.harness(band)
-    text = text.replace("xreg ibias_reg rst vreg vdd 0 reg", "xreg ibias_reg rst vreg vdd 0 vpass reg\nvam vreg vregv 0"
-                        if probe else "xreg ibias_reg rst vreg vdd 0 reg\nvam vreg vregv 0")
-    text = text.replace("xvco vctrl band1 band0 vreg ring ringq 0 vco", "xvco vctrl band1 band0 vregv ring ringq 0 vco")
     if probe:
-        probe_lines = "vz vpass vreg dc 0 ac 0\niz 0 vreg dc 0 ac 0"
-        if clamp:
-            probe_lines = f"rclamp ring nclamp {R_CLAMP}\nvclamp nclamp 0 0\n" + probe_lines
-        text = text.replace(".ic v(ring)=0", probe_lines)
+        reg = (f"xreg ibias_reg rst vreg vdd 0 {PORTS} reg\nvam vreg vregv 0\n"
+               "vz fb fbg dc 0 ac 0\niz 0 fbg dc 0 ac 0\nvs vrefg vref dc 0 ac 0")
+    else:
+        reg = "xreg ibias_reg rst vreg vdd 0 reg\nvam vreg vregv 0"
+    text = text.replace("xreg ibias_reg rst vreg vdd 0 reg", reg)
+    text = text.replace("xvco vctrl band1 band0 vreg ring ringq 0 vco", "xvco vctrl band1 band0 vregv ring ringq 0 vco")
+    if probe and clamp:
+        text = text.replace(".ic v(ring)=0", f"rclamp ring nclamp {R_CLAMP}\nvclamp nclamp 0 0")
     if "vam vreg vregv" not in text or "vregv ring" not in text:
         raise LoopError("the bench harness changed: cannot place the ammeter")
     return text
@@ -88,10 +105,10 @@ let ip = i(vz)
 wrdata {data} ac1.vdrv ac1.vld ip"""
 
 
-def ac_deck(header, netlist, band, data, target, clamp):
-    """Tian's probe at the ring's DC point. The ring rail is fed by a current source, so its DC current is
-    normally the running current already; otherwise the ring node is clamped at the voltage, from a sweep of
-    0 to 0.45 V, whose DC current lies nearest target."""
+def ac_deck(header, netlist, band, data, closed, target, clamp):
+    """The probe at the ring's DC point, then the closed loop driven from vref. The ring rail is fed by a current
+    source, so its DC current is normally the running current already; otherwise the ring node is clamped at
+    the voltage, from a sweep of 0 to 0.45 V, whose DC current lies nearest target."""
     if clamp:
         trim = f"""dc vclamp 0 0.45 0.0025
 let err = abs(i(vam) - {target:.6e})
@@ -101,7 +118,7 @@ print vmatch
 """
     else:
         trim = ""
-    return f"""* reg_loop: Tian's probe, band {band}{", ring clamped" if clamp else ""}
+    return f"""* reg_loop: probe at the feedback input, band {band}{", ring clamped" if clamp else ""}
 {header}
 {vco_harness.bench_source(netlist)}
 {harness(band, True, clamp)}
@@ -109,22 +126,26 @@ print vmatch
 {trim}op
 let idc = i(vam)
 print idc
-{tian_sweeps(data, "vpass", "vreg", 1e3)}
+{tian_sweeps(data, "fb", "fbg", 1e3)}
+alter iz acmag=0
+alter vs acmag=1
+ac dec 40 1e3 1e9
+wrdata {closed} ac1.vreg v(vreg)
 .endc
 .end
 """
 
 
-def read_ac(path):
+def read_ac(path, count=3):
     path = Path(path)
     if not path.exists():
         raise vco_harness.SimulationError(f"no data in {path}")
     data = np.loadtxt(path, ndmin=2)
     # wrdata of complex vectors: frequency, real, imag for each vector
-    if data.shape[1] != 9:
-        raise vco_harness.SimulationError(f"{path} holds {data.shape[1]} columns, expected 9")
+    if data.shape[1] != 3 * count:
+        raise vco_harness.SimulationError(f"{path} holds {data.shape[1]} columns, expected {3 * count}")
     freq = data[:, 0]
-    vectors = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(3)]
+    vectors = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
     return freq, vectors
 
 
@@ -148,6 +169,8 @@ def main():
         keep = t >= vco_harness.SETTLE
         measure.ring_frequency(t, ring, vco_harness.ring_level(t, ring), vco_harness.SETTLE, vco_harness.STOP)
         running[band] = float(np.mean(iam[keep]))
+
+    # probe at the ring's own dc point, clamped only in the bands where that misses the running current
     clamped = {}
     for attempt in (False, True):
         paths = []
@@ -155,7 +178,8 @@ def main():
             if attempt and not clamped.get(band):
                 continue
             path = work / f"ac{band}.sp"
-            path.write_text(ac_deck(header, probed, band, f"ac{band}.data", running[band], attempt))
+            path.write_text(ac_deck(header, probed, band, f"ac{band}.data", f"closed{band}.data",
+                                    running[band], attempt))
             paths.append(path)
         if not paths:
             break
@@ -167,7 +191,7 @@ def main():
             if not attempt:
                 clamped[band] = abs(float(found.group(1)) / running[band] - 1) > MATCH
 
-    worst = None
+    margins = []
     failures = []
     for band in range(4):
         i_run = running[band]
@@ -183,18 +207,28 @@ def main():
         freq, (vdrv, vld, ip) = read_ac(work / f"ac{band}.data")
         gain = measure.tian_loop_gain(vdrv, vld, ip)
         ugf, pm = measure.phase_margin(freq, gain)
+        closed_freq, (from_fb, from_vref) = read_ac(work / f"closed{band}.data", 2)
+        keep = closed_freq >= PEAK_FROM
+        peak_fb, f_fb = measure.peaking(closed_freq[keep], from_fb[keep])
+        peak_vref, f_vref = measure.peaking(closed_freq[keep], from_vref[keep])
         print(f"i_run_ua_band{band} = {i_run * 1e6:.1f}")
         print(f"i_dc_ua_band{band} = {i_dc * 1e6:.1f}")
         print(f"dc_match_pct_band{band} = {match * 100:.1f}")
         if trim:
             print(f"clamp_v_band{band} = {float(trim.group(1)):.3f}")
-        print(f"ugf_mhz_band{band} = {ugf / 1e6:.2f}")
         print(f"t0_db_band{band} = {20 * np.log10(abs(gain[0])):.1f}")
-        print(f"phase_margin_deg = {pm:.1f}")
-        worst = pm if worst is None else min(worst, pm)
+        print(f"ugf_mhz_band{band} = {ugf / 1e6:.2f}")
+        print(f"phase_margin_deg_band{band} = {pm:.1f}")
+        print(f"peaking_fb_db_band{band} = {peak_fb:.2f}")
+        print(f"peaking_fb_mhz_band{band} = {f_fb / 1e6:.2f}")
+        print(f"peaking_vref_db_band{band} = {peak_vref:.2f}")
+        print(f"peaking_vref_mhz_band{band} = {f_vref / 1e6:.2f}")
+        margins.append(pm)
         if abs(match) > MATCH:
             failures.append(f"band {band}: DC current {i_dc * 1e6:.1f} uA against {i_run * 1e6:.1f} uA running")
-    print(f"phase_margin_min_deg = {worst:.1f}")
+    worst = int(np.argmin(margins))
+    print(f"worst_band = {worst}")
+    print(f"phase_margin_deg = {margins[worst]:.1f}")
     if failures:
         sys.exit("reg_loop: the clamped ring's current is not within 10 % of its running average: "
                  + "; ".join(failures))

@@ -231,6 +231,21 @@ def phase_margin(frequency, gain):
     return 10 ** x, 180.0 + np.degrees(angle)
 
 
+def peaking(frequency, response):
+    """Peak of a closed-loop response over its magnitude at the lowest frequency: (dB, frequency of the peak)."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.size < 3 or frequency.shape != response.shape or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("a response needs rising frequencies")
+    if not np.all(np.isfinite(response)):
+        raise MeasureError("the response holds nan or inf")
+    magnitude = np.abs(response)
+    if not magnitude[0] > 0:
+        raise MeasureError("the response is zero at the lowest frequency")
+    k = int(np.argmax(magnitude))
+    return 20 * np.log10(magnitude[k] / magnitude[0]), frequency[k]
+
+
 def spectrum_slope(sequence, low, high, rate=1.0, per_decade=10):
     """Rise of a sequence's power spectrum from low to high, in dB per decade, by a straight-line fit.
 

@@ -279,3 +279,66 @@ def test_tian_loop_gain_reduces_to_either_injection_when_the_other_is_ideal():
     i_probe = -ti / (1 + ti)
     assert measure.tian_loop_gain(-tv, 1.0, i_probe) == pytest.approx((tv * ti - 1) / (tv + ti + 2))
     assert measure.tian_loop_gain(-ti, 1.0, -tv / (1 + tv)) == pytest.approx((tv * ti - 1) / (tv + ti + 2))
+
+
+def test_tian_loop_gain_of_an_amplifier_loaded_on_both_sides():
+    # unilateral gain A behind Zo driving Zi, probed between them: the return ratio is A Zi / (Zi + Zo)
+    gain, z_in, z_out = 40 * np.exp(-1.2j), 1e3 * (1 - 0.5j), 300 + 200j
+    v_load = -1 / (1 + gain + z_out / z_in)
+    v_driver = v_load + 1
+    v_shorted = 1 / (1 / z_in + (gain + 1) / z_out)
+    i_probe = v_shorted / z_in - 1
+    expected = gain * z_in / (z_in + z_out)
+    assert measure.tian_loop_gain(v_driver, v_load, i_probe) == pytest.approx(expected, rel=1e-9)
+    # the voltage run alone reads high here, since Zo is not small against Zi
+    assert abs(-v_driver / v_load) > 1.1 * abs(expected)
+
+
+# closed-loop peaking
+
+def second_order(frequency, natural, damping, dc=1.0):
+    s = 1j * frequency / natural
+    return dc / (1 + 2 * damping * s + s**2)
+
+
+def test_peaking_of_a_second_order_response():
+    frequency = np.logspace(3, 9, 4000)
+    peak, at = measure.peaking(frequency, second_order(frequency, 3e6, 0.3, dc=-1.32))
+    # 1 / (2 z sqrt(1 - z^2)) = 4.85 db at fn sqrt(1 - 2 z^2)
+    assert peak == pytest.approx(4.85, abs=0.02)
+    assert at == pytest.approx(3e6 * np.sqrt(1 - 2 * 0.3**2), rel=0.01)
+
+
+def bump(frequency, centre, damping):
+    # flat at both ends, 0.7 / damping at the centre
+    s = 1j * frequency / centre
+    return (1 + 1.4 * s + s**2) / (1 + 2 * damping * s + s**2)
+
+
+def test_peaking_takes_the_larger_of_two_in_either_order():
+    frequency = np.logspace(3, 10, 6000)
+    for low, high in ((0.2, 0.4), (0.4, 0.2)):
+        peak, at = measure.peaking(frequency, bump(frequency, 1e6, low) * bump(frequency, 1e8, high))
+        assert peak == pytest.approx(20 * np.log10(0.7 / 0.2), abs=0.05)
+        assert at == pytest.approx(1e6 if low == 0.2 else 1e8, rel=0.02)
+
+
+def test_peaking_of_a_first_order_response_is_zero():
+    frequency = np.logspace(3, 9, 100)
+    peak, at = measure.peaking(frequency, 1 / (1 + 1j * frequency / 1e6))
+    assert peak == 0.0 and at == frequency[0]
+
+
+def test_peaking_fails_on_garbled_input():
+    frequency = np.logspace(3, 9, 100)
+    response = second_order(frequency, 3e6, 0.3)
+    with pytest.raises(MeasureError):
+        measure.peaking(frequency[::-1], response)
+    with pytest.raises(MeasureError):
+        measure.peaking(frequency[:-1], response)
+    with pytest.raises(MeasureError):
+        measure.peaking(frequency, np.where(frequency > 1e6, np.nan, response))
+    with pytest.raises(MeasureError):
+        measure.peaking(frequency, response * (frequency > 1e4))
+    with pytest.raises(MeasureError):
+        measure.peaking([], [])
