@@ -27,7 +27,9 @@ def test_known_table(tmp_path):
     table = lines_by_parameter(tmp_path)
     unit, values, limit, source = table[("Up/down current mismatch", "both settings, output 0.3 to 0.7 V")]
     assert (unit, values, limit, source) == ("%", {"typ": "2", "slow": "3"}, "at most 4 %", "extracted")
-    unit, values, limit, source = table[("Regulator loop phase margin with the VCO as its load", "every band")]
+    unit, values, limit, source = table[("Regulator loop phase margin with the VCO as its load",
+                                         "every band, the loop broken at the error amplifier's feedback input "
+                                         "with the Miller capacitance in place")]
     assert (values, limit, source) == ({"typ": "50"}, "at least 45 deg", "schematic")
     _, values, _, source = table[("VCO frequency pushing by the supply through the regulator", "DC to 2 MHz")]
     assert (values, source) == ({"slow": "10.2"}, "schematic")
