@@ -41,13 +41,15 @@ xm5 nt tap d1 vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.2p ad=6.8p ps=50.4u pd=33
 xm6 o tap d2 vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.2p ad=6.8p ps=50.4u pd=33.6u
 
 * vdd-referenced mirror load, so the pass gate o follows vdd. weak inversion
-* keeps the headroom, and the large area keeps its flicker noise down
-xm3 nt nt vdd vdd sg13_lv_pmos w=80u l=4u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
-xm4 o nt vdd vdd sg13_lv_pmos w=80u l=4u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
+* keeps the headroom. l = 2 um puts the mirror's pole near 22 mhz, ten times
+* the loop's crossover. at 100 khz its thermal noise still outweighs its flicker
+xm3 nt nt vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xm4 o nt vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 
 * miller capacitance into the cascode's source d2, a low-impedance node held
-* from vss, so the pass gate sees only the mirror at ripple frequencies
-xcc vreg d2 cap_cmim w=25.82u l=25.82u m=4
+* from vss, so the pass gate sees only the mirror at ripple frequencies.
+* 6 pf sets the crossover of gm1 / cc near 2.2 mhz (3.3 mhz at fast)
+xcc vreg d2 cap_cmim w=25.82u l=25.82u m=6
 
 * pass device, sized for 0.17 V of headroom at 1.3 mA at slow
 xmp vreg o vdd vdd sg13_lv_pmos w=1000u l=0.5u ng=100 as=193p ad=190p ps=1059u pd=1038u

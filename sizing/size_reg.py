@@ -1,9 +1,11 @@
 """First-cut sizes of the regulator from the gm/ID tables (typical corner), printed beside the cell's values.
 
-Run `make tables` first. The slow-corner factor on the pass device's current density and the loop's
-crossover were checked in simulation (benches/reg_loop.py, benches/vco_push.py).
+Run `make tables` first. The slow-corner factor on the pass device's current density and the pair's effective
+gm were taken from simulation, and the loop's margin was checked there (benches/reg_loop.py,
+benches/vco_push.py).
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +13,7 @@ import numpy as np
 
 sys.path[:0] = [str(Path(__file__).resolve().parent)]
 
-from size_vco import ROOT, at, cell_widths, resistance, table  # noqa: E402
+from size_vco import ROOT, at, cell_widths, table  # noqa: E402
 
 I_PASS = 1.3e-3          # the VCO's most at slow and slow_cold, with margin
 HEADROOM = 0.17          # vdd 1.08 V less vreg 0.91 V
@@ -24,7 +26,31 @@ R_DIVIDER = 150e3
 F_FILTER = 5e3
 C_FILTER = 3.8e-12
 PAIR_GM_ID = 17          # weak inversion, long L for its flicker
-LOAD_GM_ID = 15          # headroom for nt at slow_cold; area 320 um2 a device for its flicker
+LOAD_GM_ID = 15          # headroom for nt at slow_cold
+LOAD_L = 2.0
+BETA = VREF / VREG
+# fb to the mirror's output current at typ, simulated: the pair sits at about 80 mV of vds under the cascodes,
+# so it has less gm than the table's saturated figure
+PAIR_GM = 111e-6
+# crossover a tenth of the mirror's pole, whose doublet otherwise costs about 15 deg there
+MIRROR_MARGIN = 10
+RSH = 260.0              # rppd sheet resistance, ohm per square, and its heads, ohm um
+RHEAD = 35.0
+CMIM = 1.5e-15           # per um2
+
+
+def resistance(name, cell):
+    width, length = cell[name]
+    return RSH * length / width + 2 * RHEAD / width
+
+
+def cell_caps(path):
+    caps = {}
+    for line in Path(path).read_text().splitlines():
+        found = re.match(r"^(x\w+)\s.*\bcap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u(?:\s+m=(\d+))?", line)
+        if found:
+            caps[found.group(1)] = float(found.group(2)) * float(found.group(3)) * int(found.group(4) or 1) * CMIM
+    return caps
 
 
 def main():
@@ -50,8 +76,19 @@ def main():
     # stands above the load's; L = 4 um, beyond the tables, from L = 3 um at 3/4 of the density
     j1 = at(nmos, 3.0, "id_w", "gm_id", PAIR_GM_ID) * 3 / 4
     rows.append(("xm1 W at L = 4 um (um)", 8e-6 / j1, cell["xm1"][0]))
-    j3 = at(pmos, 3.0, "id_w", "gm_id", LOAD_GM_ID) * 3 / 4
-    rows.append(("xm3 W at L = 4 um (um)", 8e-6 / j3, cell["xm3"][0]))
+    j3 = at(pmos, LOAD_L, "id_w", "gm_id", LOAD_GM_ID)
+    w3 = 8e-6 / j3
+    rows.append(("xm3 W at L = 2 um (um)", w3, cell["xm3"][0]))
+
+    # the mirror's pole, gm3 over both gates, and the miller capacitance that puts the crossover
+    # beta gm1 / cc a tenth below it
+    c_mirror = 2 * at(pmos, LOAD_L, "cgg_f", "gm_id", LOAD_GM_ID) / 10 * w3
+    f_mirror = 8e-6 * LOAD_GM_ID / (2 * np.pi * c_mirror)
+    f_cross = f_mirror / MIRROR_MARGIN
+    print(f"mirror: {c_mirror * 1e12:.2f} pF, pole {f_mirror / 1e6:.1f} MHz; crossover {f_cross / 1e6:.2f} MHz")
+    c_cell = cell_caps(ROOT / "cells" / "reg.sp")["xcc"]
+    rows.append(("xcc (pF)", BETA * PAIR_GM / (2 * np.pi * f_cross) * 1e12, c_cell * 1e12))
+
     # nmos cascodes on the pair, gates on the 0.68 V tap: weak inversion leaves the pair about 0.12 V at
     # slow_cold, where vgs is highest
     j5 = at(nmos, 0.5, "id_w", "gm_id", 26)
