@@ -422,3 +422,30 @@ the current by 1.04 % (σ, 30 seeds at typ) and the floor by 1.95 %.
        65.5°. It needs an rst bypass for the start. Not landed.
      - ``vco_dfdvreg_2mhz`` in ``signoff/pending``.
 
+
+Later findings
+--------------
+
+Two faults were found after the model landed, each by a bench that now stays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 28 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LVL-1
+     - serious
+     - At ff, 1.32 V, 85 °C the ring's 0.38 V swing cannot flip the
+       cross-coupled shifter, so fdiv has no edge and the loop never locks.
+     - Current-mirror shifter whose edges follow the ring's swing.
+     - Row ``chain_divide`` (``vco_chain``), crossed corners.
+   * - REG-1
+     - serious
+     - Broken at xm1's gate with xcc in place, the regulating loop had
+       33.6° at fast; the drain probe read the Miller loop's 72°.
+     - Mirror 40/2 µm, pole ten times the crossover; 6 pF Miller.
+     - Row ``reg_stability`` (``reg_loop``).

@@ -208,14 +208,20 @@ def tian_loop_gain(v_driver, v_load, i_probe):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def _response(frequency, values, what):
+    """A complex response on rising frequencies, with every value finite."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if frequency.size < 3 or frequency.shape != values.shape or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{what} needs rising frequencies")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what} holds nan or inf")
+    return frequency, values
+
+
 def phase_margin(frequency, gain):
     """Unity-gain frequency and phase margin in degrees of a loop gain that is above 1 at the lowest frequency."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.size < 3 or frequency.shape != gain.shape or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("a loop gain needs rising frequencies")
-    if not np.all(np.isfinite(gain)):
-        raise MeasureError("the loop gain holds nan or inf")
+    frequency, gain = _response(frequency, gain, "the loop gain")
     magnitude = np.abs(gain)
     if not magnitude[0] > 1:
         raise MeasureError("the loop gain is below 1 at the lowest frequency")
@@ -233,12 +239,7 @@ def phase_margin(frequency, gain):
 
 def peaking(frequency, response):
     """Peak of a closed-loop response over its magnitude at the lowest frequency: (dB, frequency of the peak)."""
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.size < 3 or frequency.shape != response.shape or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("a response needs rising frequencies")
-    if not np.all(np.isfinite(response)):
-        raise MeasureError("the response holds nan or inf")
+    frequency, response = _response(frequency, response, "the response")
     magnitude = np.abs(response)
     if not magnitude[0] > 0:
         raise MeasureError("the response is zero at the lowest frequency")

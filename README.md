@@ -114,7 +114,7 @@ open in `signoff/pending`.
 | `cp_bias` | ibias_cp vctrl narrow vbp vbpc vbn vbnc vrep vdd vss | pump bias, replica leg and current-matching amplifier, vrep buffer on 20 pF |
 | `lpf` | vctrl narrow rst vreg vdd vss | series R and C1, shunt C2; R × 3.2 in the narrow setting; precharge to 0.5 V while rst |
 | `vco` | vctrl band1 band0 vreg out_p out_q vss | three-stage ring on its own decoupled rail, fed from vreg by one cascoded PMOS source whose reference sums a Vgs/R current and the vctrl V-to-I; the bands switch extra source legs |
-| `lvlup` | in_p in_q out vdd vss | cross-coupled level shifter from two ring phases to 1.2 V CMOS |
+| `lvlup` | in_p in_q out vdd vss | current-mirror level shifter from two ring phases to 1.2 V CMOS: a PMOS mirror copies in_p's current into nb against in_q's pull-down, so both edges follow the ring's swing |
 | `reg` | ibias_reg rst vreg vdd vss | two-stage Miller regulator, 0.9 V for the VCO; NMOS cascodes on the input pair; reference filter near 5 kHz, bypassed while rst is high; ibias_reg sits at 0.69 V (`bias_pins`, typ) |
 | `div23` | fin pin modin rst fout modout vdd vss | TSPC 2/3 cell of 22 MOS; xc, modout and xa pulled up by weak loads clocked by fin |
 | `div` | fin rst p4 p3 p2 p1 p0 fdiv vdd vss | five 2/3 cells, ratio 32 + P |
@@ -200,7 +200,7 @@ prints.
 | `signoff/pfd.toml` | analog | pfd, with the pump and bias as its load: DRC, LVS, rows `pfd_reset`, `pfd_width_difference`, `pfd_charge_sign` |
 | `signoff/cp.toml` | analog | cp: rows `cp_mismatch`, `cp_gain_mismatch`, `cp_setting_recovery`; two planted faults |
 | `signoff/cp_bias.toml` | analog | cp_bias and lpf: row `cp_amp_stability` |
-| `signoff/crossed/` | | the crossed corners, run by hand outside CI (`doc/crossed_corners.md`) |
+| `signoff/crossed/` | | the crossed corners, run by hand outside CI (`doc/crossed_corners.md`), and the bench `vco_chain` with its row `chain_divide`: the divider through lvlup in every band at vctrl 0.3 to 0.7 V |
 
 ## Tools
 

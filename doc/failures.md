@@ -163,6 +163,14 @@ runs at the corner named.
 | Third cut: the precharge diode differed from the floor diode by 2.5 mV, and the floor gates' leakage (1.6, 2.8 and 5.3 nA on 1291 µm² at slow, slow_cold and fast) dropped 4.7 to 16 mV across the 3 MΩ filter, so the floor's gate sat 3 to 13 mV off its settled value at rst's fall | The precharge diode, resistor and sink were scaled by width, not copies, and the filter resistor was large against the gates' tunnelling current | Precharge as a tenfold copy (m = 10) of the floor diode, its resistor and sink, with a 40 µm rst switch; floor devices at L = 0.5 µm (348 µm² of gate); 680 kΩ filter: the floor's gate within 1.3 mV of its settled value with rst high at the four corners (operating points of the VCO harness with rst high and low), and the start-up bench met at slow (4.007 µs, `signoff sim signoff/curlo.toml startup --corner slow`). Not landed, see the next row |
 | Third cut's noise: L(1 MHz) -106.8 dBc/Hz, -80.9 at 100 kHz, 1/f³ corner 239 kHz at typ, rail current noise 33.7 pA/√Hz at 100 kHz (`vco_noise` at typ, `signoff sim`); with xmx and xmpd at L = 2 µm, -107.5 and -82.4 dBc/Hz | The shorter floor device has four times the 1/f noise (17.9 pA/√Hz at 100 kHz against 10.9), and the lower filter resistor passes more of the reference's noise (xmpd 9.1 to 13.6 pA/√Hz against 3.0) and more of its own (11.2 against 5.1). The leakage drop grows as gate area times resistance while the filter's attenuation falls as that resistance, so with 82 pF neither end of the trade meets both | Not fixed. The VCO's share of the model's jitter at typ is 25.6 ps for the first and 18.5 ps for the second (the narrow loop of `model/linear_loop.py` with the filter and pump of the CI run's `model_noise` at typ and the cut's Kvco of 188 MHz/V), against 13.7 ps for the cut of the rows above (its precharge left aside) and about 11 ps that the 20 ps row leaves; MASH alone gives 15.1 ps at that Kvco. A way on needs the vctrl mirror degenerated (xmr and xms give 11.9 and 10.6 pA/√Hz at 100 kHz), which the triode margin of xmc at vctrl 0.75 V and slow_cold (0.09 V) does not allow at the present vreg, and a filter capacitor of about twice the 82 pF |
 
+## Level shifter at the crossings
+
+| Failure | Cause | Fix |
+|---|---|---|
+| No lock at ff, 1.32 V, 85 °C: the loop gave no fdiv edge in 7.3 µs and pumped vctrl to 1.318 V (`signoff sim signoff/crossed/curlo.toml loop --corner fast_hot_high` on the cross-coupled shifter); the divider missed edges at 7 of 20 band and vctrl points (`vco_chain`, same corner) | The ring reaches 403 MHz on a rail of about 0.38 V there, and the cross-coupled shifter's input NMOS (3/0.25 µm), driven by that swing alone, could not pull na or nb below the hold of PMOS driven by the whole 1.32 V. Driven by two trapezoid phases at 403 MHz (a deck of the cell alone, not kept) it flipped only from about 0.41 V at that corner and only above 0.5 V at slow_cold, where the ring swings 0.6 V, so its margin was thin everywhere. No bench combined ff with 1.32 V and 85 °C | A current-mirror shifter: in_p's NMOS sets a current that a PMOS mirror copies into nb and in_q's NMOS pulls nb down, so both edges follow the ring's own swing; inputs at L = 0.5 µm, which conducts more per µm than 0.25 µm below 0.45 V in this kit. With the same ideal phases it flips from below 0.3 V at ff, 1.32 V, 85 °C and from about 0.43 V at slow_cold. The crossing is a corner of `signoff/crossed/`, and `vco_chain` with its row `chain_divide` checks the divider through lvlup in every band at vctrl 0.3 to 0.7 V: no failing point at the four locked and five crossed corners, lvlup at most 56.2 µA, and the loop locks at ff, 1.32 V, 85 °C (0.050 %, `doc/crossed_corners.md`) |
+| `vco_chain` stopped at slow_cold on its first run with the divider, 'Transient op failed' | The divider's cells had no reset, so the operating point had no single state to find | The divider is held in reset for the bench's first 20 ns |
+| `vco_chain` stopped at slow_cold, band 0, vctrl 0.3 V, with 49 ring cycles in the window | The ring runs at 150 MHz there, and the bench asked for two whole fdiv periods | A point needs as many fdiv edges as its ring cycles call for, one at least |
+
 ## Behavioural model and its benches
 
 | Failure | Cause | Fix |
@@ -182,6 +190,14 @@ runs at the corner named.
 | vref 5 % low at rst's fall at slow_cold with a 23 pF, 2 MΩ first cut | 23 pF charged through the tap's 69 kΩ and a switch with 0.44 V of drive | 3.8 pF behind 7.8 MΩ and a 4/8 µm gate: 0.5 % low at the release |
 | Quiescent current 51 µA against 40 µA | Without degeneration the tail current nearly doubled | Tail resistor 62 µm: 37.6 µA with the 10 µA pin |
 | vreg 20 mV high with a 10/4 µm load | nt fell to 0.44 V and the cascode xm5 went into triode | 80/4 µm |
+
+## Regulator, compensation
+
+| Failure | Cause | Fix |
+|---|---|---|
+| reg_stability read 72.6° at typ and 72.4° at fast while the regulating loop had 42.9° and 33.6° (band 0), and vreg peaked 2.9 and 5.2 dB over its low-frequency response for a source in series with xm1's gate | `reg_loop`'s probe sat between the pass device's drain and vreg, which also opens the local Miller loop (vreg, xcc, d2, xm6, o, the pass device); that loop's return ratio dominated there and crossed at 7 to 8 MHz | The bench breaks the loop at xm1's gate with xcc in place, by Middlebrook's double injection, and prints the closed loop's peaking from xm1's gate and from vref: 42.9° at typ, 33.6° at fast, 53.5° at slow and 47.5° at slow_cold on the old compensation (`signoff sim signoff/curlo.toml reg_loop`, each corner) |
+| 33.6° at fast and 42.9° at typ at the feedback input | The 80/4 µm mirror load's pole, gm 0.15 to 0.19 mS against 4.4 to 4.8 pF of gate, sat at 5.5 to 6.3 MHz, only about twice the crossover gm1/Cc of 2.8 to 3.9 MHz, and the pair's resistor tail sends about 60 % of fb's signal through the mirror | Mirror at 40/2 µm, the same W/L and headroom, with its pole at 22 to 26 MHz, and 6 pF of Miller capacitance for a crossover near a tenth of it (2.2 MHz at typ, 3.3 MHz at fast): 60.3° at fast, 67.5° at typ, 73.8° at slow, 69.7° at slow_cold, no peaking above 0.3 dB; vreg/vdd at 2 MHz -19.2, -22.2, -15.4 and -17.1 dB, 1.6 to 2.5 dB better (`signoff sim`, `reg_loop` and `vco_push`, each corner) |
+| Tried and not kept, at fast | A nulling resistor in series with xcc (2, 5 and 10 kΩ) raised the crossover and the Miller loop's peaking, 5.3° with 10 kΩ; the mirror alone at 20/1 µm gave 47.9° with 24 % more vreg noise at 100 kHz; 8 pF of Miller capacitance alone gave 60.4° but vreg/vdd at 2 MHz 1 dB worse; the 40/2 µm mirror with 5 pF gave 53.2° | The 40/2 µm mirror with 6 pF, above |
 
 ## Benches
 
