@@ -37,7 +37,8 @@ MAX_STEP = 40e-12
 # tanh(a sin) edges: 10-90 % in 2.197 / (a 2 pi fref)
 SHARPNESS = 440
 ITERATIONS = re.compile(r"^Transient iterations = (\d+)$", re.M)
-PROBES = ["out", "fdiv", "ref", "p4", "p3", "p2", "p1", "p0", "xdut.vctrl", "xdut.xlpf.nc1", "xdut.vreg"]
+PROBES = ["out", "fdiv", "ref", "p4", "p3", "p2", "p1", "p0", "xdut.vctrl", "xdut.xlpf.nc1", "xdut.vreg",
+          "xdut.xbias.rep"]
 
 
 def deck(header, netlist, band, data):
@@ -182,8 +183,9 @@ def figures(waves, vdd, vddd):
 
 
 def model_start(waves, vdd, vddd):
-    """The transistor run's state at its first fdiv edge: time, vctrl, C1's voltage, the PFD's state after the
-    edge, the reference's edges, and the ratios that the p pins held at each fdiv edge from there on."""
+    """The transistor run's state at its first fdiv edge: time, vctrl, C1's voltage, the replica node's voltage,
+    the PFD's state after the edge, the reference's edges, and the ratios that the p pins held at each fdiv edge
+    from there on."""
     t = waves["time"]
     fdiv = measure.crossings(t, waves["v(fdiv)"], vdd / 2, "rise")
     reference = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
@@ -192,11 +194,12 @@ def model_start(waves, vdd, vddd):
     first = fdiv[0]
     vctrl = float(np.interp(first, t, waves["v(xdut.vctrl)"]))
     vc1 = float(np.interp(first, t, waves["v(xdut.xlpf.nc1)"]))
+    rep = float(np.interp(first, t, waves["v(xdut.xbias.rep)"]))
     # a reference edge before the first fdiv edge set up, which that edge clears
     state = 0 if np.any(reference < first) else -1
     p = [waves[f"v(p{k})"] for k in (4, 3, 2, 1, 0)]
     ratios = 32 + measure.bits(t, p, fdiv, vddd / 2)
-    return first, vctrl, vc1, state, reference, ratios
+    return first, vctrl, vc1, rep, state, reference, ratios
 
 
 def model_ratios(logged):
@@ -210,12 +213,15 @@ def model_ratios(logged):
     return ratios
 
 
-def model_lock(waves, vdd, vddd, curve, pump, loop_filter):
+def model_lock(waves, vdd, vddd, curve, pump, servo, loop_filter):
     """The behavioural loop from the transistor run's state; its lock time by the same code, and its trace."""
-    first, vctrl, vc1, state, reference, logged = model_start(waves, vdd, vddd)
+    first, vctrl, vc1, rep, state, reference, logged = model_start(waves, vdd, vddd)
     vco = timeloop.Table(*curve, "the VCO's f(vctrl)")
-    volts, up, down = pump
-    up, down = timeloop.Table(volts, up, "the pump's up current"), timeloop.Table(volts, down, "the pump's down current")
+    volts, _, down = pump
+    down = timeloop.Table(volts, down, "the pump's down current")
+    outputs, replicas, up, replica, capacitance = servo
+    up = timeloop.Servo(timeloop.Grid(outputs, replicas, up, "the pump's up current"),
+                        timeloop.Grid(outputs, replicas, replica, "the replica's current"), capacitance, rep)
     out, _ = timeloop.run(vco, up, down, timeloop.Filter(*loop_filter), model_ratios(logged), reference, first,
                           vctrl, vc1, state, STOP)
     return lock_time(out, reference)
@@ -235,12 +241,14 @@ def main():
     # the behavioural loop's parameters at this corner
     curve = model_inputs.vco_curve(header.read_text(), netlist.read_text(), band, folder / "model_vco")
     pump = model_inputs.pump_currents(header.read_text(), netlist.read_text(), folder / "model_pump")
+    servo = model_inputs.servo_tables(header.read_text(), netlist.read_text(), folder / "model_servo")
     loop_filter = model_inputs.filter_values(header.read_text(), netlist.read_text(), folder / "model_filter")
     r, c1, c2 = loop_filter
     print(f"model_r_kohm = {r / 1e3:.4g}")
     print(f"model_c1_pf = {c1 * 1e12:.4g}")
     print(f"model_c2_pf = {c2 * 1e12:.4g}")
     print(f"model_icp_ua = {np.interp(0.5, pump[0], pump[1]) * 1e6:.4g}")
+    print(f"model_replica_pf = {servo[-1] * 1e12:.4g}")
 
     data = folder / "loop.data"
     path = folder / "loop.sp"
@@ -255,7 +263,7 @@ def main():
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 
-    model, (times, sliding) = model_lock(waves, vdd, vddd, curve, pump, loop_filter)
+    model, (times, sliding) = model_lock(waves, vdd, vddd, curve, pump, servo, loop_filter)
     np.savetxt(folder / "model_lock.csv", np.column_stack([times, sliding]), delimiter=",",
                header="time_s,frequency_hz", comments="")
     print(f"model_lock_time_us = {model * 1e6:.6g}")

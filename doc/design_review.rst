@@ -343,10 +343,12 @@ run given in the README.
      - Lock time moves with the start by more than the agreement allows: a
        10 ns shift of the first edge moves it by half.
      - The behavioural loop (``model/timeloop.py``) starts from the transistor
-       run's first fdiv edge with its vctrl, C1's voltage and the PFD's
-       state, with the ring's f(vctrl) from 0.35 to 0.85 V in the chosen
-       band, the pump's currents up to 0.9 V and the filter's R, C1 and C2
-       from short runs at the corner, and the modulator model's ratios,
+       run's first fdiv edge with its vctrl, C1's voltage, the matching
+       loop's replica node and the PFD's state, with the ring's f(vctrl) from
+       0.35 to 0.85 V in the chosen band, the pump's down current up to 0.9 V,
+       its up current and the replica's current over the output and the
+       replica node with that node's capacitance, and the filter's R, C1 and
+       C2 from short runs at the corner, and the modulator model's ratios,
        checked against the p pins. The lock time comes from the same code.
      - Row ``lock_time_agreement`` (``loop``, every corner).
    * - 27

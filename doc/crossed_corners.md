@@ -48,7 +48,7 @@ since.
 | curlo | `loop`, lock error at 40.3 | at most 0.4 % | not run | not run | not run | not run | 0.050 % |
 
 At fast_hot_high the whole loop locks in band 0 with a lock time of 4.47 µs
-against the model's 4.42 µs, 1.53 mW (`signoff sim signoff/crossed/curlo.toml
+against 4.42 µs from the model as it was before it followed the matching loop's replica node, 1.53 mW (`signoff sim signoff/crossed/curlo.toml
 loop --corner fast_hot_high`). `vco_chain` also holds at the four locked
 corners, with at most 56.2 µA in lvlup (fast).
 
