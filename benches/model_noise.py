@@ -311,10 +311,7 @@ def static_currents(log):
 
 def ring_run(path):
     t, (ring, vreg, current) = vco_harness.read_data(path, 3)
-    keep = t >= vco_harness.SETTLE
-    level = vco_harness.ring_level(t, ring)
-    frequency = measure.ring_frequency(t, ring, level, vco_harness.SETTLE, vco_harness.STOP)
-    return frequency, float(np.mean(vreg[keep])), float(np.mean(current[keep]))
+    return vco_harness.running_means(t, ring, vreg, current)
 
 
 def lock_vctrl(points):

@@ -166,9 +166,7 @@ def main():
     running = {}
     for band in range(4):
         t, (ring, vreg, iam) = vco_harness.read_data(work / f"run{band}.data", 3)
-        keep = t >= vco_harness.SETTLE
-        measure.ring_frequency(t, ring, vco_harness.ring_level(t, ring), vco_harness.SETTLE, vco_harness.STOP)
-        running[band] = float(np.mean(iam[keep]))
+        _, running[band] = vco_harness.running_means(t, ring, iam)
 
     # probe at the ring's own dc point, clamped only in the bands where that misses the running current
     clamped = {}

@@ -4,12 +4,16 @@ VCO, regulator and level shifter harness with the bench bias."""
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import measure  # noqa: E402
 
 VCTRL = 0.5
 # the loop filter seen from vctrl: its zero resistor (wide) and C2
@@ -75,6 +79,15 @@ def ring_level(t, ring, start=SETTLE):
     if not keep.any() or np.ptp(ring[keep]) < 0.1:
         raise SimulationError("the ring node does not swing")
     return float(np.mean(ring[keep]))
+
+
+def running_means(t, ring, *values, start=SETTLE, stop=STOP):
+    """The ring's frequency from start to stop, and each value's mean over the ring's whole periods there."""
+    level = ring_level(t, ring, start)
+    frequency = measure.ring_frequency(t, ring, level, start, stop)
+    edges = measure.crossings(t, ring, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    return (frequency, *(measure.period_mean(t, value, edges) for value in values))
 
 
 def bench_source(netlist_text):

@@ -217,11 +217,8 @@ rin nin 0 1k
 
 def running_point(path):
     t, (ring, vreg, rail, current) = vco_harness.read_data(path, 4)
-    start, stop = vco_harness.SETTLE, vco_harness.STOP
-    keep = t >= start
-    frequency = measure.ring_frequency(t, ring, vco_harness.ring_level(t, ring), start, stop)
-    return {"frequency": frequency, "vreg": float(np.mean(vreg[keep])), "rail": float(np.mean(rail[keep])),
-            "current": float(np.mean(current[keep]))}
+    frequency, vreg, rail, current = vco_harness.running_means(t, ring, vreg, rail, current)
+    return {"frequency": frequency, "vreg": vreg, "rail": rail, "current": current}
 
 
 def ring_spectra(vectors, device):

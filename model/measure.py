@@ -132,6 +132,15 @@ def integral(t, v, start, stop):
     return np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid))
 
 
+def period_mean(t, v, edges):
+    """Mean of v over time across the whole periods from the first to the last of edges, so that the simulator's
+    uneven steps weigh nothing."""
+    edges = _edges(edges)
+    if edges.size < 2:
+        raise MeasureError("a mean over whole periods needs two or more edges")
+    return integral(t, v, edges[0], edges[-1]) / (edges[-1] - edges[0])
+
+
 def mean_power(t, current, volts, start, stop):
     """Mean power drawn from a supply of volts between start and stop; current flows out of the supply."""
     return volts * integral(t, current, start, stop) / (stop - start)

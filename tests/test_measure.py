@@ -342,3 +342,27 @@ def test_peaking_fails_on_garbled_input():
         measure.peaking(frequency, response * (frequency > 1e4))
     with pytest.raises(MeasureError):
         measure.peaking([], [])
+
+
+def test_a_period_mean_weighs_time_not_samples():
+    # a 10 % pulse in each 1 ns period, sampled 50 times inside it and 5 times outside
+    t, v = [], []
+    for k in range(20):
+        inside = k * 1e-9 + np.linspace(0, 0.1e-9, 50, endpoint=False)
+        outside = k * 1e-9 + np.linspace(0.1e-9, 0.999e-9, 5)
+        t += list(inside) + list(outside)
+        v += [1.0] * 50 + [0.0] * 5
+    t, v = np.array(t), np.array(v)
+    edges = np.arange(2, 19) * 1e-9
+    assert measure.period_mean(t, v, edges) == pytest.approx(0.1, rel=0.02)
+    assert np.mean(v) > 0.8
+
+
+def test_a_period_mean_needs_a_whole_period_inside_the_waveform():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.period_mean(t, np.ones_like(t), [2e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.period_mean(t, np.ones_like(t), [2e-9, 12e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.period_mean(t, np.ones_like(t), [5e-9, 2e-9])

@@ -73,3 +73,12 @@ def test_a_garbled_data_file_fails(tmp_path):
     path.write_text("0 1 0 2\n1 1 1 2\n")
     with pytest.raises(vco_harness.SimulationError):
         vco_chain.point(path, 1.2)
+
+
+def test_running_means_count_whole_ring_periods():
+    t = np.linspace(0, 200e-9, 200001)
+    ring = 0.25 + 0.25 * np.sin(2 * np.pi * 400e6 * t)
+    current = 1e-3 + 1e-3 * np.sin(2 * np.pi * 400e6 * t + 0.3)
+    frequency, mean = vco_harness.running_means(t, ring, current)
+    assert frequency == pytest.approx(400e6, rel=1e-4)
+    assert mean == pytest.approx(1e-3, rel=1e-3)

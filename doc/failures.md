@@ -177,6 +177,7 @@ runs at the corner named.
 |---|---|---|
 | The model's lock time 2.66 µs against the transistors' 2.24 µs at typ, 18.7 % | During acquisition the pump delivers 20 to 40 % more charge per pulse than its DC current (1.51 pC for a 25.3 ns lead at 0.58 V against 1.26 pC), because the matching amplifier's output vbp falls by up to 38 mV while the replica node follows vctrl's steps over about a microsecond | Not modelled: a linear step-response kernel of the bias, taken from a 0.1 V step, moved the model's lock time to 2.94 µs, and the response is not linear in the step |
 | lock_time_agreement 25.05 % at typ in the clean CI run of d1d8c0e (model 2.83 µs against the transistors' 2.26 µs; 7.2 to 10.1 % at the other corners) | From C1's and vctrl's voltages in that run, the pump gave 1.18 to 1.67 times the charge of its DC current in each of the first eight reference cycles and 0.6 to 0.9 times from 1.15 to 2 µs. The matching amplifier's pair sees vctrl's pulses at once while the replica node rep follows on its 6.2 pF over about 0.2 µs, so the up current carries a memory of vctrl that the DC table did not. The model's margin had also rested on its VCO curve, which reads 0.24 to 0.37 % above the ring in the loop (the macro's 5 fF ring wires are not in the VCO benches' harness, -0.2 %, and the loop deck's reltol of 2e-3 slows the ring by 0.15 %); the current-mirror shifter's heavier input took 0.6 % off both, and with the same start the model's lock time moves by about 0.1 µs for each 0.3 % of curve | The model's up current follows vctrl and rep on grids of DC runs with rep held (output 0 to 0.9 V, rep 0.2 to 0.9 V), rep moves with the replica's net current on its capacitance from an AC run, and it starts from the transistor run's rep at the first fdiv edge: 12.3 % at typ, 2.2 % at slow, 0.4 % at slow_cold and 2.5 % at fast (`signoff sim signoff/curlo.toml loop`, the same transistor runs). The curve was left as measured: scaled by 0.9964 in a copy of the model with rep started at its DC value, typ reads 24 %, because from 2.4 to 3.5 µs the transistors' 16-cycle mean runs 0.06 to 0.2 % high and the model's 0.2 to 0.25 %, either side of the window's edge (DR-26) |
+| vco_phase_noise at slow read -76.6 dBc/Hz after the level shifter changed (-82.6 before), with df/dI at 606 MHz/mA against 294 to 350 at the other corners (CI run of d1d8c0e) | The running point's rail current was a plain mean of the simulator's samples, which crowd at the ring's edges where the current peaks, so the mean moved with the step pattern: a 20 mV step of vctrl read 5.5 µA of current for the same 3.3 MHz where whole periods give 10.4 µA. The same mean stood in reg_loop's running current and model_noise's regulator load | measure.period_mean weighs time over the ring's whole periods (vco_harness.running_means), in vco_noise, model_noise and reg_loop: df/dI 319 MHz/mA at slow with either shifter, and vco_phase_noise -82.1 dBc/Hz there (`signoff sim signoff/curlo.toml model_noise --corner slow`) |
 | A module named loop in model/ hid the loop bench in the tests | Two modules of one name on the path | The phase-domain model is model/linear_loop.py |
 | model_noise read a noise plot that did not exist | ngspice numbers noise plots by a counter shared with the other analyses | Each deck uses `setplot previous` after its noise run |
 | The regulator's noise load drew 61.8 % less at slow_cold than the running ring | The ring at its DC point | The ring node is clamped at the running current, as reg_loop does: within 0.2 % |
