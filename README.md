@@ -28,35 +28,31 @@ ref 10 MHz ─►┌─────┐ up,dn ┌──────┐ icp ┌─
 
 ## Results
 
-The table is from `time bash .ci/run` in a fresh clone of commit 9b7da4c
+The table is from `time bash .ci/run` in a fresh clone of commit 1c171f5
 beside a copy of shared/, with an empty HOME, on this machine (8 cores):
 `signoff/cp.toml`, `signoff/cp_bias.toml` and `signoff/pfd.toml` ended SIGNOFF
 PASS and `signoff/curlo.toml` SIGNOFF OPEN, with jitter and vco_phase_noise
-failing under their pending rows, in 64 min 21 s with the configurations run
-one after another. The same run of commit 3b022b6, which runs them side by
-side and adds the records of `doc/attempts/`, gave the same figures and
-verdicts in 63 min 18 s, over the 60 minutes planned: the four loop runs of
-`signoff/curlo.toml` take 2285 to 2614 CPU seconds each and set the time.
-`pfd`, `cp`, `cp_bias` and `lpf` are simulated from their extracted layouts;
-the ring, regulator, level shifter and divider are schematic. The model's rows come from
-`model_noise`, whose inputs are block simulations at the same corner.
+failing under their pending rows, in 30 min 52 s. `pfd`, `cp`, `cp_bias` and
+`lpf` are simulated from their extracted layouts; the ring, regulator, level
+shifter and divider are schematic. The model's rows come from `model_noise`,
+whose inputs are block simulations at the same corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lock_typ: mean frequency error from 4 µs, typical | at most 0.4 % | 0.0041 % | typ | met |
-| lock: the same at every corner | at most 0.4 % | 0.055 % | slow; slow_cold 0.0024 %, fast 0.014 % | met |
-| power: analog power while locked | at most 2.5 mW | 1.63 mW | typ | met |
-| lock_time_agreement: model against transistors, wide | at most 20 % | 18.3 % | typ (2.65 against 2.24 µs); slow 13.6 %, slow_cold 9.0 %, fast 6.3 % | met |
+| lock_typ: mean frequency error from 4 µs, typical | at most 0.4 % | 0.013 % | typ | met |
+| lock: the same at every corner | at most 0.4 % | 0.050 % | slow; slow_cold 0.0061 %, fast 0.011 % | met |
+| power: analog power while locked | at most 2.5 mW | 1.64 mW | typ | met |
+| lock_time_agreement: model against transistors, wide | at most 20 % | 12.3 % | typ (2.54 against 2.26 µs); slow 2.2 %, slow_cold 0.4 %, fast 2.5 % | met |
 | cp_mismatch: up/down mismatch, 0.3-0.7 V | at most 4 % | 0.079 % | slow | met, extracted pump |
 | cp_mismatch_mc: the same over 30 mismatch samples | at most 4 % | 2.00 % (sample 29) | typ | met, extracted pump |
 | cp_ratio: narrow to wide current | 0.09 to 0.11 | 0.10001 | fast | met, extracted pump |
-| push: supply pushing, DC to 2 MHz | at most 20 MHz/V | 12.26 MHz/V | slow; typ 5.74, slow_cold 10.93, fast 2.95 | met |
-| reg_stability: regulator phase margin | at least 45° | 71.2° | slow_cold | met |
+| push: supply pushing, DC to 2 MHz | at most 20 MHz/V | 9.12 MHz/V | slow; typ 5.04, slow_cold 8.24, fast 2.68 | met |
+| reg_stability: regulator phase margin, the loop broken at the error amplifier's feedback input | at least 45° | 60.3° | fast; typ 67.5°, slow 73.8°, slow_cold 69.7° | met |
 | cp_amp_stability: matching amplifier and vrep buffer | at least 45° | 66.0° | fast | met, extracted bias |
-| startup: settle from a supply ramp | at most 5 µs | 4.40 µs | slow_cold; typ 3.86, slow 4.01, fast 3.24 | met |
-| loop_stability: loop phase margin with the sampling delay, both settings (model) | at least 45° | 51.8° | slow_cold, wide; narrow 57.9 to 60.1° | met |
-| jitter: 10 kHz to 10 MHz, narrow, 40.3 (model, an estimate from .noise densities) | at most 20 ps | 407.7 ps | typ: VCO 407.5, MASH 12.8, filter 5.9, regulator 2.0, bias pin 1.6, pump 1.4 ps | missed, pending |
-| spur: largest fractional spur, narrow, 40 + 1/1024 (model, stretch) | at most -45 dBc | -51.1 dBc | typ; slow -48.9, slow_cold -51.2, fast -48.3 | met |
+| startup: settle from a supply ramp | at most 5 µs | 4.43 µs | slow_cold; typ 3.87, slow 4.00, fast 3.24 | met |
+| loop_stability: loop phase margin with the sampling delay, both settings (model) | at least 45° | 52.0° | slow_cold, wide; narrow 58.1 to 60.1° | met |
+| jitter: 10 kHz to 10 MHz, narrow, 40.3 (model, an estimate from .noise densities) | at most 20 ps | 393.8 ps | typ: VCO 393.6, MASH 12.7, filter 5.9, regulator 1.8, bias pin 1.4, pump 1.4 ps | missed, pending |
+| spur: largest fractional spur, narrow, 40 + 1/1024 (model, stretch) | at most -45 dBc | -51.2 dBc | typ; slow -48.9, slow_cold -51.3, fast -48.4 | met |
 | mash_model_match: RTL ratios against the model | 0 | 0 | 38 cases | met |
 | mash_range_low, mash_range_high: ratio less N, fraction zero | -3 to +4 | -3 to +3 | 24 seeded cases | met |
 | mash_window_sum: any 1024 ratios against 1024 N | at most 3 | 3 | | met |
@@ -78,7 +74,7 @@ Rows of the project's own:
 | cp_amp_stability on the extracted bias and filter | `cp_bias.toml` | at least 45° | 65.8° | met |
 | vco_ref_stability: the VCO's reference amplifier | `curlo.toml` | at least 45° | 54.6° (fast) | met, schematic |
 | vco_ref_start: the VCO reference's weakest pull towards its operating point, vreg 0.6 to 0.95 V | `curlo.toml` | at least 0.1 µA | 0.583 µA (slow) | met, schematic |
-| vco_phase_noise: L(1 MHz), rail source by .noise through df/dI and the ring's devices by their impulse sensitivity | `curlo.toml` | at most -107 dBc/Hz | -81.6 dBc/Hz (fast); -82.6 to -81.8 elsewhere | missed, pending |
+| vco_phase_noise: L(1 MHz), rail source by .noise through df/dI and the ring's devices by their impulse sensitivity | `curlo.toml` | at most -107 dBc/Hz | -81.5 dBc/Hz (slow_cold); -82.1 to -82.2 elsewhere | missed, pending |
 
 The VCO's phase noise is an estimate from `.noise` densities, since ngspice
 has no periodic noise analysis. The corners circuit's rail source sets it, and
@@ -94,7 +90,7 @@ floor device and lower filter resistance give -106.8 dBc/Hz at 1 MHz at typ
 `model/linear_loop.py` with the filter and pump of the CI run's `model_noise`).
 The three cuts are recorded in `doc/attempts/`, and the own row
 `vco_phase_noise` names them as out of reach. Without the VCO the other shares at typ add up to
-14.4 ps, so a VCO at the planned 12 ps would give about 18.7 ps.
+14.2 ps, so a VCO at the planned 12 ps would give about 18.6 ps.
 
 All four planted faults are caught in that run: a replica source drawn 12 µm
 wide instead of 16 µm (cp_mismatch) and dummies wired as their neighbours
@@ -158,17 +154,14 @@ shielded tracks.
 ## Simulation time
 
 The loop deck holds 304 PSP transistors (the macro's 286, the bench's bias
-mirrors and the modulator's kit inverters; 296 before the pump's four
-pre-inverters, whose LVS count went from 42 to 50 devices) and the co-simulated modulator for
+mirrors and the modulator's kit inverters) and the co-simulated modulator for
 7.3 µs, with gear, reltol 2e-3, trtol 7 (`set xtrtol=7`, since ngspice
 otherwise lowers it to 1 for any XSPICE instance) and steps of at most 40 ps.
-In the CI run of 9b7da4c it took 2285 CPU s and 663270 Newton iterations at
-typ, 2306 s at slow, 2614 s at slow_cold and 2306 s at fast, one thread each,
-against 2700 s planned; in the run of 3b022b6, with the other configurations
-beside it, the same iterations took 2421 to 2679 s. Its behavioural loop and
-the short block runs that feed it add about 80 s a corner. The four loops set
-the length of `.ci/run`: 64 min 21 s for 9b7da4c and 63 min 18 s for
-3b022b6 on 8 cores, against 60 planned.
+In the CI run of 1c171f5 it took 1093 CPU s and 676281 Newton iterations at
+typ, 1073 s at slow, 1282 s at slow_cold and 1094 s at fast, one thread each,
+against 2700 s planned. The same deck had taken 663270 iterations at typ in
+2285 CPU s in the run of 9b7da4c, so the lower time is this machine's, not the
+circuit's. `.ci/run` took 30 min 52 s on 8 cores, against 60 planned.
 
 ## Use
 
